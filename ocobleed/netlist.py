@@ -1,0 +1,186 @@
+import math
+import os
+import re
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+PACKAGE = Path(__file__).resolve().parent
+TEMPLATES = PACKAGE / "templates"
+DESIGNS = PACKAGE / "designs"
+
+KITS = {"ihp-sg13g2"}
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DEVICES = (*MOS, "rppd", "cap_cmim")
+PINS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def check_kit(kit):
+    if kit not in KITS:
+        raise NetlistError(f"kit {kit!r} is not supported; ocobleed draws on {', '.join(sorted(KITS))} only")
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, kit).is_dir():
+        raise NetlistError(f"kit {kit!r} is not installed under PDK_ROOT ({root or 'unset'})")
+
+
+def load_design(path=None):
+    path = Path(path) if path else DESIGNS / "lna.toml"
+    if not path.is_file():
+        raise NetlistError(f"design file {path} does not exist")
+    try:
+        design = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"design file {path} is not valid TOML: {error}") from None
+    for key in ("kit", "cell", "template", "ports", "finger_width_um", "bias", "device"):
+        if key not in design:
+            raise NetlistError(f"design file {path} has no {key!r}")
+    design["path"] = path
+    return design
+
+
+def microns(value):
+    return f"{value:.6g}u"
+
+
+def _number(design, name, key):
+    device = design["device"].get(name)
+    if device is None:
+        raise NetlistError(f"device {name} is not in the design file")
+    if key not in device:
+        raise NetlistError(f"device {name} has no parameter {key!r}")
+    value = device[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise NetlistError(f"device {name}: {key} = {value!r} is not a positive number")
+    return value
+
+
+def _mosfet(design, name, model):
+    fingers = _number(design, name, "fingers")
+    if int(fingers) != fingers:
+        raise NetlistError(f"device {name}: fingers = {fingers} is not a whole number")
+    length = _number(design, name, "l_um")
+    finger = design["finger_width_um"].get(model)
+    if finger is None:
+        raise NetlistError(f"no fixed finger width is set for {model}")
+    return f"{model} w={microns(finger * fingers)} l={microns(length)} ng={int(fingers)}"
+
+
+def _passive(design, name, model):
+    return f"{model} w={microns(_number(design, name, 'w_um'))} l={microns(_number(design, name, 'l_um'))}"
+
+
+def render(design, template=None, **extra):
+    check_kit(design["kit"])
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    values = {"cell": design["cell"], "ports": design["ports"], "bias": design["bias"], "template": template or design["template"],
+              "design_file": design["path"].name, "generator": "ocobleed/netlist.py",
+              "nmos": lambda name: _mosfet(design, name, "sg13_lv_nmos"),
+              "pmos": lambda name: _mosfet(design, name, "sg13_lv_pmos"),
+              "rppd": lambda name: _passive(design, name, "rppd"),
+              "cmim": lambda name: _passive(design, name, "cap_cmim"), **extra}
+    try:
+        return environment.get_template(template or design["template"]).render(values)
+    except jinja2.UndefinedError as error:
+        raise NetlistError(f"template {template or design['template']} needs a value that is not given: {error.message}") from None
+    except jinja2.TemplateNotFound as error:
+        raise NetlistError(f"template {error.name} does not exist") from None
+
+
+def instances(text):
+    """(name, nets, model, {parameter: value}) of every X line, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in text.splitlines():
+        words = line.split("*", 1)[0].split() if not line.lstrip().startswith("*") else []
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if not plain:
+            raise NetlistError(f"instance {words[0]} has no model")
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        found.append((words[0], plain[:-1], plain[-1], parameters))
+    return found
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3, "meg": 1e6}
+    unit = match[2].lower()
+    if unit not in scale:
+        raise NetlistError(f"{text!r} has an unknown unit")
+    return float(match[1]) * scale[unit]
+
+
+def check(text, design):
+    """Refuses a netlist with a device outside the four allowed, a wrong pin count, or a finger width other than the fixed one."""
+    found = instances(text)
+    if not found:
+        raise NetlistError("the netlist has no instances")
+    for name, nets, model, parameters in found:
+        if model not in DEVICES:
+            raise NetlistError(f"instance {name} uses {model!r}; only {', '.join(DEVICES)} are allowed")
+        if len(nets) != PINS[model]:
+            raise NetlistError(f"instance {name} ({model}) has {len(nets)} nets where {PINS[model]} are needed")
+        for key in ("w", "l") + (("ng",) if model in MOS else ()):
+            if key not in parameters:
+                raise NetlistError(f"instance {name} ({model}) has no {key}")
+        if model in MOS:
+            finger = value(parameters["w"]) / float(parameters["ng"]) * 1e6
+            fixed = design["finger_width_um"][model]
+            if abs(finger - fixed) > 1e-6:
+                raise NetlistError(f"instance {name} ({model}) has fingers of {finger:g} um; the fixed finger width is {fixed:g} um")
+    return found
+
+
+def write_cell(design, folder):
+    text = render(design)
+    check(text, design)
+    path = Path(folder) / f"{design['cell']}.spice"
+    path.write_text(text)
+    return path
+
+
+BENCHES = ("op", "ac", "sp", "noise", "stability", "devices")
+
+BANDS = {"l1_hz": 1575.42e6, "l2_hz": 1227.6e6, "low_hz": 100e6}
+
+# Early and late windows have equal lengths and each is measured after a quadratic fit is taken out, so that a
+# response that only settles gives a ratio below one. Ringing under floor times the whole swing counts as none,
+# because a window with no ringing at all would otherwise give a ratio near one. The coarse run spans microseconds
+# for the loop through the self-bias network, the fine one the RF loop.
+STABILITY = {
+    "edge": 20e-12, "floor": 1e-3, "kick_a": 1e-3, "kick_width": 100e-12, "step_v": 0.02,
+    "runs": [
+        {"name": "ghz", "step": 5e-12, "stop": 60e-9, "kick_at": 2e-9, "step_at": 30e-9,
+         "kick_early": (2.3e-9, 7.3e-9), "kick_late": (17e-9, 22e-9),
+         "step_early": (30.3e-9, 35.3e-9), "step_late": (45e-9, 50e-9)},
+        {"name": "mhz", "step": 1e-9, "stop": 6e-6, "kick_at": 20e-9, "step_at": 3e-6,
+         "kick_early": (50e-9, 950e-9), "kick_late": (2.0e-6, 2.9e-6),
+         "step_early": (3.03e-6, 3.93e-6), "step_late": (5.0e-6, 5.9e-6)},
+    ],
+}
+
+
+def mosfets(text):
+    return [(name[1:].lower(), model) for name, _, model, _ in instances(text) if model in MOS]
+
+
+def write_benches(design, folder, names=BENCHES):
+    cell = render(design)
+    fingers = {name.lower(): int(parameters["ng"]) for name, _, _, parameters in instances(cell) if "ng" in parameters}
+    extra = dict(BANDS, **STABILITY, mosfets=mosfets(cell), bleed_ratio=fingers["xm4"] / fingers["xm4r"])
+    paths = []
+    for name in names:
+        text = render(design, f"benches/{name}.sp.j2", **extra)
+        path = Path(folder) / f"{name}.sp"
+        path.write_text(text)
+        paths.append(path)
+    return paths

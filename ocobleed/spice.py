@@ -1,0 +1,115 @@
+import dataclasses
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from .netlist import check_kit
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    params: tuple = ()
+
+
+def corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"limits file {path} does not exist")
+    table = tomllib.loads(path.read_text())
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                          entry.get("res", "typ"), entry.get("cap", "typ"), tuple(entry.get("params", {}).items()))
+        except KeyError as error:
+            raise SpiceError(f"a corner in {path} has no {error}") from None
+    if not found:
+        raise SpiceError(f"{path} defines no corner")
+    return found
+
+
+def models(corner, kit="ihp-sg13g2", mismatch=False):
+    check_kit(kit)
+    folder = Path(os.environ["PDK_ROOT"], kit, "libs.tech/ngspice/models")
+    end = "_mismatch" if mismatch else ""
+    return [f".lib {folder}/cornerMOSlv.lib mos_{corner.process}{end}",
+            f".lib {folder}/cornerRES.lib res_{corner.res}{end}",
+            f".lib {folder}/cornerCAP.lib cap_{corner.cap}{end}"]
+
+
+def header(corner, cells=(), kit="ihp-sg13g2", seed=None):
+    lines = models(corner, kit, seed is not None)
+    lines += [f".option seed={seed or 1}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {name}={value}" for name, value in corner.params]
+    lines += [f'.include "{Path(cell).resolve()}"' for cell in cells]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder, kit="ihp-sg13g2"):
+    source = Path(os.environ["PDK_ROOT"], kit, "libs.tech/ngspice/.spiceinit")
+    if not source.is_file():
+        raise SpiceError(f"the kit's start-up file {source} does not exist")
+    # one thread a run, so that parallel workers share the cores evenly
+    Path(folder, ".spiceinit").write_text(source.read_text() + "\nset num_threads=1\n")
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(r"(?m)^\s*(?:Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
+                    r"Unable to open|Undefined parameter|measure .* failed|doAnalyses: .*")
+
+
+def figures(text):
+    """{name: value} of the lines 'name = number'. A name printed twice keeps its last value."""
+    found = {}
+    for name, number, rest in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|nan|-?inf)(.*)$", text):
+        if rest.strip() and not rest.strip().startswith(("at=", "from=", "targ=")):
+            continue
+        found[name.lower()] = float(number)
+    return found
+
+
+def run(deck, corner, folder, cells=(), kit="ihp-sg13g2", seed=None, timeout=600):
+    """Runs a bench deck at a corner in its own folder. Returns {name: value}; any ngspice error raises SpiceError."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = Path(deck).read_text().split("\n")
+    text = "\n".join([lines[0], header(corner, cells, kit, seed), *lines[1:]])
+    path = folder / Path(deck).name
+    path.write_text(text)
+    spiceinit(folder, kit)
+    environment = dict(os.environ, PDK=kit, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout} s on {path}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{path.stem}.log").write_text(log)
+    errors = [line.strip() for line in log.split("\n") if ERRORS.search(line)]
+    if done.returncode or errors:
+        raise SpiceError(f"ngspice failed on {path} at {corner.name}: {'; '.join(errors[:3]) or f'exit code {done.returncode}'}")
+    values = figures(done.stdout)
+    if not values:
+        raise SpiceError(f"{path} printed no figures")
+    bad = [name for name, number in values.items() if not math.isfinite(number)]
+    if bad:
+        raise SpiceError(f"{path} printed figures that are not finite: {', '.join(bad)}")
+    return values
