@@ -71,7 +71,13 @@ def _mosfet(design, name, model):
 
 
 def _passive(design, name, model):
-    return f"{model} w={microns(_number(design, name, 'w_um'))} l={microns(_number(design, name, 'l_um'))}"
+    text = f"{model} w={microns(_number(design, name, 'w_um'))} l={microns(_number(design, name, 'l_um'))}"
+    bends = design["device"][name].get("bends", 0)
+    if model == "rppd" and bends:
+        if isinstance(bends, bool) or not isinstance(bends, int) or bends < 0:
+            raise NetlistError(f"device {name}: bends = {bends!r} is not a whole number")
+        text += f" b={bends}"
+    return text
 
 
 def render(design, template=None, **extra):
