@@ -1,0 +1,100 @@
+import argparse
+import concurrent.futures
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from . import checks, netlist, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
+
+
+def write(design):
+    cell = netlist.write_cell(design, ROOT / "cells")
+    benches = netlist.write_benches(design, ROOT / "benches")
+    return [cell, *benches]
+
+
+def rows(limits=spice.LIMITS):
+    return tomllib.loads(Path(limits).read_text()).get("spec", [])
+
+
+def run_benches(corner, folder, jobs, names=ORDER):
+    cell = ROOT / "cells" / "lna.spice"
+
+    def one(name):
+        return name, spice.run(ROOT / "benches" / f"{name}.sp", corner, Path(folder) / corner.name / name, cells=[cell])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, names))
+
+
+def verdict(value, row):
+    low, high = row.get("min", -math.inf), row.get("max", math.inf)
+    return "met" if low <= value <= high else "missed"
+
+
+def table(results, corner):
+    lines = [f"ocobleed: lna at corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), schematic", ""]
+    lines.append(f"{'row':14} {'figure':26} {'value':>10}  {'unit':4} {'limit':18} {'verdict'}")
+    for row in rows():
+        bench, name = row["figure"].split(".", 1)
+        limit = " ".join(part for part in (f"min {row['min']:g}" if "min" in row else "", f"max {row['max']:g}" if "max" in row else "") if part)
+        if bench not in results or name not in results[bench]:
+            lines.append(f"{row['name']:14} {row['figure']:26} {'':>10}  {row.get('unit', ''):4} {limit:18} not run here")
+            continue
+        value = results[bench][name]
+        note = verdict(value, row) + (", stretch" if row.get("stretch") else "") + (", one run of no mismatch" if "samples" in row else "")
+        lines.append(f"{row['name']:14} {row['figure']:26} {value:10.4g}  {row.get('unit', ''):4} {limit:18} {note}")
+    devices = results.get("devices", {})
+    margins = {name: value for name, value in devices.items() if name.startswith("margin_")}
+    if margins:
+        least = min(margins, key=margins.get)
+        lines += ["", f"least VDS - VDSAT: {margins[least]:.3f} V ({least.removeprefix('margin_')})"]
+    lines += ["", *own_checks(results, corner)]
+    return "\n".join(lines)
+
+
+def own_checks(results, corner):
+    found = []
+    for mode in ("ln", "lp"):
+        try:
+            ratio = checks.bleed_conducts(results.get("devices", {}), corner.vdd, mode)
+            found.append(f"bleed mirror, mode {mode}: conducts, {ratio:.3f} times N times IBLEED")
+        except checks.CheckError as error:
+            found.append(f"bleed mirror, mode {mode}: FAILS: {error}")
+    try:
+        offsets = checks.source_is_50_ohm_at_290_k(results.get("noise", {}))
+        found.append("noise source: 50 ohm at 290 K (" + ", ".join(f"{band} {value:+.4f} dB" for band, value in offsets.items()) + ")")
+    except checks.CheckError as error:
+        found.append(f"noise source: FAILS: {error}")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ocobleed")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("write", help="write the cell netlist and the benches from their templates")
+    run = commands.add_parser("run", help="write, then run the benches at a corner and print the figures against the limits")
+    run.add_argument("--corner", default="tt")
+    run.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    run.add_argument("--folder", default=str(ROOT / "build" / "runs"))
+    run.add_argument("--design", default=None)
+    args = parser.parse_args(argv)
+
+    design = netlist.load_design(getattr(args, "design", None))
+    for path in write(design):
+        print(f"wrote {path.relative_to(ROOT)}")
+    if args.command == "write":
+        return 0
+
+    corners = spice.corners()
+    if args.corner not in corners:
+        print(f"no corner {args.corner!r}; the limits define {', '.join(corners)}", file=sys.stderr)
+        return 2
+    results = run_benches(corners[args.corner], args.folder, max(1, args.jobs))
+    print(table(results, corners[args.corner]))
+    return 0
