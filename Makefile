@@ -1,0 +1,35 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+VENV = build/venv
+PY = $(VENV)/bin/python
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: run test netlist layout signoff clean
+
+run: $(VENV)/ready
+	$(PY) -m ocobleed run --corner tt
+
+test: $(VENV)/ready
+	$(PY) -m pytest -q
+
+netlist: $(VENV)/ready
+	$(PY) -m ocobleed write
+
+layout: build/gds/lna.gds
+
+build/gds/lna.gds: layout/lna.py cells/lna.spice
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py -rd netlist=cells/lna.spice -rd gds=$@
+
+signoff: layout
+	signoff run signoff/lna.toml
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+clean:
+	rm -rf build

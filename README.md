@@ -1,0 +1,35 @@
+# ocobleed
+
+ocobleed sizes and verifies the analog front of a low-IF GNSS receiver for GPS L1 (1575.42 MHz) and L2 (1227.6 MHz) on IHP SG13G2 with 1.2 V thin-oxide devices. Its first block is an inductorless current-bleeding LNA with a single-to-differential converter, after "Design of the RF Front-end for L1/L2 Dual-Band GPS Receiver" (section II). The package writes the cell netlist and the ngspice benches from jinja2 templates, runs the benches, and compares the figures with the locked specification. The layout is drawn by a KLayout script and judged, with the extracted netlist, by `signoff`.
+
+## Set-up and use
+
+On a fresh machine of the project's kind (ngspice, KLayout, Magic and Netgen on PATH, and the IHP SG13G2 kit under `PDK_ROOT`), one command sets up a virtual environment in `build/venv`, writes the netlist and the benches, runs every bench at the typical corner and prints the figures against the limits:
+
+    make run
+
+One command sets up the same environment and passes the tests:
+
+    make test
+
+Other targets are `make netlist` (the cell and the benches only), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. `python -m ocobleed run --corner slow` runs another corner of the specification.
+
+The package depends on numpy, scipy, sympy, jinja2, spicelib and scikit-rf. pytest is needed for the tests.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/lna.toml` runs DRC, LVS, extraction and every row of the specification on the extracted netlist at the tt, slow and fast corners, with 40 mismatch samples for the balance rows. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, which is the one list of what is not yet met or not yet built.
+
+The specification is `signoff/lna.limits.toml`. It and the locked list of open rows are copies that the project must not change.
+
+## Files
+
+| path | content |
+|---|---|
+| `ocobleed/designs/lna.toml` | device sizes, finger widths and bias currents of the first cut |
+| `ocobleed/templates/` | the cell template and the bench templates |
+| `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
+| `benches/*.sp` | the benches, written by the same command |
+| `layout/lna.py` | the layout generator |
+| `signoff/lna.toml` | the sign-off configuration |
+| `doc/` | the LNA's design notes and the table of review findings |
