@@ -1,0 +1,582 @@
+import os
+import re
+
+import klayout.db as db
+
+# All lengths are integer nanometres, the database unit of the kit.
+
+NETLIST = globals().get("netlist", "cells/lna.spice")
+GDS = globals().get("gds", "build/gds/lna.gds")
+TOP = "lna"
+
+WIDE_NETS = {"VDD", "VSS", "RFIN", "X"}
+SHORT_NETS = ["RFIN", "X", "FB", "G2", "G6", "T", "OUTP", "OUTN"]
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "NWell": (31, 0),
+    "PolyRes": (128, 0),
+}
+
+METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
+
+# via between metal n and n + 1: name, size, space, enclosure by both metals
+VIAS = {
+    1: ("Via1", 190, 290, 50),
+    2: ("Via2", 190, 290, 50),
+    3: ("Via3", 190, 290, 50),
+    4: ("Via4", 190, 290, 50),
+    5: ("TopVia1", 420, 420, 420),
+}
+
+GRID = 5
+
+# stubs, tracks and channels
+STUB_WIDTH = 500
+WIDE_STUB_WIDTH = 1000
+TRACK_WIDTH = 500
+WIDE_TRACK_WIDTH = 2000
+TRACK_GAP = 400
+CHANNEL_MARGIN = 800
+TERMINAL_HEIGHT = 800
+LANE_GAP = 300
+STUB_PITCH = 5000
+
+# placement
+BLOCK_GAP = 2000
+ROW_GAP = 2500
+RISER_GAP = 2000
+
+# transistors
+GATE_LANE_GAP = 400
+TAP_GAP = 1000
+SOURCE_GAP = 300
+SOURCE_BAR = 600
+DRAIN_INSET = 250
+DRAIN_PAD = 290
+
+# capacitors
+CAP_TAB = 2200
+CAP_PLATE_MARGIN = 600
+CAP_PAD_GAP = 800
+CAP_PAD = 2900
+
+
+class Device:
+    def __init__(self, name, model, nets, params):
+        self.name = name
+        self.model = model
+        self.nets = nets
+        self.params = params
+
+
+class Terminal:
+    def __init__(self, net, x1, x2, level):
+        self.net = net
+        self.x1 = x1
+        self.x2 = x2
+        self.level = level
+
+
+class Block:
+    """A device with its taps and stubs, drawn facing down: every terminal ends on the bottom edge."""
+
+    def __init__(self, name, cell, bottom):
+        self.name = name
+        self.cell = cell
+        self.bottom = bottom
+        self.terminals = []
+        self.trans = None
+        self.facing_down = True
+
+    def box(self):
+        box = self.cell.bbox()
+        return db.Box(box.left, self.bottom, box.right, box.top)
+
+    def width(self):
+        return self.box().width()
+
+    def height(self):
+        return self.box().height()
+
+
+class Track:
+    def __init__(self, net, y1, y2):
+        self.net = net
+        self.y1 = y1
+        self.y2 = y2
+        self.x1 = None
+        self.x2 = None
+
+
+PINS = {
+    "sg13_lv_nmos": ("D", "G", "S", "B"),
+    "sg13_lv_pmos": ("D", "G", "S", "B"),
+    "rppd": ("1", "2", "bulk"),
+    "cap_cmim": ("PLUS", "MINUS"),
+}
+
+
+def read_netlist(path, cell_name):
+    lines = []
+    for raw in open(path):
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    ports = None
+    devices = []
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and tokens[1] == cell_name:
+            ports = tokens[2:]
+        elif keyword == ".ends" and ports is not None:
+            break
+        elif ports is not None and keyword.startswith("x"):
+            words = [t for t in tokens if "=" not in t]
+            params = dict(t.split("=", 1) for t in tokens if "=" in t)
+            model = words[-1]
+            if model not in PINS:
+                raise ValueError(f"{words[0]}: no layout for model {model}")
+            nets = dict(zip(PINS[model], words[1:-1]))
+            if len(words) - 2 != len(PINS[model]):
+                raise ValueError(f"{words[0]}: expected {len(PINS[model])} nets")
+            devices.append(Device(words[0], model, nets, params))
+    if ports is None:
+        raise ValueError(f"no subcircuit {cell_name} in {path}")
+    return ports, devices
+
+
+def nanometres(value):
+    scale = {"u": 1e3, "n": 1.0, "m": 1e6, "p": 1e-3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unmp]?)", value)
+    number, unit = match.groups()
+    return round(float(number) * scale.get(unit, 1e9))
+
+
+def snap(value):
+    return value // GRID * GRID
+
+
+def stub_width(net):
+    return WIDE_STUB_WIDTH if net in WIDE_NETS else STUB_WIDTH
+
+
+def track_width(net):
+    return WIDE_TRACK_WIDTH if net in WIDE_NETS else TRACK_WIDTH
+
+
+# drawing helpers
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(LAYER[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def spans(lo, hi, size, space, enclosure):
+    room = hi - lo - 2 * enclosure
+    count = (room + space) // (size + space)
+    if count < 1:
+        raise ValueError(f"no room for a via between {lo} and {hi}")
+    used = count * size + (count - 1) * space
+    start = lo + enclosure + snap((room - used) // 2)
+    return [(start + i * (size + space), start + i * (size + space) + size) for i in range(count)]
+
+
+def vias(cell, level, x1, y1, x2, y2):
+    name, size, space, enclosure = VIAS[level]
+    for a, b in spans(x1, x2, size, space, enclosure):
+        for c, d in spans(y1, y2, size, space, enclosure):
+            rect(cell, name, a, c, b, d)
+
+
+def stack(cell, x1, y1, x2, y2, low, high):
+    for level in range(low, high + 1):
+        rect(cell, METALS[level], x1, y1, x2, y2)
+    for level in range(low, high):
+        vias(cell, level, x1, y1, x2, y2)
+
+
+def shapes_of(cell, layer):
+    return db.Region(cell.begin_shapes_rec(LAYER[layer])).merged()
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise ValueError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+def place(parent, child, x, y):
+    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
+
+
+# transistor
+
+def tap(cell, device, x, height, terminals):
+    """Draw a substrate or well tap of the given height left-aligned at x and bring it down to the bottom."""
+    bulk = device.nets["B"]
+    if device.model == "sg13_lv_pmos":
+        tap_cell = pcell("ntap1", w="1u", l=f"{height / 1000:g}u")
+    else:
+        tap_cell = pcell("ptap1", w="0.78u", l=f"{height / 1000:g}u")
+    place(cell, tap_cell, x, 0)
+    metal = shapes_of(tap_cell, "Metal1").bbox().moved(x, 0)
+    vias(cell, 1, metal.left, metal.bottom, metal.right, metal.bottom + TERMINAL_HEIGHT)
+    terminals.append((bulk, metal.left, metal.right, metal.bottom + TERMINAL_HEIGHT))
+    activ = shapes_of(tap_cell, "Activ").bbox().moved(x, 0)
+    return tap_cell.bbox().moved(x, 0), activ
+
+
+def mos_block(device):
+    nets = device.nets
+    cell = layout.create_cell(device.name)
+    model = "pmos" if device.model == "sg13_lv_pmos" else "nmos"
+    mos = pcell(model, w=device.params["w"], l=device.params["l"], ng=device.params.get("ng", "1"))
+    place(cell, mos, 0, 0)
+
+    activ = shapes_of(mos, "Activ").bbox()
+    height = activ.height()
+    strips = sorted((b.left, b.right) for b in (p.bbox() for p in shapes_of(mos, "Metal1").each())
+                    if b.bottom <= activ.bottom and b.top >= activ.top)
+    gates = sorted((p.bbox() for p in shapes_of(mos, "GatPoly").each()), key=lambda b: b.left)
+    if len(strips) != len(gates) + 1:
+        raise ValueError(f"{device.name}: unexpected PCell geometry")
+    if height < 2 * DRAIN_INSET + DRAIN_PAD:
+        raise ValueError(f"{device.name}: fingers too narrow for the drain vias")
+    sources = strips[0::2]
+    drains = strips[1::2]
+
+    # stub lanes: drain and source alternate under the device
+    pairs = max(1, round(activ.width() / STUB_PITCH))
+    lane_width = max(stub_width(nets["D"]), stub_width(nets["S"]))
+    left = strips[0][0]
+    pitch = snap(max((strips[-1][1] - left) // (2 * pairs), lane_width + LANE_GAP))
+    right = max(left + 2 * pairs * pitch, strips[-1][1])
+    lanes = []
+    for i in range(2 * pairs):
+        net = nets["D"] if i % 2 == 0 else nets["S"]
+        middle = left + i * pitch + pitch // 2
+        half = stub_width(net) // 2
+        lanes.append((net, i % 2 == 0, snap(middle - half), snap(middle - half) + 2 * half))
+
+    bottom = -SOURCE_GAP - SOURCE_BAR - TERMINAL_HEIGHT
+    terminals = []
+
+    # gate: poly bar with a contact per finger, metal1 bar, stub on the left
+    poly_bottom = gates[0].top
+    rect(cell, "GatPoly", gates[0].left - 100, poly_bottom, gates[-1].right + 100, poly_bottom + 440)
+    for gate in gates:
+        middle = snap(gate.center().x)
+        rect(cell, "Cont", middle - 80, poly_bottom + 140, middle + 80, poly_bottom + 300)
+    gate_width = stub_width(nets["G"])
+    gate_right = activ.left - GATE_LANE_GAP
+    gate_left = gate_right - gate_width
+    rect(cell, "Metal1", gate_left, poly_bottom + 70, gates[-1].right + 100, poly_bottom + 370)
+    vias(cell, 1, gate_left, poly_bottom + 70, gate_right, poly_bottom + 370)
+    rect(cell, "Metal2", gate_left, bottom, gate_right, poly_bottom + 370)
+    terminals.append((nets["G"], gate_left, gate_right, None))
+
+    # source: strips extended down to a metal1 bar, stubs from the bar
+    for x1, x2 in sources:
+        rect(cell, "Metal1", x1, -SOURCE_GAP, x2, 0)
+    bar_bottom = -SOURCE_GAP - SOURCE_BAR
+    rect(cell, "Metal1", left, bar_bottom, right, -SOURCE_GAP)
+
+    # drain: vias on widened strips into a metal2 strap over the channel
+    for x1, x2 in drains:
+        middle = (x1 + x2) // 2
+        pad = (middle - DRAIN_PAD // 2, DRAIN_INSET, middle + DRAIN_PAD // 2, height - DRAIN_INSET)
+        rect(cell, "Metal1", *pad)
+        vias(cell, 1, *pad)
+    rect(cell, "Metal2", left, DRAIN_INSET, right, height - DRAIN_INSET)
+
+    for net, is_drain, x1, x2 in lanes:
+        if is_drain:
+            rect(cell, "Metal2", x1, bottom, x2, DRAIN_INSET)
+        else:
+            vias(cell, 1, x1, bar_bottom, x2, -SOURCE_GAP)
+            rect(cell, "Metal2", x1, bottom, x2, -SOURCE_GAP)
+        terminals.append((net, x1, x2, None))
+
+    # taps on both sides keep every part of the device within latch-up distance
+    tap_width = 1000 if model == "pmos" else 780
+    left_tap, left_activ = tap(cell, device, gate_left - TAP_GAP - tap_width, height, terminals)
+    right_tap, right_activ = tap(cell, device, max(right, activ.right) + TAP_GAP, height, terminals)
+    for net, x1, x2, top in terminals[-2:]:
+        rect(cell, "Metal2", x1, bottom, x2, top)
+
+    if model == "pmos":
+        well = mos.bbox() + left_tap + right_tap
+        rect(cell, "NWell", left_activ.left - 400, well.bottom, right_activ.right + 400, well.top)
+
+    block = Block(device.name, cell, bottom)
+    block.terminals = [Terminal(net, x1, x2, 2) for net, x1, x2, _ in terminals]
+    return block
+
+
+# resistor
+
+def resistor_block(device):
+    cell = layout.create_cell(device.name)
+    params = device.params
+    resistor = pcell("rppd", w=params["w"], l=params["l"], b=params.get("b", "0"))
+    place(cell, resistor, 0, 0)
+
+    body = shapes_of(resistor, "PolyRes").bbox()
+    pads = sorted((p.bbox() for p in shapes_of(resistor, "Metal1").each()), key=lambda b: (b.left, b.bottom))
+    if len(pads) != 2:
+        raise ValueError(f"{device.name}: expected two resistor contacts")
+    bottom = min(p.bottom for p in pads) - TERMINAL_HEIGHT
+    lane = resistor.bbox().right + LANE_GAP
+
+    block = Block(device.name, cell, bottom)
+    for pad, net in zip(pads, (device.nets["1"], device.nets["2"])):
+        width = min(stub_width(net), pad.width())
+        vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top)
+        rect(cell, "Metal2", pad.left, pad.bottom, pad.right, pad.top)
+        if pad.center().y < body.center().y:
+            x1 = snap(pad.center().x - width // 2)
+            rect(cell, "Metal2", x1, bottom, x1 + width, pad.top)
+        else:
+            # the far contact runs over to a lane beside the body, then down
+            x1 = lane
+            lane += width + LANE_GAP
+            rect(cell, "Metal2", pad.left, pad.bottom, x1 + width, pad.top)
+            rect(cell, "Metal2", x1, bottom, x1 + width, pad.top)
+        block.terminals.append(Terminal(net, x1, x1 + width, 2))
+    return block
+
+
+# capacitor
+
+def cap_block(device):
+    cell = layout.create_cell(device.name)
+    cap = pcell("cmim", w=device.params["w"], l=device.params["l"])
+    place(cell, cap, 0, 0)
+
+    plate = shapes_of(cap, "Metal5").bbox()
+    top_plate = shapes_of(cap, "TopMetal1").bbox()
+    if plate.left + 2 * CAP_TAB + 1000 > top_plate.right - CAP_TAB:
+        raise ValueError(f"{device.name}: too narrow for both plate connections")
+    bottom = plate.bottom - CAP_PAD_GAP - CAP_PAD
+    block = Block(device.name, cell, bottom)
+
+    # bottom plate: a metal5 tab on the left
+    minus = device.nets["MINUS"]
+    rect(cell, "Metal5", plate.left, bottom, plate.left + CAP_TAB, plate.bottom)
+    middle = plate.left + CAP_TAB // 2
+    half = stub_width(minus) // 2
+    block.terminals.append(Terminal(minus, middle - half, middle + half, 5))
+
+    # top plate: a TopMetal1 strap from inside its right edge down to a metal5 pad below the
+    # plate; the TopVia1 sit above the terminal, clear of the vias the router stacks there
+    plus = device.nets["PLUS"]
+    pad_right = top_plate.right
+    pad_left = pad_right - CAP_TAB
+    rect(cell, "TopMetal1", pad_left, bottom, pad_right, top_plate.bottom + CAP_TAB)
+    rect(cell, "Metal5", pad_left, bottom, pad_right, bottom + CAP_PAD)
+    vias(cell, 5, pad_left, bottom + TERMINAL_HEIGHT, pad_right, bottom + CAP_PAD)
+    middle = pad_right - CAP_TAB // 2
+    half = stub_width(plus) // 2
+    block.terminals.append(Terminal(plus, middle - half, middle + half, 5))
+    return block
+
+
+def build_block(device):
+    if device.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        supply = "VDD" if device.model == "sg13_lv_pmos" else "VSS"
+        if device.nets["B"] != supply:
+            raise ValueError(f"{device.name}: bulk must be {supply}")
+        return mos_block(device)
+    if device.model == "rppd":
+        if device.nets["bulk"] != "VSS":
+            raise ValueError(f"{device.name}: bulk must be VSS")
+        return resistor_block(device)
+    return cap_block(device)
+
+
+# placement
+
+def make_rows(blocks):
+    """Fill rows left to right, as wide as the transistors together, in netlist order by kind."""
+    kinds = {"sg13_lv_nmos": 0, "sg13_lv_pmos": 0, "rppd": 1, "cap_cmim": 2}
+    ordered = sorted(blocks, key=lambda b: kinds[b.model])
+    transistors = [b for b in ordered if kinds[b.model] == 0]
+    limit = max(sum(b.width() + BLOCK_GAP for b in transistors), max(b.width() for b in blocks))
+    rows = [[]]
+    used = 0
+    for block in ordered:
+        if rows[-1] and used + block.width() > limit:
+            rows.append([])
+            used = 0
+        rows[-1].append(block)
+        used += block.width() + BLOCK_GAP
+    return rows
+
+
+def place_row(top, row, edge, facing_down):
+    x = 0
+    for block in row:
+        box = block.box()
+        if facing_down:
+            block.trans = db.Trans(x - box.left, edge - block.bottom)
+        else:
+            block.trans = db.Trans(db.Trans.M0, x - box.left, edge + block.bottom)
+        block.facing_down = facing_down
+        top.insert(db.CellInstArray(block.cell.cell_index(), block.trans))
+        x += box.width() + BLOCK_GAP
+
+
+def row_height(row):
+    return max(b.height() for b in row)
+
+
+def plan_tracks(upper, lower, top_y):
+    """Stack one track per net below top_y, nets reached only from above first."""
+    reach = {}
+    for row, from_above in ((upper, 1), (lower, 0)):
+        for block in row:
+            for terminal in block.terminals:
+                above, total = reach.get(terminal.net, (0, 0))
+                reach[terminal.net] = (above + from_above, total + 1)
+    order = sorted(reach, key=lambda net: (-reach[net][0] / reach[net][1], net))
+    tracks = {}
+    y = top_y - CHANNEL_MARGIN
+    for net in order:
+        width = track_width(net)
+        tracks[net] = Track(net, y - width, y)
+        y -= width + TRACK_GAP
+    return tracks, y + TRACK_GAP - CHANNEL_MARGIN
+
+
+# routing
+
+def world_terminals(block):
+    for terminal in block.terminals:
+        box = db.Box(terminal.x1, block.bottom, terminal.x2, block.bottom + 1).transformed(block.trans)
+        edge = box.bottom if block.facing_down else box.top
+        yield terminal, box.left, box.right, edge
+
+
+def route_row(top, row, tracks):
+    for block in row:
+        for terminal, x1, x2, edge in world_terminals(block):
+            track = tracks[terminal.net]
+            if block.facing_down:
+                if terminal.level > 2:
+                    stack(top, x1, edge, x2, edge + TERMINAL_HEIGHT, 2, terminal.level)
+                rect(top, "Metal2", x1, track.y1, x2, edge)
+                vias(top, 2, x1, track.y1, x2, track.y2)
+            else:
+                low, high = sorted((terminal.level, 4))
+                if low < high:
+                    stack(top, x1, edge - TERMINAL_HEIGHT, x2, edge, low, high)
+                rect(top, "Metal4", x1, edge, x2, track.y2)
+                vias(top, 3, x1, track.y1, x2, track.y2)
+            track.x1 = x1 if track.x1 is None else min(track.x1, x1)
+            track.x2 = x2 if track.x2 is None else max(track.x2, x2)
+
+
+def route_risers(top, channels):
+    """Join the tracks of a net in several channels by a metal2 riser left of all rows."""
+    nets = {}
+    for tracks in channels:
+        for net, track in tracks.items():
+            nets.setdefault(net, []).append(track)
+    shared = [net for net in nets if len(nets[net]) > 1]
+    shared.sort(key=lambda net: (SHORT_NETS.index(net) if net in SHORT_NETS else len(SHORT_NETS), net))
+    x = -RISER_GAP
+    for net in shared:
+        width = stub_width(net)
+        x1, x2 = x - width, x
+        x = x1 - LANE_GAP
+        tracks = nets[net]
+        rect(top, "Metal2", x1, min(t.y1 for t in tracks), x2, max(t.y2 for t in tracks))
+        for track in tracks:
+            vias(top, 2, x1, track.y1, x2, track.y2)
+            track.x1 = min(track.x1, x1)
+
+
+def draw_tracks(top, channels):
+    for tracks in channels:
+        for track in tracks.values():
+            rect(top, "Metal3", track.x1, track.y1, track.x2, track.y2)
+
+
+def label_ports(top, ports, channels):
+    for port in ports:
+        track = next((t[port] for t in channels if port in t), None)
+        if track is None:
+            raise ValueError(f"port {port} has no device")
+        x2 = min(track.x2, track.x1 + 2000)
+        rect(top, "Metal3.pin", track.x1, track.y1, x2, track.y2)
+        middle = db.Point((track.x1 + x2) // 2, (track.y1 + track.y2) // 2)
+        top.shapes(LAYER["Metal3.pin"]).insert(db.Text(port, db.Trans(middle)))
+
+
+def build(netlist_path):
+    ports, devices = read_netlist(netlist_path, TOP)
+    top = layout.create_cell(TOP)
+
+    blocks = []
+    for device in devices:
+        block = build_block(device)
+        block.model = device.model
+        blocks.append(block)
+    rows = make_rows(blocks)
+
+    # rows in pairs around a channel: the upper faces down, the lower faces up
+    channels = []
+    y = 0
+    for index in range(0, len(rows), 2):
+        upper = rows[index]
+        lower = rows[index + 1] if index + 1 < len(rows) else []
+        edge = y - row_height(upper)
+        place_row(top, upper, edge, True)
+        tracks, channel_bottom = plan_tracks(upper, lower, edge)
+        route_row(top, upper, tracks)
+        if lower:
+            place_row(top, lower, channel_bottom, False)
+            route_row(top, lower, tracks)
+            y = channel_bottom - row_height(lower) - ROW_GAP
+        channels.append(tracks)
+
+    route_risers(top, channels)
+    draw_tracks(top, channels)
+    label_ports(top, ports, channels)
+
+    box = top.bbox()
+    top.transform(db.Trans(-box.left, -box.bottom))
+    return top
+
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+if db.Library.library_by_name("SG13_dev") is None:
+    raise RuntimeError("SG13_dev not found: set KLAYOUT_PATH to the kit's klayout folder")
+LAYER = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+top_cell = build(NETLIST)
+os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
+layout.write(GDS)
+box = top_cell.dbbox()
+print(f"{TOP}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2 -> {GDS}")
