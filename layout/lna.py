@@ -57,7 +57,7 @@ LANE_GAP = 300
 STUB_PITCH = 5000
 
 # placement
-BLOCK_GAP = 2000
+BLOCK_GAP = 1000
 ROW_GAP = 2500
 RISER_GAP = 2000
 
@@ -68,6 +68,7 @@ SOURCE_GAP = 300
 SOURCE_BAR = 600
 DRAIN_INSET = 250
 DRAIN_PAD = 290
+WELL_MARGIN = 600
 
 # capacitors
 CAP_TAB = 2200
@@ -325,7 +326,7 @@ def mos_block(device):
 
     if model == "pmos":
         well = mos.bbox() + left_tap + right_tap
-        rect(cell, "NWell", left_activ.left - 400, well.bottom, right_activ.right + 400, well.top)
+        rect(cell, "NWell", left_activ.left - WELL_MARGIN, well.bottom, right_activ.right + WELL_MARGIN, well.top)
 
     block = Block(device.name, cell, bottom)
     block.terminals = [Terminal(net, x1, x2, 2) for net, x1, x2, _ in terminals]
@@ -415,12 +416,22 @@ def build_block(device):
 
 # placement
 
-def make_rows(blocks):
-    """Fill rows left to right, as wide as the transistors together, in netlist order by kind."""
-    kinds = {"sg13_lv_nmos": 0, "sg13_lv_pmos": 0, "rppd": 1, "cap_cmim": 2}
-    ordered = sorted(blocks, key=lambda b: kinds[b.model])
-    transistors = [b for b in ordered if kinds[b.model] == 0]
-    limit = max(sum(b.width() + BLOCK_GAP for b in transistors), max(b.width() for b in blocks))
+KIND = {"sg13_lv_nmos": 0, "sg13_lv_pmos": 0, "rppd": 1, "cap_cmim": 2}
+
+
+class Channel:
+    def __init__(self, upper, upper_edge, lower, lower_edge, tracks):
+        self.upper = upper
+        self.upper_edge = upper_edge
+        self.lower = lower
+        self.lower_edge = lower_edge
+        self.tracks = tracks
+
+
+def make_rows(blocks, limit):
+    """Fill rows left to right up to the width limit: transistors and resistors in netlist
+    order, then capacitors from the tallest down so that a row holds similar heights."""
+    ordered = sorted(blocks, key=lambda b: (KIND[b.model], -b.height() if KIND[b.model] == 2 else 0))
     rows = [[]]
     used = 0
     for block in ordered:
@@ -432,17 +443,8 @@ def make_rows(blocks):
     return rows
 
 
-def place_row(top, row, edge, facing_down):
-    x = 0
-    for block in row:
-        box = block.box()
-        if facing_down:
-            block.trans = db.Trans(x - box.left, edge - block.bottom)
-        else:
-            block.trans = db.Trans(db.Trans.M0, x - box.left, edge + block.bottom)
-        block.facing_down = facing_down
-        top.insert(db.CellInstArray(block.cell.cell_index(), block.trans))
-        x += box.width() + BLOCK_GAP
+def row_width(row):
+    return sum(b.width() for b in row) + BLOCK_GAP * (len(row) - 1)
 
 
 def row_height(row):
@@ -465,6 +467,60 @@ def plan_tracks(upper, lower, top_y):
         tracks[net] = Track(net, y - width, y)
         y -= width + TRACK_GAP
     return tracks, y + TRACK_GAP - CHANNEL_MARGIN
+
+
+def shared_nets(channels):
+    count = {}
+    for channel in channels:
+        for net in channel.tracks:
+            count[net] = count.get(net, 0) + 1
+    return [net for net in count if count[net] > 1]
+
+
+def arrange(rows):
+    """Stack the rows top down in pairs around a channel: the upper row faces down, the lower up."""
+    channels = []
+    y = 0
+    for index in range(0, len(rows), 2):
+        upper = rows[index]
+        lower = rows[index + 1] if index + 1 < len(rows) else []
+        upper_edge = y - row_height(upper)
+        tracks, lower_edge = plan_tracks(upper, lower, upper_edge)
+        channels.append(Channel(upper, upper_edge, lower, lower_edge, tracks))
+        y = lower_edge - row_height(lower) - ROW_GAP if lower else lower_edge
+    return channels
+
+
+def area(channels):
+    rows = [c.upper for c in channels] + [c.lower for c in channels if c.lower]
+    risers = sum(stub_width(net) + LANE_GAP for net in shared_nets(channels))
+    last = channels[-1]
+    bottom = last.lower_edge - (row_height(last.lower) if last.lower else 0)
+    return (max(row_width(r) for r in rows) + risers + RISER_GAP) * -bottom
+
+
+def best_arrangement(blocks):
+    """Try row widths from the widest block to all blocks in one row, in 1 um steps;
+    keep the arrangement with the smallest cell."""
+    best = None
+    for limit in range(max(b.width() for b in blocks), row_width(blocks) + 1000, 1000):
+        channels = arrange(make_rows(blocks, limit))
+        if best is None or area(channels) < area(best):
+            best = channels
+    return best
+
+
+def place_row(top, row, edge, facing_down):
+    x = 0
+    for block in row:
+        box = block.box()
+        if facing_down:
+            block.trans = db.Trans(x - box.left, edge - block.bottom)
+        else:
+            block.trans = db.Trans(db.Trans.M0, x - box.left, edge + block.bottom)
+        block.facing_down = facing_down
+        top.insert(db.CellInstArray(block.cell.cell_index(), block.trans))
+        x += box.width() + BLOCK_GAP
 
 
 # routing
@@ -497,18 +553,14 @@ def route_row(top, row, tracks):
 
 def route_risers(top, channels):
     """Join the tracks of a net in several channels by a metal2 riser left of all rows."""
-    nets = {}
-    for tracks in channels:
-        for net, track in tracks.items():
-            nets.setdefault(net, []).append(track)
-    shared = [net for net in nets if len(nets[net]) > 1]
+    shared = shared_nets(channels)
     shared.sort(key=lambda net: (SHORT_NETS.index(net) if net in SHORT_NETS else len(SHORT_NETS), net))
     x = -RISER_GAP
     for net in shared:
         width = stub_width(net)
         x1, x2 = x - width, x
         x = x1 - LANE_GAP
-        tracks = nets[net]
+        tracks = [c.tracks[net] for c in channels if net in c.tracks]
         rect(top, "Metal2", x1, min(t.y1 for t in tracks), x2, max(t.y2 for t in tracks))
         for track in tracks:
             vias(top, 2, x1, track.y1, x2, track.y2)
@@ -516,14 +568,14 @@ def route_risers(top, channels):
 
 
 def draw_tracks(top, channels):
-    for tracks in channels:
-        for track in tracks.values():
+    for channel in channels:
+        for track in channel.tracks.values():
             rect(top, "Metal3", track.x1, track.y1, track.x2, track.y2)
 
 
 def label_ports(top, ports, channels):
     for port in ports:
-        track = next((t[port] for t in channels if port in t), None)
+        track = next((c.tracks[port] for c in channels if port in c.tracks), None)
         if track is None:
             raise ValueError(f"port {port} has no device")
         x2 = min(track.x2, track.x1 + 2000)
@@ -541,23 +593,14 @@ def build(netlist_path):
         block = build_block(device)
         block.model = device.model
         blocks.append(block)
-    rows = make_rows(blocks)
+    channels = best_arrangement(blocks)
 
-    # rows in pairs around a channel: the upper faces down, the lower faces up
-    channels = []
-    y = 0
-    for index in range(0, len(rows), 2):
-        upper = rows[index]
-        lower = rows[index + 1] if index + 1 < len(rows) else []
-        edge = y - row_height(upper)
-        place_row(top, upper, edge, True)
-        tracks, channel_bottom = plan_tracks(upper, lower, edge)
-        route_row(top, upper, tracks)
-        if lower:
-            place_row(top, lower, channel_bottom, False)
-            route_row(top, lower, tracks)
-            y = channel_bottom - row_height(lower) - ROW_GAP
-        channels.append(tracks)
+    for channel in channels:
+        place_row(top, channel.upper, channel.upper_edge, True)
+        route_row(top, channel.upper, channel.tracks)
+        if channel.lower:
+            place_row(top, channel.lower, channel.lower_edge, False)
+            route_row(top, channel.lower, channel.tracks)
 
     route_risers(top, channels)
     draw_tracks(top, channels)
@@ -566,7 +609,6 @@ def build(netlist_path):
     box = top.bbox()
     top.transform(db.Trans(-box.left, -box.bottom))
     return top
-
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
