@@ -1,5 +1,4 @@
 import os
-import re
 
 import klayout.db as db
 
@@ -72,7 +71,6 @@ WELL_MARGIN = 600
 
 # capacitors
 CAP_TAB = 2200
-CAP_PLATE_MARGIN = 600
 CAP_PAD_GAP = 800
 CAP_PAD = 2900
 
@@ -96,8 +94,9 @@ class Terminal:
 class Block:
     """A device with its taps and stubs, drawn facing down: every terminal ends on the bottom edge."""
 
-    def __init__(self, name, cell, bottom):
-        self.name = name
+    def __init__(self, device, cell, bottom):
+        self.name = device.name
+        self.model = device.model
         self.cell = cell
         self.bottom = bottom
         self.terminals = []
@@ -165,13 +164,6 @@ def read_netlist(path, cell_name):
     return ports, devices
 
 
-def nanometres(value):
-    scale = {"u": 1e3, "n": 1.0, "m": 1e6, "p": 1e-3}
-    match = re.fullmatch(r"([0-9.eE+-]+)([unmp]?)", value)
-    number, unit = match.groups()
-    return round(float(number) * scale.get(unit, 1e9))
-
-
 def snap(value):
     return value // GRID * GRID
 
@@ -231,19 +223,17 @@ def place(parent, child, x, y):
 
 # transistor
 
-def tap(cell, device, x, height, terminals):
-    """Draw a substrate or well tap of the given height left-aligned at x and bring it down to the bottom."""
-    bulk = device.nets["B"]
-    if device.model == "sg13_lv_pmos":
+def tap(cell, model, x, height):
+    """Draw a tap as tall as the device at x, with vias at its foot; return its Activ and Metal1."""
+    if model == "pmos":
         tap_cell = pcell("ntap1", w="1u", l=f"{height / 1000:g}u")
     else:
         tap_cell = pcell("ptap1", w="0.78u", l=f"{height / 1000:g}u")
     place(cell, tap_cell, x, 0)
+    activ = shapes_of(tap_cell, "Activ").bbox().moved(x, 0)
     metal = shapes_of(tap_cell, "Metal1").bbox().moved(x, 0)
     vias(cell, 1, metal.left, metal.bottom, metal.right, metal.bottom + TERMINAL_HEIGHT)
-    terminals.append((bulk, metal.left, metal.right, metal.bottom + TERMINAL_HEIGHT))
-    activ = shapes_of(tap_cell, "Activ").bbox().moved(x, 0)
-    return tap_cell.bbox().moved(x, 0), activ
+    return activ, metal
 
 
 def mos_block(device):
@@ -279,7 +269,7 @@ def mos_block(device):
         lanes.append((net, i % 2 == 0, snap(middle - half), snap(middle - half) + 2 * half))
 
     bottom = -SOURCE_GAP - SOURCE_BAR - TERMINAL_HEIGHT
-    terminals = []
+    block = Block(device, cell, bottom)
 
     # gate: poly bar with a contact per finger, metal1 bar, stub on the left
     poly_bottom = gates[0].top
@@ -287,15 +277,14 @@ def mos_block(device):
     for gate in gates:
         middle = snap(gate.center().x)
         rect(cell, "Cont", middle - 80, poly_bottom + 140, middle + 80, poly_bottom + 300)
-    gate_width = stub_width(nets["G"])
     gate_right = activ.left - GATE_LANE_GAP
-    gate_left = gate_right - gate_width
+    gate_left = gate_right - stub_width(nets["G"])
     rect(cell, "Metal1", gate_left, poly_bottom + 70, gates[-1].right + 100, poly_bottom + 370)
     vias(cell, 1, gate_left, poly_bottom + 70, gate_right, poly_bottom + 370)
     rect(cell, "Metal2", gate_left, bottom, gate_right, poly_bottom + 370)
-    terminals.append((nets["G"], gate_left, gate_right, None))
+    block.terminals.append(Terminal(nets["G"], gate_left, gate_right, 2))
 
-    # source: strips extended down to a metal1 bar, stubs from the bar
+    # source: strips extended down to a metal1 bar
     for x1, x2 in sources:
         rect(cell, "Metal1", x1, -SOURCE_GAP, x2, 0)
     bar_bottom = -SOURCE_GAP - SOURCE_BAR
@@ -309,27 +298,28 @@ def mos_block(device):
         vias(cell, 1, *pad)
     rect(cell, "Metal2", left, DRAIN_INSET, right, height - DRAIN_INSET)
 
+    # drain and source stubs
     for net, is_drain, x1, x2 in lanes:
         if is_drain:
             rect(cell, "Metal2", x1, bottom, x2, DRAIN_INSET)
         else:
             vias(cell, 1, x1, bar_bottom, x2, -SOURCE_GAP)
             rect(cell, "Metal2", x1, bottom, x2, -SOURCE_GAP)
-        terminals.append((net, x1, x2, None))
+        block.terminals.append(Terminal(net, x1, x2, 2))
 
     # taps on both sides keep every part of the device within latch-up distance
     tap_width = 1000 if model == "pmos" else 780
-    left_tap, left_activ = tap(cell, device, gate_left - TAP_GAP - tap_width, height, terminals)
-    right_tap, right_activ = tap(cell, device, max(right, activ.right) + TAP_GAP, height, terminals)
-    for net, x1, x2, top in terminals[-2:]:
-        rect(cell, "Metal2", x1, bottom, x2, top)
+    taps = []
+    for x in (gate_left - TAP_GAP - tap_width, max(right, activ.right) + TAP_GAP):
+        tap_activ, metal = tap(cell, model, x, height)
+        rect(cell, "Metal2", metal.left, bottom, metal.right, metal.bottom + TERMINAL_HEIGHT)
+        block.terminals.append(Terminal(nets["B"], metal.left, metal.right, 2))
+        taps.append(tap_activ)
 
+    # one well over the device and both taps
     if model == "pmos":
-        well = mos.bbox() + left_tap + right_tap
-        rect(cell, "NWell", left_activ.left - WELL_MARGIN, well.bottom, right_activ.right + WELL_MARGIN, well.top)
-
-    block = Block(device.name, cell, bottom)
-    block.terminals = [Terminal(net, x1, x2, 2) for net, x1, x2, _ in terminals]
+        well = mos.bbox()
+        rect(cell, "NWell", taps[0].left - WELL_MARGIN, well.bottom, taps[1].right + WELL_MARGIN, well.top)
     return block
 
 
@@ -348,7 +338,7 @@ def resistor_block(device):
     bottom = min(p.bottom for p in pads) - TERMINAL_HEIGHT
     lane = resistor.bbox().right + LANE_GAP
 
-    block = Block(device.name, cell, bottom)
+    block = Block(device, cell, bottom)
     for pad, net in zip(pads, (device.nets["1"], device.nets["2"])):
         width = min(stub_width(net), pad.width())
         vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top)
@@ -378,7 +368,7 @@ def cap_block(device):
     if plate.left + 2 * CAP_TAB + 1000 > top_plate.right - CAP_TAB:
         raise ValueError(f"{device.name}: too narrow for both plate connections")
     bottom = plate.bottom - CAP_PAD_GAP - CAP_PAD
-    block = Block(device.name, cell, bottom)
+    block = Block(device, cell, bottom)
 
     # bottom plate: a metal5 tab on the left
     minus = device.nets["MINUS"]
@@ -588,11 +578,7 @@ def build(netlist_path):
     ports, devices = read_netlist(netlist_path, TOP)
     top = layout.create_cell(TOP)
 
-    blocks = []
-    for device in devices:
-        block = build_block(device)
-        block.model = device.model
-        blocks.append(block)
+    blocks = [build_block(device) for device in devices]
     channels = best_arrangement(blocks)
 
     for channel in channels:
