@@ -62,7 +62,10 @@ RISER_GAP = 2000
 
 # transistors
 GATE_LANE_GAP = 400
-TAP_GAP = 1000
+POLY_BAR = 440
+TAP_GAP = 400
+TAP_OVERHANG = 300
+BULK_LANE_GAP = 400
 SOURCE_GAP = 300
 SOURCE_BAR = 600
 DRAIN_INSET = 250
@@ -223,16 +226,15 @@ def place(parent, child, x, y):
 
 # transistor
 
-def tap(cell, model, x, height):
-    """Draw a tap as tall as the device at x, with vias at its foot; return its Activ and Metal1."""
+def tap(cell, model, x, y, width):
+    """Draw a tap strip at (x, y); return its Activ and Metal1 boxes."""
     if model == "pmos":
-        tap_cell = pcell("ntap1", w="1u", l=f"{height / 1000:g}u")
+        tap_cell = pcell("ntap1", w=f"{width / 1000:g}u", l="1u")
     else:
-        tap_cell = pcell("ptap1", w="0.78u", l=f"{height / 1000:g}u")
-    place(cell, tap_cell, x, 0)
-    activ = shapes_of(tap_cell, "Activ").bbox().moved(x, 0)
-    metal = shapes_of(tap_cell, "Metal1").bbox().moved(x, 0)
-    vias(cell, 1, metal.left, metal.bottom, metal.right, metal.bottom + TERMINAL_HEIGHT)
+        tap_cell = pcell("ptap1", w=f"{width / 1000:g}u", l="0.78u")
+    place(cell, tap_cell, x, y)
+    activ = shapes_of(tap_cell, "Activ").bbox().moved(x, y)
+    metal = shapes_of(tap_cell, "Metal1").bbox().moved(x, y)
     return activ, metal
 
 
@@ -273,7 +275,7 @@ def mos_block(device):
 
     # gate: poly bar with a contact per finger, metal1 bar, stub on the left
     poly_bottom = gates[0].top
-    rect(cell, "GatPoly", gates[0].left - 100, poly_bottom, gates[-1].right + 100, poly_bottom + 440)
+    rect(cell, "GatPoly", gates[0].left - 100, poly_bottom, gates[-1].right + 100, poly_bottom + POLY_BAR)
     for gate in gates:
         middle = snap(gate.center().x)
         rect(cell, "Cont", middle - 80, poly_bottom + 140, middle + 80, poly_bottom + 300)
@@ -307,19 +309,21 @@ def mos_block(device):
             rect(cell, "Metal2", x1, bottom, x2, -SOURCE_GAP)
         block.terminals.append(Terminal(net, x1, x2, 2))
 
-    # taps on both sides keep every part of the device within latch-up distance
-    tap_width = 1000 if model == "pmos" else 780
-    taps = []
-    for x in (gate_left - TAP_GAP - tap_width, max(right, activ.right) + TAP_GAP):
-        tap_activ, metal = tap(cell, model, x, height)
-        rect(cell, "Metal2", metal.left, bottom, metal.right, metal.bottom + TERMINAL_HEIGHT)
-        block.terminals.append(Terminal(nets["B"], metal.left, metal.right, 2))
-        taps.append(tap_activ)
+    # bulk: a tap along the far side keeps every finger within latch-up distance however wide
+    # the device is; it comes down on a stub right of the device
+    bulk_left = max(right, activ.right) + BULK_LANE_GAP
+    bulk_right = bulk_left + stub_width(nets["B"])
+    tap_left = gate_left
+    tap_right = bulk_right + TAP_OVERHANG
+    tap_activ, metal = tap(cell, model, tap_left, poly_bottom + POLY_BAR + TAP_GAP, tap_right - tap_left)
+    vias(cell, 1, bulk_left, metal.bottom, bulk_right, metal.top)
+    rect(cell, "Metal2", bulk_left, bottom, bulk_right, metal.top)
+    block.terminals.append(Terminal(nets["B"], bulk_left, bulk_right, 2))
 
-    # one well over the device and both taps
+    # one well over the device and its tap
     if model == "pmos":
-        well = mos.bbox()
-        rect(cell, "NWell", taps[0].left - WELL_MARGIN, well.bottom, taps[1].right + WELL_MARGIN, well.top)
+        well = mos.bbox() + tap_activ.enlarged(WELL_MARGIN, WELL_MARGIN)
+        rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
     return block
 
 
@@ -406,9 +410,6 @@ def build_block(device):
 
 # placement
 
-KIND = {"sg13_lv_nmos": 0, "sg13_lv_pmos": 0, "rppd": 1, "cap_cmim": 2}
-
-
 class Channel:
     def __init__(self, upper, upper_edge, lower, lower_edge, tracks):
         self.upper = upper
@@ -419,12 +420,11 @@ class Channel:
 
 
 def make_rows(blocks, limit):
-    """Fill rows left to right up to the width limit: transistors and resistors in netlist
-    order, then capacitors from the tallest down so that a row holds similar heights."""
-    ordered = sorted(blocks, key=lambda b: (KIND[b.model], -b.height() if KIND[b.model] == 2 else 0))
+    """Fill rows left to right up to the width limit, tallest blocks first, so that each row
+    holds blocks of similar height."""
     rows = [[]]
     used = 0
-    for block in ordered:
+    for block in sorted(blocks, key=lambda b: -b.height()):
         if rows[-1] and used + block.width() > limit:
             rows.append([])
             used = 0
@@ -481,23 +481,24 @@ def arrange(rows):
     return channels
 
 
-def area(channels):
+def size(channels):
     rows = [c.upper for c in channels] + [c.lower for c in channels if c.lower]
     risers = sum(stub_width(net) + LANE_GAP for net in shared_nets(channels))
     last = channels[-1]
     bottom = last.lower_edge - (row_height(last.lower) if last.lower else 0)
-    return (max(row_width(r) for r in rows) + risers + RISER_GAP) * -bottom
+    return max(row_width(r) for r in rows) + risers + RISER_GAP, -bottom
 
 
 def best_arrangement(blocks):
-    """Try row widths from the widest block to all blocks in one row, in 1 um steps;
-    keep the arrangement with the smallest cell."""
-    best = None
+    """Try row widths from the widest block to all blocks in one row, in 1 um steps. Keep the
+    smallest cell, among those no more than twice as long one way as the other if there are any."""
+    candidates = []
     for limit in range(max(b.width() for b in blocks), row_width(blocks) + 1000, 1000):
         channels = arrange(make_rows(blocks, limit))
-        if best is None or area(channels) < area(best):
-            best = channels
-    return best
+        width, height = size(channels)
+        lopsided = max(width, height) > 2 * min(width, height)
+        candidates.append((lopsided, width * height, limit, channels))
+    return min(candidates, key=lambda c: c[:3])[3]
 
 
 def place_row(top, row, edge, facing_down):
