@@ -171,6 +171,10 @@ def snap(value):
     return value // GRID * GRID
 
 
+def short_rank(net):
+    return SHORT_NETS.index(net) if net in SHORT_NETS else len(SHORT_NETS)
+
+
 def stub_width(net):
     return WIDE_STUB_WIDTH if net in WIDE_NETS else STUB_WIDTH
 
@@ -420,8 +424,8 @@ class Channel:
 
 
 def make_rows(blocks, limit):
-    """Fill rows left to right up to the width limit, tallest blocks first, so that each row
-    holds blocks of similar height."""
+    """Fill rows up to the width limit, tallest blocks first, so that each row holds blocks of
+    similar height; then move the blocks on short nets to the left end, next to the risers."""
     rows = [[]]
     used = 0
     for block in sorted(blocks, key=lambda b: -b.height()):
@@ -430,6 +434,8 @@ def make_rows(blocks, limit):
             used = 0
         rows[-1].append(block)
         used += block.width() + BLOCK_GAP
+    for row in rows:
+        row.sort(key=lambda b: min(short_rank(t.net) for t in b.terminals))
     return rows
 
 
@@ -544,8 +550,7 @@ def route_row(top, row, tracks):
 
 def route_risers(top, channels):
     """Join the tracks of a net in several channels by a metal2 riser left of all rows."""
-    shared = shared_nets(channels)
-    shared.sort(key=lambda net: (SHORT_NETS.index(net) if net in SHORT_NETS else len(SHORT_NETS), net))
+    shared = sorted(shared_nets(channels), key=lambda net: (short_rank(net), net))
     x = -RISER_GAP
     for net in shared:
         width = stub_width(net)
