@@ -126,11 +126,12 @@ class Track:
         self.x2 = None
 
 
-PINS = {
-    "sg13_lv_nmos": ("D", "G", "S", "B"),
-    "sg13_lv_pmos": ("D", "G", "S", "B"),
-    "rppd": ("1", "2", "bulk"),
-    "cap_cmim": ("PLUS", "MINUS"),
+# netlist model: PCell, nets in netlist order, parameters handed to the PCell as written
+MODELS = {
+    "sg13_lv_nmos": ("nmos", ("D", "G", "S", "B"), ("w", "l", "ng")),
+    "sg13_lv_pmos": ("pmos", ("D", "G", "S", "B"), ("w", "l", "ng")),
+    "rppd": ("rppd", ("1", "2", "bulk"), ("w", "l", "b", "ps")),
+    "cap_cmim": ("cmim", ("PLUS", "MINUS"), ("w", "l")),
 }
 
 
@@ -155,13 +156,16 @@ def read_netlist(path, cell_name):
         elif ports is not None and keyword.startswith("x"):
             words = [t for t in tokens if "=" not in t]
             params = dict(t.split("=", 1) for t in tokens if "=" in t)
-            model = words[-1]
-            if model not in PINS:
-                raise ValueError(f"{words[0]}: no layout for model {model}")
-            nets = dict(zip(PINS[model], words[1:-1]))
-            if len(words) - 2 != len(PINS[model]):
-                raise ValueError(f"{words[0]}: expected {len(PINS[model])} nets")
-            devices.append(Device(words[0], model, nets, params))
+            name, model = words[0], words[-1]
+            if model not in MODELS:
+                raise ValueError(f"{name}: no layout for model {model}")
+            _, pins, known = MODELS[model]
+            if len(words) - 2 != len(pins):
+                raise ValueError(f"{name}: expected {len(pins)} nets")
+            unknown = set(params) - set(known)
+            if unknown:
+                raise ValueError(f"{name}: cannot draw parameter {', '.join(sorted(unknown))}")
+            devices.append(Device(name, model, dict(zip(pins, words[1:-1])), params))
     if ports is None:
         raise ValueError(f"no subcircuit {cell_name} in {path}")
     return ports, devices
@@ -245,8 +249,8 @@ def tap(cell, model, x, y, width):
 def mos_block(device):
     nets = device.nets
     cell = layout.create_cell(device.name)
-    model = "pmos" if device.model == "sg13_lv_pmos" else "nmos"
-    mos = pcell(model, w=device.params["w"], l=device.params["l"], ng=device.params.get("ng", "1"))
+    model = MODELS[device.model][0]
+    mos = pcell(model, **device.params)
     place(cell, mos, 0, 0)
 
     activ = shapes_of(mos, "Activ").bbox()
@@ -335,8 +339,7 @@ def mos_block(device):
 
 def resistor_block(device):
     cell = layout.create_cell(device.name)
-    params = device.params
-    resistor = pcell("rppd", w=params["w"], l=params["l"], b=params.get("b", "0"))
+    resistor = pcell("rppd", **device.params)
     place(cell, resistor, 0, 0)
 
     body = shapes_of(resistor, "PolyRes").bbox()
@@ -368,13 +371,13 @@ def resistor_block(device):
 
 def cap_block(device):
     cell = layout.create_cell(device.name)
-    cap = pcell("cmim", w=device.params["w"], l=device.params["l"])
+    cap = pcell("cmim", **device.params)
     place(cell, cap, 0, 0)
 
     plate = shapes_of(cap, "Metal5").bbox()
     top_plate = shapes_of(cap, "TopMetal1").bbox()
-    if plate.left + 2 * CAP_TAB + 1000 > top_plate.right - CAP_TAB:
-        raise ValueError(f"{device.name}: too narrow for both plate connections")
+    if plate.left + CAP_TAB + CAP_PAD_GAP > top_plate.right - CAP_TAB:
+        raise ValueError(f"{device.name}: w={device.params['w']} leaves no room for both plate connections")
     bottom = plate.bottom - CAP_PAD_GAP - CAP_PAD
     block = Block(device, cell, bottom)
 
