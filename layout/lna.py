@@ -44,7 +44,7 @@ VIAS = {
 
 GRID = 5
 
-# stubs, tracks and channels
+# routing sizes
 STUB_WIDTH = 500
 WIDE_STUB_WIDTH = 1000
 TRACK_WIDTH = 500
@@ -55,14 +55,15 @@ TERMINAL_HEIGHT = 800
 LANE_GAP = 300
 STUB_PITCH = 5000
 
-# placement
+# placement gaps
 BLOCK_GAP = 1000
 ROW_GAP = 2500
 RISER_GAP = 2000
 
-# transistors
+# transistor block
 GATE_LANE_GAP = 400
 POLY_BAR = 440
+POLY_OVERHANG = 100
 TAP_GAP = 400
 TAP_OVERHANG = 300
 BULK_LANE_GAP = 400
@@ -72,7 +73,7 @@ DRAIN_INSET = 250
 DRAIN_PAD = 290
 WELL_MARGIN = 600
 
-# capacitors
+# capacitor block
 CAP_TAB = 2200
 CAP_PAD_GAP = 800
 CAP_PAD = 2900
@@ -95,11 +96,9 @@ class Terminal:
 
 
 class Block:
-    """A device with its taps and stubs, drawn facing down: every terminal ends on the bottom edge."""
+    """A device with its tap and stubs, drawn facing down: every terminal ends on the bottom edge."""
 
-    def __init__(self, device, cell, bottom):
-        self.name = device.name
-        self.model = device.model
+    def __init__(self, cell, bottom):
         self.cell = cell
         self.bottom = bottom
         self.terminals = []
@@ -235,7 +234,7 @@ def place(parent, child, x, y):
 # transistor
 
 def tap(cell, model, x, y, width):
-    """Draw a tap strip at (x, y); return its Activ and Metal1 boxes."""
+    # An ntap1 under 1 um across fails NBL.a, so the strip is drawn 1 um tall.
     if model == "pmos":
         tap_cell = pcell("ntap1", w=f"{width / 1000:g}u", l="1u")
     else:
@@ -265,7 +264,7 @@ def mos_block(device):
     sources = strips[0::2]
     drains = strips[1::2]
 
-    # stub lanes: drain and source alternate under the device
+    # stub lanes, drain and source alternating
     pairs = max(1, round(activ.width() / STUB_PITCH))
     lane_width = max(stub_width(nets["D"]), stub_width(nets["S"]))
     left = strips[0][0]
@@ -279,28 +278,33 @@ def mos_block(device):
         lanes.append((net, i % 2 == 0, snap(middle - half), snap(middle - half) + 2 * half))
 
     bottom = -SOURCE_GAP - SOURCE_BAR - TERMINAL_HEIGHT
-    block = Block(device, cell, bottom)
+    block = Block(cell, bottom)
 
-    # gate: poly bar with a contact per finger, metal1 bar, stub on the left
+    # gate bar and stub
     poly_bottom = gates[0].top
-    rect(cell, "GatPoly", gates[0].left - 100, poly_bottom, gates[-1].right + 100, poly_bottom + POLY_BAR)
+    poly_top = poly_bottom + POLY_BAR
+    poly_left = gates[0].left - POLY_OVERHANG
+    poly_right = gates[-1].right + POLY_OVERHANG
+    rect(cell, "GatPoly", poly_left, poly_bottom, poly_right, poly_top)
+    contact_y = (poly_bottom + poly_top) // 2
     for gate in gates:
         middle = snap(gate.center().x)
-        rect(cell, "Cont", middle - 80, poly_bottom + 140, middle + 80, poly_bottom + 300)
+        rect(cell, "Cont", middle - 80, contact_y - 80, middle + 80, contact_y + 80)
     gate_right = activ.left - GATE_LANE_GAP
     gate_left = gate_right - stub_width(nets["G"])
-    rect(cell, "Metal1", gate_left, poly_bottom + 70, gates[-1].right + 100, poly_bottom + 370)
-    vias(cell, 1, gate_left, poly_bottom + 70, gate_right, poly_bottom + 370)
-    rect(cell, "Metal2", gate_left, bottom, gate_right, poly_bottom + 370)
+    rect(cell, "Metal1", gate_left, poly_bottom + 70, poly_right, poly_top - 70)
+    vias(cell, 1, gate_left, poly_bottom + 70, gate_right, poly_top - 70)
+    rect(cell, "Metal2", gate_left, bottom, gate_right, poly_top - 70)
     block.terminals.append(Terminal(nets["G"], gate_left, gate_right, 2))
 
-    # source: strips extended down to a metal1 bar
+    # source bar
     for x1, x2 in sources:
         rect(cell, "Metal1", x1, -SOURCE_GAP, x2, 0)
     bar_bottom = -SOURCE_GAP - SOURCE_BAR
     rect(cell, "Metal1", left, bar_bottom, right, -SOURCE_GAP)
 
-    # drain: vias on widened strips into a metal2 strap over the channel
+    # drain strap
+    # The PCell's strips are too narrow for a Via1: widen them under the strap.
     for x1, x2 in drains:
         middle = (x1 + x2) // 2
         pad = (middle - DRAIN_PAD // 2, DRAIN_INSET, middle + DRAIN_PAD // 2, height - DRAIN_INSET)
@@ -317,8 +321,9 @@ def mos_block(device):
             rect(cell, "Metal2", x1, bottom, x2, -SOURCE_GAP)
         block.terminals.append(Terminal(net, x1, x2, 2))
 
-    # bulk: a tap along the far side keeps every finger within latch-up distance however wide
-    # the device is; it comes down on a stub right of the device
+    # bulk tap and stub
+    # The tap runs along the far side so that every finger stays within latch-up distance
+    # however wide the device is.
     bulk_left = max(right, activ.right) + BULK_LANE_GAP
     bulk_right = bulk_left + stub_width(nets["B"])
     tap_left = gate_left
@@ -328,7 +333,7 @@ def mos_block(device):
     rect(cell, "Metal2", bulk_left, bottom, bulk_right, metal.top)
     block.terminals.append(Terminal(nets["B"], bulk_left, bulk_right, 2))
 
-    # one well over the device and its tap
+    # one well over device and tap
     if model == "pmos":
         well = mos.bbox() + tap_activ.enlarged(WELL_MARGIN, WELL_MARGIN)
         rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
@@ -349,7 +354,7 @@ def resistor_block(device):
     bottom = min(p.bottom for p in pads) - TERMINAL_HEIGHT
     lane = resistor.bbox().right + LANE_GAP
 
-    block = Block(device, cell, bottom)
+    block = Block(cell, bottom)
     for pad, net in zip(pads, (device.nets["1"], device.nets["2"])):
         width = min(stub_width(net), pad.width())
         vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top)
@@ -358,7 +363,7 @@ def resistor_block(device):
             x1 = snap(pad.center().x - width // 2)
             rect(cell, "Metal2", x1, bottom, x1 + width, pad.top)
         else:
-            # the far contact runs over to a lane beside the body, then down
+            # far contact: over to a lane beside the body, then down
             x1 = lane
             lane += width + LANE_GAP
             rect(cell, "Metal2", pad.left, pad.bottom, x1 + width, pad.top)
@@ -379,17 +384,17 @@ def cap_block(device):
     if plate.left + CAP_TAB + CAP_PAD_GAP > top_plate.right - CAP_TAB:
         raise ValueError(f"{device.name}: w={device.params['w']} leaves no room for both plate connections")
     bottom = plate.bottom - CAP_PAD_GAP - CAP_PAD
-    block = Block(device, cell, bottom)
+    block = Block(cell, bottom)
 
-    # bottom plate: a metal5 tab on the left
+    # bottom plate tab
     minus = device.nets["MINUS"]
     rect(cell, "Metal5", plate.left, bottom, plate.left + CAP_TAB, plate.bottom)
     middle = plate.left + CAP_TAB // 2
     half = stub_width(minus) // 2
     block.terminals.append(Terminal(minus, middle - half, middle + half, 5))
 
-    # top plate: a TopMetal1 strap from inside its right edge down to a metal5 pad below the
-    # plate; the TopVia1 sit above the terminal, clear of the vias the router stacks there
+    # top plate strap
+    # The TopVia1 sit above the terminal, clear of the vias that the router stacks on it.
     plus = device.nets["PLUS"]
     pad_right = top_plate.right
     pad_left = pad_right - CAP_TAB
@@ -533,6 +538,8 @@ def world_terminals(block):
 
 
 def route_row(top, row, tracks):
+    # Rows above a channel come down on Metal2 and rows below come up on Metal4, so stubs
+    # from the two sides never meet whatever their x.
     for block in row:
         for terminal, x1, x2, edge in world_terminals(block):
             track = tracks[terminal.net]
@@ -604,6 +611,7 @@ def build(netlist_path):
     box = top.bbox()
     top.transform(db.Trans(-box.left, -box.bottom))
     return top
+
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
