@@ -53,6 +53,7 @@ TRACK_GAP = 400
 CHANNEL_MARGIN = 800
 TERMINAL_HEIGHT = 800
 LANE_GAP = 300
+SHORT_NET_GAP = 1500
 STUB_PITCH = 5000
 
 # placement gaps
@@ -176,6 +177,12 @@ def snap(value):
 
 def short_rank(net):
     return SHORT_NETS.index(net) if net in SHORT_NETS else len(SHORT_NETS)
+
+
+def riser_gap(net):
+    # Risers run side by side for most of the cell's height. A short net keeps a wider gap to
+    # its neighbour, mainly to keep RFIN off X, whose coupling the input stage multiplies.
+    return SHORT_NET_GAP if net in SHORT_NETS else LANE_GAP
 
 
 def stub_width(net):
@@ -497,7 +504,7 @@ def arrange(rows):
 
 def size(channels):
     rows = [c.upper for c in channels] + [c.lower for c in channels if c.lower]
-    risers = sum(stub_width(net) + LANE_GAP for net in shared_nets(channels))
+    risers = sum(stub_width(net) + riser_gap(net) for net in shared_nets(channels))
     last = channels[-1]
     bottom = last.lower_edge - (row_height(last.lower) if last.lower else 0)
     return max(row_width(r) for r in rows) + risers + RISER_GAP, -bottom
@@ -565,7 +572,7 @@ def route_risers(top, channels):
     for net in shared:
         width = stub_width(net)
         x1, x2 = x - width, x
-        x = x1 - LANE_GAP
+        x = x1 - riser_gap(net)
         tracks = [c.tracks[net] for c in channels if net in c.tracks]
         rect(top, "Metal2", x1, min(t.y1 for t in tracks), x2, max(t.y2 for t in tracks))
         for track in tracks:
