@@ -3,87 +3,61 @@ XDUT VDD 0 RFIN OUTP OUTN IBIAS IBLEED lna
 VDD VDD 0 {vdd}
 IBIAS VDD IBIAS 200u
 IBLEED IBLEED 0 160u
-
 RS RFIN_S 0 50
 CB RFIN_S RFIN 100p
 CP OUTP 0 100f
 CN OUTN 0 100f
 
 .control
-
 alter @ibleed[dc] = 160e-6
 op
 let v_ibleed_ln = v(ibleed)
 let bleed_ratio_ln = @n.xdut.xm4.nsg13_lv_pmos[ids] / (24.0 * 160e-6)
 print v_ibleed_ln bleed_ratio_ln
-
 let margin_m1_ln = @n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss]
 print margin_m1_ln
-
 let margin_m4_ln = @n.xdut.xm4.nsg13_lv_pmos[vds] - @n.xdut.xm4.nsg13_lv_pmos[vdss]
 print margin_m4_ln
-
 let margin_m4r_ln = @n.xdut.xm4r.nsg13_lv_pmos[vds] - @n.xdut.xm4r.nsg13_lv_pmos[vdss]
 print margin_m4r_ln
-
 let margin_m2_ln = @n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss]
 print margin_m2_ln
-
 let margin_m5_ln = @n.xdut.xm5.nsg13_lv_nmos[vds] - @n.xdut.xm5.nsg13_lv_nmos[vdss]
 print margin_m5_ln
-
 let margin_m6_ln = @n.xdut.xm6.nsg13_lv_nmos[vds] - @n.xdut.xm6.nsg13_lv_nmos[vdss]
 print margin_m6_ln
-
 let margin_m7_ln = @n.xdut.xm7.nsg13_lv_nmos[vds] - @n.xdut.xm7.nsg13_lv_nmos[vdss]
 print margin_m7_ln
-
 let margin_mtc_ln = @n.xdut.xmtc.nsg13_lv_nmos[vds] - @n.xdut.xmtc.nsg13_lv_nmos[vdss]
 print margin_mtc_ln
-
 let margin_mt_ln = @n.xdut.xmt.nsg13_lv_nmos[vds] - @n.xdut.xmt.nsg13_lv_nmos[vdss]
 print margin_mt_ln
-
 let margin_mb_ln = @n.xdut.xmb.nsg13_lv_nmos[vds] - @n.xdut.xmb.nsg13_lv_nmos[vdss]
 print margin_mb_ln
-
-
 alter @ibleed[dc] = 5e-6
 op
 let v_ibleed_lp = v(ibleed)
 let bleed_ratio_lp = @n.xdut.xm4.nsg13_lv_pmos[ids] / (24.0 * 5e-6)
 print v_ibleed_lp bleed_ratio_lp
-
 let margin_m1_lp = @n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss]
 print margin_m1_lp
-
 let margin_m4_lp = @n.xdut.xm4.nsg13_lv_pmos[vds] - @n.xdut.xm4.nsg13_lv_pmos[vdss]
 print margin_m4_lp
-
 let margin_m4r_lp = @n.xdut.xm4r.nsg13_lv_pmos[vds] - @n.xdut.xm4r.nsg13_lv_pmos[vdss]
 print margin_m4r_lp
-
 let margin_m2_lp = @n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss]
 print margin_m2_lp
-
 let margin_m5_lp = @n.xdut.xm5.nsg13_lv_nmos[vds] - @n.xdut.xm5.nsg13_lv_nmos[vdss]
 print margin_m5_lp
-
 let margin_m6_lp = @n.xdut.xm6.nsg13_lv_nmos[vds] - @n.xdut.xm6.nsg13_lv_nmos[vdss]
 print margin_m6_lp
-
 let margin_m7_lp = @n.xdut.xm7.nsg13_lv_nmos[vds] - @n.xdut.xm7.nsg13_lv_nmos[vdss]
 print margin_m7_lp
-
 let margin_mtc_lp = @n.xdut.xmtc.nsg13_lv_nmos[vds] - @n.xdut.xmtc.nsg13_lv_nmos[vdss]
 print margin_mtc_lp
-
 let margin_mt_lp = @n.xdut.xmt.nsg13_lv_nmos[vds] - @n.xdut.xmt.nsg13_lv_nmos[vdss]
 print margin_mt_lp
-
 let margin_mb_lp = @n.xdut.xmb.nsg13_lv_nmos[vds] - @n.xdut.xmb.nsg13_lv_nmos[vdss]
 print margin_mb_lp
-
-
 .endc
 .end

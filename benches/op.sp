@@ -3,7 +3,6 @@ XDUT VDD 0 RFIN OUTP OUTN IBIAS IBLEED lna
 VDD VDD 0 {vdd}
 IBIAS VDD IBIAS 200u
 IBLEED IBLEED 0 160u
-
 RS RFIN_S 0 50
 CB RFIN_S RFIN 100p
 CP OUTP 0 100f

@@ -3,7 +3,6 @@ XDUT VDD 0 RFIN OUTP OUTN IBIAS IBLEED lna
 VDD VDD 0 {vdd}
 IBIAS VDD IBIAS 200u
 IBLEED IBLEED 0 160u
-
 V1 PORT1 0 dc 0 ac 1 portnum 1 z0 50
 CB PORT1 RFIN 100p
 CP OUTP 0 100f

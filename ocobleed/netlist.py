@@ -15,6 +15,10 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DEVICES = (*MOS, "rppd", "cap_cmim")
 PINS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
 
+# The device tables are built at these widths and the layout draws the same fingers, because the kit's thin-oxide
+# models change strongly with the width of one finger.
+FINGER_WIDTH_UM = {"sg13_lv_nmos": 5.0, "sg13_lv_pmos": 5.0}
+
 
 class NetlistError(ValueError):
     pass
@@ -65,8 +69,9 @@ def _mosfet(design, name, model):
         raise NetlistError(f"device {name}: fingers = {fingers} is not a whole number")
     length = _number(design, name, "l_um")
     finger = design["finger_width_um"].get(model)
-    if finger is None:
-        raise NetlistError(f"no fixed finger width is set for {model}")
+    if finger != FINGER_WIDTH_UM[model]:
+        raise NetlistError(f"the design's finger width of {model} is {finger} um; the fixed finger width is {FINGER_WIDTH_UM[model]:g} um")
+    finger = FINGER_WIDTH_UM[model]
     return f"{model} w={microns(finger * fingers)} l={microns(length)} ng={int(fingers)}"
 
 
@@ -83,7 +88,8 @@ def _passive(design, name, model):
 def render(design, template=None, **extra):
     check_kit(design["kit"])
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    environment.filters["number"] = lambda value: f"{value:.6g}"
     values = {"cell": design["cell"], "ports": design["ports"], "bias": design["bias"], "template": template or design["template"],
               "design_file": design["path"].name, "generator": "ocobleed/netlist.py",
               "nmos": lambda name: _mosfet(design, name, "sg13_lv_nmos"),
@@ -115,7 +121,7 @@ def instances(text):
 
 
 def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
     if not match:
         raise NetlistError(f"{text!r} is not a number")
     scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3, "meg": 1e6}
@@ -125,24 +131,43 @@ def value(text):
     return float(match[1]) * scale[unit]
 
 
+def _size(name, model, parameters, key):
+    if key not in parameters:
+        raise NetlistError(f"instance {name} ({model}) has no {key}")
+    try:
+        number = value(parameters[key])
+    except NetlistError as error:
+        raise NetlistError(f"instance {name} ({model}): {key}: {error}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise NetlistError(f"instance {name} ({model}): {key} = {parameters[key]} is not a positive number")
+    return number
+
+
 def check(text, design):
-    """Refuses a netlist with a device outside the four allowed, a wrong pin count, or a finger width other than the fixed one."""
+    """Refuses a netlist with a device outside the four allowed, a wrong pin count, a size that is not a positive
+    number, or a finger width other than the fixed one."""
     found = instances(text)
     if not found:
         raise NetlistError("the netlist has no instances")
+    for model, fixed in FINGER_WIDTH_UM.items():
+        if design.get("finger_width_um", {}).get(model) != fixed:
+            raise NetlistError(f"the design's finger width of {model} is {design.get('finger_width_um', {}).get(model)} um; "
+                               f"the fixed finger width is {fixed:g} um")
     for name, nets, model, parameters in found:
         if model not in DEVICES:
             raise NetlistError(f"instance {name} uses {model!r}; only {', '.join(DEVICES)} are allowed")
         if len(nets) != PINS[model]:
             raise NetlistError(f"instance {name} ({model}) has {len(nets)} nets where {PINS[model]} are needed")
-        for key in ("w", "l") + (("ng",) if model in MOS else ()):
-            if key not in parameters:
-                raise NetlistError(f"instance {name} ({model}) has no {key}")
+        width = _size(name, model, parameters, "w")
+        _size(name, model, parameters, "l")
         if model in MOS:
-            finger = value(parameters["w"]) / float(parameters["ng"]) * 1e6
-            fixed = design["finger_width_um"][model]
-            if abs(finger - fixed) > 1e-6:
-                raise NetlistError(f"instance {name} ({model}) has fingers of {finger:g} um; the fixed finger width is {fixed:g} um")
+            fingers = _size(name, model, parameters, "ng")
+            if fingers != int(fingers):
+                raise NetlistError(f"instance {name} ({model}): ng = {parameters['ng']} is not a whole number")
+            finger = width / fingers * 1e6
+            if abs(finger - FINGER_WIDTH_UM[model]) > 1e-6:
+                raise NetlistError(f"instance {name} ({model}) has fingers of {finger:g} um; "
+                                   f"the fixed finger width is {FINGER_WIDTH_UM[model]:g} um")
     return found
 
 
@@ -158,8 +183,9 @@ BENCHES = ("op", "ac", "sp", "noise", "stability", "devices")
 
 BANDS = {"l1_hz": 1575.42e6, "l2_hz": 1227.6e6, "low_hz": 100e6}
 
-# Early and late windows have equal lengths and each is measured after a quadratic fit is taken out, so that a
-# response that only settles gives a ratio below one. Ringing under floor times the whole swing counts as none,
+# Early and late windows have equal lengths and each is measured after its least-squares quadratic is taken out, so
+# that a response that only settles gives a ratio below one. The value at a window's start is taken out first,
+# because the integrals are trapezoids and their error on a large DC level would read as ringing. Ringing under floor times the whole swing counts as none,
 # because a window with no ringing at all would otherwise give a ratio near one. The coarse run spans microseconds
 # for the loop through the self-bias network, the fine one the RF loop.
 STABILITY = {

@@ -1,0 +1,76 @@
+Review findings
+===============
+
+This table holds the findings of the two reviews of the LNA plan, each with its failing case, its severity, the fix taken in the plan or in the first cut, and the test or run that covers it. Findings R1 to R10 come from the review held before design work. Findings S1 and S2 come from a second reading of the plan and the specification. Where a covering test is named, it is in ``tests/`` and runs with ``make test``. Where a run is named, it is ``signoff run signoff/lna.toml`` in CI or ``python -m ocobleed run --corner NAME``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - R1
+     - IBLEED fed from VDD into the PMOS mirror diode drives the pin above VDD and turns the bleed off, so a low-noise bench measures the low-power circuit, and the reference current returns through the n-well and is missing from IDD.
+     - high
+     - Every bench sinks IBLEED from the pin to VSS, so its current passes through the bench's VDD source.
+     - The devices bench prints V(IBLEED) and the bleed current over N times IBLEED in both modes. ``tests/test_bleed.py`` holds the mirror to 0.8 to 1.25 times N times IBLEED with the pin at least 0.2 V below VDD, and fails a copy of the bench whose IBLEED source is reversed.
+   * - R2
+     - A plain NMOS tail gives 0.7 dB to 2 dB and over 5 degrees of imbalance at L1 before mismatch, and a common-mode gate voltage taken from the tail's own diode puts the tail in triode.
+     - high
+     - The first cut has a cascoded tail whose cascode gate comes from a resistor divider between VDD and the mirror diode, with a 2 pF capacitor to VSS. The pair's gates are biased from VDD through about 20 kohm, not from a replica. A replica of the pair stacked on the mirror diode puts V(IBIAS) two gate-source voltages above VSS, which leaves an IBIAS reference source no headroom at 1.08 V, and the cascode needs the tail node as high as VDD allows. At the slow corner the tail devices keep less than the required 0.1 V of saturation margin on the schematic. gm7 times the tail impedance is not yet computed by the tool. Both are left to the sizing tool.
+     - The ac bench prints imbalance and phase error at 100 MHz, L2 and L1. The devices bench prints the tail's VDS minus VDSAT. The four balance rows run 40 samples at tt, slow and fast in ``signoff run``.
+   * - R3
+     - The plan's noise budget counted the converter as 0.1, where outside the loop it refers to the source through Av/2 and gives about 0.3, and M4's term was under-counted.
+     - high
+     - The plan's budget was re-done. The converter's share is to be modelled beside eq. (4) by the equation engine, which is not yet built.
+     - The nf rows in ``signoff run``. The model comparison is open as ``ocobleed:proof:prediction``.
+   * - R4
+     - A source resistor whose dtemp is an expression of temper becomes a noiseless B-source in ngspice without a warning, so the 290 K noise figure silently breaks.
+     - high
+     - The noise bench writes ``dtemp={t0_dtemp}``, a corner parameter of the specification, and prints the source's own output noise against 4k 290 K 50 ohm times the gain squared.
+     - ``tests/test_noise_source.py`` holds that figure within 0.1 dB at tt and slow, and fails a copy of the bench whose source has a dtemp written as an expression of temper.
+   * - R5
+     - The kit's thin-oxide models collapse on wide single fingers, so sizes from tables swept only in VGS, VDS and L are not reproduced by the written netlist.
+     - high
+     - Each device type has one fixed finger width of 5 um. The writer sets ng so that w/ng equals it and refuses any other, and the layout draws the same fingers.
+     - ``tests/test_fingers.py`` compares the drain current of written instances at two widths and finger counts with a fresh single-device operating point within 5%, and shows that one wide finger differs by more. ``tests/test_netlist.py`` covers the refusal.
+   * - R6
+     - The balance rows had samples but no corners, so they ran at tt only, while the tail's term grows at the slow corner.
+     - high
+     - The locked limits name tt, slow and fast for the four balance rows, with 40 samples at each.
+     - ``signoff run``, whose report.json lists the balance figures at the three corners.
+   * - R7
+     - The planted quarter-width bleed fault and a 20% wide pair transistor cannot move their rows far enough to be caught.
+     - high
+     - Every fault is to be simulated on the schematic at the three corners with its predicted shift against the margin. The faults are not yet planted.
+     - Open as ``lna:faults:*`` and the ``ocobleed:faults`` rows.
+   * - R8
+     - A bleed PMOS of 80 um by 0.3 um leaves the slow corner in triode, stage gain falls, the follower's current falls with its gate on VDD, and S11 spreads to -9.65 dB at the slow corner.
+     - medium
+     - The first cut's bleed PMOS is 240 um by 0.2 um in 48 fingers. The follower is biased by the mirror sink M5.
+     - The devices bench prints VDS minus VDSAT of every transistor, and ``python -m ocobleed run --corner slow`` names the least. S11 at slow and fast is a row of ``signoff run`` on the extracted netlist. The crossings are open as ``ocobleed:corners:crossings``.
+   * - R9
+     - At the fast corner the low-power current nears 4 mA, because the load current and a resistor-biased follower rise with VDD and with low rppd.
+     - medium
+     - The follower is on a mirror sink and the converter's tail is 1.6 mA in both modes.
+     - The idd_lp row at every corner in ``signoff run``.
+   * - R10
+     - Keeping S11 below -10 dB down to 50 MHz needs CF of 10 pF to 15 pF, so the wideband S11 and area stretch rows cannot both be met.
+     - low
+     - None in the first cut. Both are stretch rows, which gate nothing.
+     - The stretch rows s11_wide and area in ``signoff run``.
+   * - S1
+     - With RFIN open, the loop through the self-bias low-pass and the loop through the follower's high-pass can oscillate together at a few megahertz. Windows of some 20 ns, natural for gigahertz ringing, see a decaying response and pass.
+     - high
+     - The stability bench runs 6 us per case. Its gigahertz windows are 5 ns long and its megahertz windows 0.9 us long, each measured after a quadratic fit is taken out, so that a response that only settles gives a ratio below one. The check of the combined loop's poles is to be part of the sizing tool, which is not yet built.
+     - ``tests/test_slow_loop.py`` runs the stability bench on the reviewer's component values and finds the largest ringing in a megahertz window. The pole check is open as ``ocobleed:sizing:lna``.
+   * - S2
+     - The plan's low-power budget lowers the converter's tail, which only IBIAS can set, while the ports say that IBLEED alone selects the mode. A user who lowers only IBLEED exceeds 4 mA at the fast corner.
+     - high
+     - Every bench uses one IBIAS value in both modes and changes only IBLEED. One tail current is sized for both modes.
+     - ``tests/test_modes.py`` checks the written benches. The idd_lp row at every corner in ``signoff run``.
+
+One finding of the first review was not taken. It held that the balance rows judge the mean and the spread apart. signoff's 3sigma statistic holds both the mean minus and the mean plus three sigma against both bounds, so no fix was needed.

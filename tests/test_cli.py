@@ -1,0 +1,45 @@
+import math
+
+import pytest
+
+from ocobleed import cli
+
+
+@pytest.mark.parametrize("value, verdict", [(13.999, "missed"), (14.0, "met"), (14.001, "met")])
+def test_verdict_at_a_minimum(value, verdict):
+    assert cli.verdict(value, {"min": 14}) == verdict
+
+
+@pytest.mark.parametrize("value, verdict", [(-0.501, "missed"), (-0.499, "met"), (0.499, "met"), (0.501, "missed")])
+def test_verdict_between_two_limits(value, verdict):
+    assert cli.verdict(value, {"min": -0.5, "max": 0.5}) == verdict
+
+
+def test_verdict_of_a_nan_is_missed():
+    assert cli.verdict(math.nan, {"max": 0.5}) == "missed"
+
+
+@pytest.mark.parametrize("margins", [{"margin_m1_ln": 0.31, "margin_m6_ln": 0.12},
+                                     {"margin_m6_ln": 0.12, "margin_m1_ln": 0.31}])
+def test_table_names_the_least_margin(corners, margins):
+    text = cli.table({"devices": margins}, corners["tt"])
+    assert "least VDS - VDSAT: 0.120 V (m6_ln)" in text
+
+
+def test_table_says_what_was_not_run(corners):
+    text = cli.table({}, corners["tt"])
+    assert "gain_l1        ac.gain_ln_l1_db" in text
+    assert "not run here" in text.split("gain_l1", 1)[1].splitlines()[0]
+
+
+def test_own_checks_fail_without_figures(corners):
+    found = cli.own_checks({}, corners["tt"])
+    assert len(found) == 3
+    assert all("FAILS" in line for line in found)
+
+
+def test_own_checks_pass_on_good_figures(corners):
+    results = {"devices": {"bleed_ratio_ln": 1.0, "v_ibleed_ln": 0.52, "bleed_ratio_lp": 1.1, "v_ibleed_lp": 0.8},
+               "noise": {"source_check_l1_db": 0.0, "source_check_l2_db": -0.01}}
+    found = cli.own_checks(results, corners["tt"])
+    assert not [line for line in found if "FAILS" in line]
