@@ -1,9 +1,10 @@
-* devices: bleed mirror and saturation margin of every transistor of the lna, on the schematic only
+* devices: bleed mirror, saturation margins and noise shares of the devices of the lna, on the schematic only
 XDUT VDD 0 RFIN OUTP OUTN IBIAS IBLEED lna
 VDD VDD 0 {vdd}
 IBIAS VDD IBIAS 200u
 IBLEED IBLEED 0 160u
-RS RFIN_S 0 50
+V1 SOURCE 0 dc 0 ac 1
+RS SOURCE RFIN_S 50 dtemp={t0_dtemp}
 CB RFIN_S RFIN 100p
 CP OUTP 0 100f
 CN OUTN 0 100f
@@ -59,5 +60,51 @@ let margin_mt_lp = @n.xdut.xmt.nsg13_lv_nmos[vds] - @n.xdut.xmt.nsg13_lv_nmos[vd
 print margin_mt_lp
 let margin_mb_lp = @n.xdut.xmb.nsg13_lv_nmos[vds] - @n.xdut.xmb.nsg13_lv_nmos[vdss]
 print margin_mb_lp
+
+* share of each device in F - 1 at L1, low-noise mode
+alter @ibleed[dc] = 160e-6
+noise v(outp, outn) v1 lin 1 1575420000.0 1575420000.0 1
+let share_m1_l1 = onoise_n.xdut.xm1.nsg13_lv_nmos^2 / onoise_rs^2
+print share_m1_l1
+let share_r1_l1 = onoise_n.xdut.xr1.nr1^2 / onoise_rs^2
+print share_r1_l1
+let share_m4_l1 = onoise_n.xdut.xm4.nsg13_lv_pmos^2 / onoise_rs^2
+print share_m4_l1
+let share_m4r_l1 = onoise_n.xdut.xm4r.nsg13_lv_pmos^2 / onoise_rs^2
+print share_m4r_l1
+let share_rb4_l1 = onoise_n.xdut.xrb4.nr1^2 / onoise_rs^2
+print share_rb4_l1
+let share_m2_l1 = onoise_n.xdut.xm2.nsg13_lv_nmos^2 / onoise_rs^2
+print share_m2_l1
+let share_rg2_l1 = onoise_n.xdut.xrg2.nr1^2 / onoise_rs^2
+print share_rg2_l1
+let share_m5_l1 = onoise_n.xdut.xm5.nsg13_lv_nmos^2 / onoise_rs^2
+print share_m5_l1
+let share_rd1_l1 = onoise_n.xdut.xrd1.nr1^2 / onoise_rs^2
+print share_rd1_l1
+let share_rd2_l1 = onoise_n.xdut.xrd2.nr1^2 / onoise_rs^2
+print share_rd2_l1
+let share_rb6_l1 = onoise_n.xdut.xrb6.nr1^2 / onoise_rs^2
+print share_rb6_l1
+let share_rb7_l1 = onoise_n.xdut.xrb7.nr1^2 / onoise_rs^2
+print share_rb7_l1
+let share_m6_l1 = onoise_n.xdut.xm6.nsg13_lv_nmos^2 / onoise_rs^2
+print share_m6_l1
+let share_m7_l1 = onoise_n.xdut.xm7.nsg13_lv_nmos^2 / onoise_rs^2
+print share_m7_l1
+let share_rl6_l1 = onoise_n.xdut.xrl6.nr1^2 / onoise_rs^2
+print share_rl6_l1
+let share_rl7_l1 = onoise_n.xdut.xrl7.nr1^2 / onoise_rs^2
+print share_rl7_l1
+let share_mtc_l1 = onoise_n.xdut.xmtc.nsg13_lv_nmos^2 / onoise_rs^2
+print share_mtc_l1
+let share_mt_l1 = onoise_n.xdut.xmt.nsg13_lv_nmos^2 / onoise_rs^2
+print share_mt_l1
+let share_mb_l1 = onoise_n.xdut.xmb.nsg13_lv_nmos^2 / onoise_rs^2
+print share_mb_l1
+let share_rc1_l1 = onoise_n.xdut.xrc1.nr1^2 / onoise_rs^2
+print share_rc1_l1
+let share_rc2_l1 = onoise_n.xdut.xrc2.nr1^2 / onoise_rs^2
+print share_rc2_l1
 .endc
 .end

@@ -68,8 +68,8 @@ Every bench is a plain ngspice deck that instantiates the cell by name, feeds it
      - operating point in both modes
      - idd_ln_ma, idd_lp_ma, V(IBLEED), V(X), V(RFIN), V(IBIAS) and the outputs' DC level
    * - devices
-     - operating point in both modes, on the schematic only
-     - bleed current over N times IBLEED, VDS minus VDSAT of every transistor
+     - operating point in both modes and noise at L1, on the schematic only
+     - bleed current over N times IBLEED, VDS minus VDSAT of every transistor, each device's share of F - 1
    * - ac
      - one frequency at a time at 100 MHz, L2 and L1, in both modes
      - gain in both modes, imbalance and phase error in the low-noise mode

@@ -54,6 +54,10 @@ def table(results, corner):
     if margins:
         least = min(margins, key=margins.get)
         lines += ["", f"least VDS - VDSAT: {margins[least]:.3f} V ({least.removeprefix('margin_')})"]
+    shares = {name.removeprefix("share_").removesuffix("_l1"): value for name, value in devices.items() if name.startswith("share_")}
+    if shares:
+        largest = sorted(shares, key=shares.get, reverse=True)[:6]
+        lines.append("largest shares of F - 1 at L1: " + ", ".join(f"{name} {shares[name]:.3f}" for name in largest))
     lines += ["", *own_checks(results, corner)]
     return "\n".join(lines)
 

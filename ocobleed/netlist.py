@@ -205,10 +205,17 @@ def mosfets(text):
     return [(name[1:].lower(), model) for name, _, model, _ in instances(text) if model in MOS]
 
 
+def noisy(text):
+    """(name, ngspice noise vector) of every device of the cell that makes noise, as instantiated by XDUT."""
+    vectors = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos", "rppd": "nr1"}
+    return [(name[1:].lower(), f"onoise_n.xdut.{name.lower()}.{vectors[model]}") for name, _, model, _ in instances(text)
+            if model in vectors]
+
+
 def write_benches(design, folder, names=BENCHES):
     cell = render(design)
     fingers = {name.lower(): int(parameters["ng"]) for name, _, _, parameters in instances(cell) if "ng" in parameters}
-    extra = dict(BANDS, **STABILITY, mosfets=mosfets(cell), bleed_ratio=fingers["xm4"] / fingers["xm4r"])
+    extra = dict(BANDS, **STABILITY, mosfets=mosfets(cell), noisy=noisy(cell), bleed_ratio=fingers["xm4"] / fingers["xm4r"])
     paths = []
     for name in names:
         text = render(design, f"benches/{name}.sp.j2", **extra)

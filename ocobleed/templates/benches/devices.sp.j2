@@ -1,6 +1,7 @@
-* devices: bleed mirror and saturation margin of every transistor of the {{ cell }}, on the schematic only
+* devices: bleed mirror, saturation margins and noise shares of the devices of the {{ cell }}, on the schematic only
 {% include "benches/_dut.j2" %}
-RS RFIN_S 0 50
+V1 SOURCE 0 dc 0 ac 1
+RS SOURCE RFIN_S 50 dtemp={t0_dtemp}
 CB RFIN_S RFIN 100p
 CP OUTP 0 100f
 CN OUTN 0 100f
@@ -16,6 +17,14 @@ print v_ibleed_{{ mode }} bleed_ratio_{{ mode }}
 let margin_{{ name }}_{{ mode }} = @n.xdut.x{{ name }}.n{{ model }}[vds] - @n.xdut.x{{ name }}.n{{ model }}[vdss]
 print margin_{{ name }}_{{ mode }}
 {% endfor %}
+{% endfor %}
+
+* share of each device in F - 1 at L1, low-noise mode
+alter @ibleed[dc] = {{ bias.ibleed_ln_ua }}e-6
+noise v(outp, outn) v1 lin 1 {{ l1_hz }} {{ l1_hz }} 1
+{% for name, vector in noisy %}
+let share_{{ name }}_l1 = {{ vector }}^2 / onoise_rs^2
+print share_{{ name }}_l1
 {% endfor %}
 .endc
 .end
