@@ -150,7 +150,9 @@ def test_design_file_without_a_key_fails(tmp_path, key, pattern, replacement):
 
 def test_garbled_design_file_fails(tmp_path):
     path = tmp_path / "lna.toml"
-    path.write_text((netlist.DESIGNS / "lna.toml").read_text().replace("fingers = 44", "fingers = = 44"))
+    text, count = re.subn(r"fingers = (\d+)", r"fingers = = \1", (netlist.DESIGNS / "lna.toml").read_text(), count=1)
+    assert count
+    path.write_text(text)
     with pytest.raises(netlist.NetlistError, match="is not valid TOML"):
         netlist.load_design(path)
 

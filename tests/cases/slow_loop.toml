@@ -18,7 +18,7 @@ ibleed_lp_ua = 5
 # stage 1
 
 [device.M1]
-fingers = 44
+fingers = 52
 l_um = 0.18
 
 [device.R1]
@@ -26,12 +26,12 @@ w_um = 2.0
 l_um = 6.6
 
 [device.M4]
-fingers = 48
-l_um = 0.2
+fingers = 64
+l_um = 0.5
 
 [device.M4R]
 fingers = 2
-l_um = 0.2
+l_um = 0.5
 
 [device.RB4]
 w_um = 0.5
