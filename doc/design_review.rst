@@ -50,7 +50,7 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - R8
      - A bleed PMOS of 80 um by 0.3 um leaves the slow corner in triode, stage gain falls, the follower's current falls with its gate on VDD, and S11 spreads to -9.65 dB at the slow corner.
      - medium
-     - The first cut's bleed PMOS is 240 um by 0.2 um in 48 fingers. The follower is biased by the mirror sink M5.
+     - The first cut's bleed PMOS is 320 um by 0.5 um in 64 fingers. The follower is biased by the mirror sink M5.
      - The devices bench prints VDS minus VDSAT of every transistor, and ``python -m ocobleed run --corner slow`` names the least. S11 at slow and fast is a row of ``signoff run`` on the extracted netlist. The crossings are open as ``ocobleed:corners:crossings``.
    * - R9
      - At the fast corner the low-power current nears 4 mA, because the load current and a resistor-biased follower rise with VDD and with low rppd.
