@@ -85,4 +85,4 @@ Every bench is a plain ngspice deck that instantiates the cell by name, feeds it
 
 The devices bench is apart from the op bench because signoff renumbers the devices of an extracted netlist, so a device's operating-point values can only be read on the schematic. signoff runs the other benches on the extracted netlist.
 
-The stability bench runs each case twice. A 60 ns run with 5 ps steps has windows of 5 ns for the RF loop, and a 6 us run with 1 ns steps has windows of 0.9 us for the loop through the self-bias network. Early and late windows have equal lengths, and a quadratic fit through each window's ends and middle is taken out before its peak-to-peak value is read. A response that only settles therefore gives a ratio below one, and a growing one a ratio above one. Ringing below a thousandth of the signal's whole swing counts as none, because a window with no ringing at all would otherwise give a ratio near one.
+The stability bench runs each case twice. A 60 ns run with 5 ps steps has windows of 5 ns for the RF loop, and a 6 us run with 1 ns steps has windows of 0.9 us for the loop through the self-bias network. Early and late windows have equal lengths. In each window the value at its start and then the least-squares quadratic over the window are taken out before the peak-to-peak value is read. A response that only settles therefore gives a ratio below one, and a growing one a ratio above one. Ringing below a thousandth of the signal's whole swing counts as none, because a window with no ringing at all would otherwise give a ratio near one.
