@@ -8,8 +8,11 @@ NETLIST = globals().get("netlist", "cells/lna.spice")
 GDS = globals().get("gds", "build/gds/lna.gds")
 TOP = "lna"
 
-WIDE_NETS = {"VDD", "VSS", "RFIN", "X"}
-SHORT_NETS = ["RFIN", "X", "FB", "G2", "G6", "T", "OUTP", "OUTN"]
+WIDE_NETS = {"VDD", "VSS", "X"}
+
+# X is the gain node and the input stage multiplies its coupling to RFIN, so both keep wider
+# gaps to other wires than the rest.
+QUIET_NETS = {"RFIN", "X"}
 
 LAYERS = {
     "Activ": (1, 0),
@@ -50,14 +53,15 @@ WIDE_STUB_WIDTH = 1000
 TRACK_WIDTH = 500
 WIDE_TRACK_WIDTH = 2000
 TRACK_GAP = 400
+QUIET_GAP = 1500
+TRACK_END_GAP = 1000
 CHANNEL_MARGIN = 800
 TERMINAL_HEIGHT = 800
 LANE_GAP = 300
-SHORT_NET_GAP = 1500
-STUB_PITCH = 5000
 
 # placement gaps
 BLOCK_GAP = 1000
+AXIS_GAP = 2000
 ROW_GAP = 2500
 RISER_GAP = 2000
 
@@ -65,13 +69,20 @@ RISER_GAP = 2000
 GATE_LANE_GAP = 400
 POLY_BAR = 440
 POLY_OVERHANG = 100
-TAP_GAP = 400
+TAP_GAP = 1000
 TAP_OVERHANG = 300
 BULK_LANE_GAP = 400
 SOURCE_GAP = 300
 SOURCE_BAR = 600
+SOURCE_EXIT_SPAN = 15000
+EXIT_GAP = 1000
 DRAIN_INSET = 250
-DRAIN_PAD = 290
+DRAIN_PAD = 210
+DRAIN_FINGER = 200
+DRAIN_VIA_HEIGHT = 770
+DRAIN_GAP = 500
+DRAIN_BAR = 600
+DRAIN_STUB_PITCH = 10000
 WELL_MARGIN = 600
 
 # capacitor block
@@ -103,8 +114,11 @@ class Block:
         self.cell = cell
         self.bottom = bottom
         self.terminals = []
-        self.trans = None
+        self.mirrored = False
         self.facing_down = True
+        self.x = 0
+        self.edge = 0
+        self.trans = None
 
     def box(self):
         box = self.cell.bbox()
@@ -116,14 +130,33 @@ class Block:
     def height(self):
         return self.box().height()
 
+    def world_x(self, x1, x2):
+        box = self.box()
+        if self.mirrored:
+            return self.x + box.right - x2, self.x + box.right - x1
+        return self.x + x1 - box.left, self.x + x2 - box.left
+
+
+class Riser(Block):
+    """A Metal2 wire straight through a row, from a track in the channel on one side to the
+    track of the same net in the channel on the other side."""
+
+    def __init__(self, net):
+        super().__init__(None, 0)
+        self.net = net
+        self.terminals = [Terminal(net, 0, stub_width(net), 2)]
+
+    def box(self):
+        return db.Box(0, 0, stub_width(self.net), 0)
+
 
 class Track:
-    def __init__(self, net, y1, y2):
+    def __init__(self, net, x1, x2):
         self.net = net
-        self.y1 = y1
-        self.y2 = y2
-        self.x1 = None
-        self.x2 = None
+        self.x1 = x1
+        self.x2 = x2
+        self.y1 = None
+        self.y2 = None
 
 
 # netlist model: PCell, nets in netlist order, parameters handed to the PCell as written
@@ -171,18 +204,9 @@ def read_netlist(path, cell_name):
     return ports, devices
 
 
+
 def snap(value):
     return value // GRID * GRID
-
-
-def short_rank(net):
-    return SHORT_NETS.index(net) if net in SHORT_NETS else len(SHORT_NETS)
-
-
-def riser_gap(net):
-    # Risers run side by side for most of the cell's height. A short net keeps a wider gap to
-    # its neighbour, mainly to keep RFIN off X, whose coupling the input stage multiplies.
-    return SHORT_NET_GAP if net in SHORT_NETS else LANE_GAP
 
 
 def stub_width(net):
@@ -191,6 +215,10 @@ def stub_width(net):
 
 def track_width(net):
     return WIDE_TRACK_WIDTH if net in WIDE_NETS else TRACK_WIDTH
+
+
+def end_gap(a, b):
+    return QUIET_GAP if a in QUIET_NETS or b in QUIET_NETS else TRACK_END_GAP
 
 
 # drawing helpers
@@ -252,6 +280,7 @@ def tap(cell, model, x, y, width):
     return activ, metal
 
 
+
 def mos_block(device):
     nets = device.nets
     cell = layout.create_cell(device.name)
@@ -266,26 +295,73 @@ def mos_block(device):
     gates = sorted((p.bbox() for p in shapes_of(mos, "GatPoly").each()), key=lambda b: b.left)
     if len(strips) != len(gates) + 1:
         raise ValueError(f"{device.name}: unexpected PCell geometry")
-    if height < 2 * DRAIN_INSET + DRAIN_PAD:
+    if height < DRAIN_INSET + DRAIN_VIA_HEIGHT:
         raise ValueError(f"{device.name}: fingers too narrow for the drain vias")
     sources = strips[0::2]
     drains = strips[1::2]
+    first = strips[0][0]
+    last = strips[-1][1]
+    shared_source = nets["S"] == nets["B"]
 
-    # stub lanes, drain and source alternating
-    pairs = max(1, round(activ.width() / STUB_PITCH))
-    lane_width = max(stub_width(nets["D"]), stub_width(nets["S"]))
-    left = strips[0][0]
-    pitch = snap(max((strips[-1][1] - left) // (2 * pairs), lane_width + LANE_GAP))
-    right = max(left + 2 * pairs * pitch, strips[-1][1])
-    lanes = []
-    for i in range(2 * pairs):
-        net = nets["D"] if i % 2 == 0 else nets["S"]
-        middle = left + i * pitch + pitch // 2
-        half = stub_width(net) // 2
-        lanes.append((net, i % 2 == 0, snap(middle - half), snap(middle - half) + 2 * half))
-
-    bottom = -SOURCE_GAP - SOURCE_BAR - TERMINAL_HEIGHT
+    source_top = -SOURCE_GAP
+    source_bottom = source_top - SOURCE_BAR
+    drain_top = source_bottom - DRAIN_GAP
+    drain_bottom = drain_top - DRAIN_BAR
+    bottom = drain_bottom - TERMINAL_HEIGHT
     block = Block(cell, bottom)
+
+    # drain fingers and bar
+    # Each drain strip drops on Metal2 across the source bar to a drain bar below it, so that
+    # drain metal crosses the source metal only where the fingers pass the bar.
+    # The PCell's strips are too narrow for a Via1. They are widened only to the side enclosure
+    # of the via, with the end enclosure along the strip, to stay as far as can be from the
+    # gates and sources beside them.
+    fingers = []
+    pad_top = DRAIN_INSET + DRAIN_VIA_HEIGHT
+    via = VIAS[1][1]
+    for x1, x2 in drains:
+        middle = (x1 + x2) // 2
+        rect(cell, "Metal1", middle - DRAIN_PAD // 2, DRAIN_INSET, middle + DRAIN_PAD // 2, pad_top)
+        for y1, y2 in spans(DRAIN_INSET, pad_top, *VIAS[1][1:]):
+            rect(cell, "Via1", middle - via // 2, y1, middle + via // 2, y2)
+        finger = (middle - DRAIN_FINGER // 2, middle + DRAIN_FINGER // 2)
+        rect(cell, "Metal2", finger[0], drain_top, finger[1], pad_top)
+        fingers.append(finger)
+    half = stub_width(nets["D"]) // 2
+    middle = (fingers[0][0] + fingers[-1][1]) // 2
+    drain_left = min(fingers[0][0], snap(middle - half))
+    drain_right = max(fingers[-1][1], drain_left + 2 * half)
+    rect(cell, "Metal2", drain_left, drain_bottom, drain_right, drain_top)
+
+    # drain stubs
+    count = max(1, round((drain_right - drain_left) / DRAIN_STUB_PITCH))
+    for i in range(count):
+        middle = snap(drain_left + (drain_right - drain_left) * (2 * i + 1) // (2 * count))
+        middle = min(max(middle, drain_left + half), drain_right - half)
+        rect(cell, "Metal2", middle - half, bottom, middle + half, drain_bottom)
+        block.terminals.append(Terminal(nets["D"], middle - half, middle + half, 2))
+
+    # source bar and exits
+    # A long bar is left at both ends; the gate stub then moves out past the left exit.
+    for x1, x2 in sources:
+        rect(cell, "Metal1", x1, source_top, x2, 0)
+    source_left = first
+    source_right = last
+    width = stub_width(nets["S"])
+    if last - first > SOURCE_EXIT_SPAN:
+        exit_right = drain_left - EXIT_GAP
+        exit_left = exit_right - width
+        vias(cell, 1, exit_left, source_bottom, exit_right, source_top)
+        rect(cell, "Metal2", exit_left, bottom, exit_right, source_top)
+        block.terminals.append(Terminal(nets["S"], exit_left, exit_right, 2))
+        source_left = exit_left
+    lane = drain_right + EXIT_GAP
+    if not shared_source:
+        vias(cell, 1, lane, source_bottom, lane + width, source_top)
+        rect(cell, "Metal2", lane, bottom, lane + width, source_top)
+        block.terminals.append(Terminal(nets["S"], lane, lane + width, 2))
+        source_right = lane + width
+        lane += width + BULK_LANE_GAP
 
     # gate bar and stub
     poly_bottom = gates[0].top
@@ -297,45 +373,25 @@ def mos_block(device):
     for gate in gates:
         middle = snap(gate.center().x)
         rect(cell, "Cont", middle - 80, contact_y - 80, middle + 80, contact_y + 80)
-    gate_right = activ.left - GATE_LANE_GAP
+    gate_right = min(activ.left - GATE_LANE_GAP, source_left - LANE_GAP)
     gate_left = gate_right - stub_width(nets["G"])
     rect(cell, "Metal1", gate_left, poly_bottom + 70, poly_right, poly_top - 70)
     vias(cell, 1, gate_left, poly_bottom + 70, gate_right, poly_top - 70)
     rect(cell, "Metal2", gate_left, bottom, gate_right, poly_top - 70)
-    block.terminals.append(Terminal(nets["G"], gate_left, gate_right, 2))
-
-    # source bar
-    for x1, x2 in sources:
-        rect(cell, "Metal1", x1, -SOURCE_GAP, x2, 0)
-    bar_bottom = -SOURCE_GAP - SOURCE_BAR
-    rect(cell, "Metal1", left, bar_bottom, right, -SOURCE_GAP)
-
-    # drain strap
-    # The PCell's strips are too narrow for a Via1: widen them under the strap.
-    for x1, x2 in drains:
-        middle = (x1 + x2) // 2
-        pad = (middle - DRAIN_PAD // 2, DRAIN_INSET, middle + DRAIN_PAD // 2, height - DRAIN_INSET)
-        rect(cell, "Metal1", *pad)
-        vias(cell, 1, *pad)
-    rect(cell, "Metal2", left, DRAIN_INSET, right, height - DRAIN_INSET)
-
-    # drain and source stubs
-    for net, is_drain, x1, x2 in lanes:
-        if is_drain:
-            rect(cell, "Metal2", x1, bottom, x2, DRAIN_INSET)
-        else:
-            vias(cell, 1, x1, bar_bottom, x2, -SOURCE_GAP)
-            rect(cell, "Metal2", x1, bottom, x2, -SOURCE_GAP)
-        block.terminals.append(Terminal(net, x1, x2, 2))
+    block.terminals.insert(0, Terminal(nets["G"], gate_left, gate_right, 2))
 
     # bulk tap and stub
     # The tap runs along the far side so that every finger stays within latch-up distance
-    # however wide the device is.
-    bulk_left = max(right, activ.right) + BULK_LANE_GAP
+    # however wide the device is. A source on the bulk net joins the bulk stub.
+    bulk_left = max(lane, activ.right + BULK_LANE_GAP)
     bulk_right = bulk_left + stub_width(nets["B"])
+    if shared_source:
+        source_right = bulk_right
+        vias(cell, 1, bulk_left, source_bottom, bulk_right, source_top)
+    rect(cell, "Metal1", source_left, source_bottom, source_right, source_top)
     tap_left = gate_left
     tap_right = bulk_right + TAP_OVERHANG
-    tap_activ, metal = tap(cell, model, tap_left, poly_bottom + POLY_BAR + TAP_GAP, tap_right - tap_left)
+    tap_activ, metal = tap(cell, model, tap_left, poly_top + TAP_GAP, tap_right - tap_left)
     vias(cell, 1, bulk_left, metal.bottom, bulk_right, metal.top)
     rect(cell, "Metal2", bulk_left, bottom, bulk_right, metal.top)
     block.terminals.append(Terminal(nets["B"], bulk_left, bulk_right, 2))
@@ -382,13 +438,17 @@ def resistor_block(device):
 # capacitor
 
 def cap_block(device):
+    """Both plate connections leave at the left corner, the bottom plate's outermost, so that a
+    capacitor joins its two nets at one place."""
     cell = layout.create_cell(device.name)
     cap = pcell("cmim", **device.params)
     place(cell, cap, 0, 0)
 
     plate = shapes_of(cap, "Metal5").bbox()
     top_plate = shapes_of(cap, "TopMetal1").bbox()
-    if plate.left + CAP_TAB + CAP_PAD_GAP > top_plate.right - CAP_TAB:
+    pad_left = plate.left + CAP_TAB + CAP_PAD_GAP
+    pad_right = pad_left + CAP_TAB
+    if pad_right > top_plate.right:
         raise ValueError(f"{device.name}: w={device.params['w']} leaves no room for both plate connections")
     bottom = plate.bottom - CAP_PAD_GAP - CAP_PAD
     block = Block(cell, bottom)
@@ -403,12 +463,10 @@ def cap_block(device):
     # top plate strap
     # The TopVia1 sit above the terminal, clear of the vias that the router stacks on it.
     plus = device.nets["PLUS"]
-    pad_right = top_plate.right
-    pad_left = pad_right - CAP_TAB
     rect(cell, "TopMetal1", pad_left, bottom, pad_right, top_plate.bottom + CAP_TAB)
     rect(cell, "Metal5", pad_left, bottom, pad_right, bottom + CAP_PAD)
     vias(cell, 5, pad_left, bottom + TERMINAL_HEIGHT, pad_right, bottom + CAP_PAD)
-    middle = pad_right - CAP_TAB // 2
+    middle = pad_left + CAP_TAB // 2
     half = stub_width(plus) // 2
     block.terminals.append(Terminal(plus, middle - half, middle + half, 5))
     return block
@@ -427,127 +485,318 @@ def build_block(device):
     return cap_block(device)
 
 
-# placement
+
+# floorplan
+
+AXIS = "axis"
+
+# Channels top down, each with the row above it and the row below it, blocks left to right.
+# A row's axis is its AXIS mark or its riser, and rows are aligned on their axes.
+# Channel A holds the input stage around short X and RFIN tracks, with the converter on the
+# right, mirrored about the riser that takes its tail node T down to the cascode in channel B.
+FLOORPLAN = [
+    (
+        ["XCF", "XCG2", "XCC6", "XRB6", AXIS, "XRB7", "XCC7"],
+        ["XM5", "XRD2", "XM1", "XR1", "XRD1", "XRG2", "XM2", "XM4", "XRL6", "XM6", Riser("T"), "XM7", "XRL7"],
+    ),
+    (
+        ["XM4R", "XRB4", "XCB4", "XMB", "XRC2", "XRC1", "XMT", Riser("T"), "XMTC"],
+        ["XCD", "XCNC", "XCNB"],
+    ),
+]
+
+# The second block of each pair is drawn as the mirror image of the first about the axis.
+MIRROR_PAIRS = [("XCC6", "XCC7"), ("XRB6", "XRB7"), ("XM6", "XM7"), ("XRL6", "XRL7")]
+
+FLIPPED = set()
+
 
 class Channel:
-    def __init__(self, upper, upper_edge, lower, lower_edge, tracks):
+    def __init__(self, upper, lower):
         self.upper = upper
-        self.upper_edge = upper_edge
         self.lower = lower
-        self.lower_edge = lower_edge
-        self.tracks = tracks
+        self.upper_edge = None
+        self.lower_edge = None
+        self.tracks = {}
+        self.slots = []
 
 
-def make_rows(blocks, limit):
-    """Fill rows up to the width limit, tallest blocks first, so that each row holds blocks of
-    similar height; then move the blocks on short nets to the left end, next to the risers."""
-    rows = [[]]
-    used = 0
-    for block in sorted(blocks, key=lambda b: -b.height()):
-        if rows[-1] and used + block.width() > limit:
-            rows.append([])
-            used = 0
-        rows[-1].append(block)
-        used += block.width() + BLOCK_GAP
-    for row in rows:
-        row.sort(key=lambda b: min(short_rank(t.net) for t in b.terminals))
-    return rows
-
-
-def row_width(row):
-    return sum(b.width() for b in row) + BLOCK_GAP * (len(row) - 1)
+def row_blocks(row):
+    return [entry for entry in row if entry is not AXIS]
 
 
 def row_height(row):
-    return max(b.height() for b in row)
+    return max((b.height() for b in row_blocks(row)), default=0)
 
 
-def plan_tracks(upper, lower, top_y):
-    """Stack one track per net below top_y, nets reached only from above first."""
-    reach = {}
-    for row, from_above in ((upper, 1), (lower, 0)):
-        for block in row:
-            for terminal in block.terminals:
-                above, total = reach.get(terminal.net, (0, 0))
-                reach[terminal.net] = (above + from_above, total + 1)
-    order = sorted(reach, key=lambda net: (-reach[net][0] / reach[net][1], net))
-    tracks = {}
-    y = top_y - CHANNEL_MARGIN
-    for net in order:
-        width = track_width(net)
-        tracks[net] = Track(net, y - width, y)
-        y -= width + TRACK_GAP
-    return tracks, y + TRACK_GAP - CHANNEL_MARGIN
-
-
-def shared_nets(channels):
-    count = {}
-    for channel in channels:
-        for net in channel.tracks:
-            count[net] = count.get(net, 0) + 1
-    return [net for net in count if count[net] > 1]
-
-
-def arrange(rows):
-    """Stack the rows top down in pairs around a channel: the upper row faces down, the lower up."""
+def floorplan_rows(blocks):
+    """Replace the floorplan's names by blocks; every device must have exactly one place."""
+    placed = []
     channels = []
-    y = 0
-    for index in range(0, len(rows), 2):
-        upper = rows[index]
-        lower = rows[index + 1] if index + 1 < len(rows) else []
-        upper_edge = y - row_height(upper)
-        tracks, lower_edge = plan_tracks(upper, lower, upper_edge)
-        channels.append(Channel(upper, upper_edge, lower, lower_edge, tracks))
-        y = lower_edge - row_height(lower) - ROW_GAP if lower else lower_edge
+    for upper, lower in FLOORPLAN:
+        rows = []
+        for row in (upper, lower):
+            entries = []
+            for entry in row:
+                if isinstance(entry, str) and entry != AXIS:
+                    if entry not in blocks:
+                        raise ValueError(f"floorplan names {entry}, which the netlist lacks")
+                    placed.append(entry)
+                    entry = blocks[entry]
+                entries.append(entry)
+            rows.append(entries)
+        channels.append(Channel(*rows))
+    missing = set(blocks) - set(placed)
+    if missing:
+        raise ValueError(f"no place in the floorplan for {', '.join(sorted(missing))}")
+    if len(placed) != len(set(placed)):
+        raise ValueError("a device has two places in the floorplan")
     return channels
 
 
-def size(channels):
-    rows = [c.upper for c in channels] + [c.lower for c in channels if c.lower]
-    risers = sum(stub_width(net) + riser_gap(net) for net in shared_nets(channels))
-    last = channels[-1]
-    bottom = last.lower_edge - (row_height(last.lower) if last.lower else 0)
-    return max(row_width(r) for r in rows) + risers + RISER_GAP, -bottom
+def orient(blocks):
+    for name in FLIPPED:
+        blocks[name].mirrored = True
+    for first, second in MIRROR_PAIRS:
+        blocks[second].mirrored = not blocks[first].mirrored
 
 
-def best_arrangement(blocks):
-    """Try row widths from the widest block to all blocks in one row, in 1 um steps. Keep the
-    smallest cell, among those no more than twice as long one way as the other if there are any."""
-    candidates = []
-    for limit in range(max(b.width() for b in blocks), row_width(blocks) + 1000, 1000):
-        channels = arrange(make_rows(blocks, limit))
-        width, height = size(channels)
-        lopsided = max(width, height) > 2 * min(width, height)
-        candidates.append((lopsided, width * height, limit, channels))
-    return min(candidates, key=lambda c: c[:3])[3]
+def pack_row(row):
+    """Set each block's left edge, relative to the axis if the row has one. Returns whether it has."""
+    axis = next((i for i, e in enumerate(row) if e is AXIS or isinstance(e, Riser)), None)
+    if axis is None:
+        x = 0
+        for block in row:
+            block.x = x
+            x += block.width() + BLOCK_GAP
+        return False
+    if row[axis] is AXIS:
+        left_end, right_start = -AXIS_GAP // 2, AXIS_GAP // 2
+    else:
+        riser = row[axis]
+        riser.x = -(riser.width() // 2)
+        left_end, right_start = riser.x - BLOCK_GAP, riser.x + riser.width() + BLOCK_GAP
+    x = left_end
+    for block in reversed(row[:axis]):
+        block.x = x - block.width()
+        x = block.x - BLOCK_GAP
+    x = right_start
+    for block in row[axis + 1:]:
+        block.x = x
+        x += block.width() + BLOCK_GAP
+    return True
 
 
-def place_row(top, row, edge, facing_down):
-    x = 0
-    for block in row:
-        box = block.box()
-        if facing_down:
-            block.trans = db.Trans(x - box.left, edge - block.bottom)
-        else:
-            block.trans = db.Trans(db.Trans.M0, x - box.left, edge + block.bottom)
-        block.facing_down = facing_down
-        top.insert(db.CellInstArray(block.cell.cell_index(), block.trans))
-        x += box.width() + BLOCK_GAP
+def place_columns(channels):
+    rows = [row for channel in channels for row in (channel.upper, channel.lower) if row]
+    aligned = [row for row in rows if pack_row(row)]
+    left = min((min(b.x for b in row_blocks(row)) for row in aligned), default=0)
+    for row in rows:
+        if row not in aligned:
+            for block in row:
+                block.x += left
+
+
+def stack_rows(channels):
+    """Stack the rows top down in pairs around a channel: the upper row faces down, the lower up."""
+    y = 0
+    for channel in channels:
+        channel.upper_edge = y - row_height(channel.upper)
+        channel.lower_edge = channel.upper_edge - channel_height(channel)
+        for block in row_blocks(channel.upper):
+            block.facing_down = True
+            block.edge = channel.upper_edge
+        for block in row_blocks(channel.lower):
+            block.facing_down = False
+            block.edge = channel.lower_edge
+        y = channel.lower_edge - row_height(channel.lower) - ROW_GAP
+
+
+def insert_blocks(top, channels):
+    for channel in channels:
+        for block in row_blocks(channel.upper) + row_blocks(channel.lower):
+            if isinstance(block, Riser):
+                continue
+            box = block.box()
+            if block.facing_down:
+                rotation = db.Trans.M90 if block.mirrored else db.Trans.R0
+                y = block.edge - block.bottom
+            else:
+                rotation = db.Trans.R180 if block.mirrored else db.Trans.M0
+                y = block.edge + block.bottom
+            x = block.x + box.right if block.mirrored else block.x - box.left
+            block.trans = db.Trans(rotation, x, y)
+            top.insert(db.CellInstArray(block.cell.cell_index(), block.trans))
+
+
+# channel tracks
+
+def world_terminals(block):
+    for terminal in block.terminals:
+        x1, x2 = block.world_x(terminal.x1, terminal.x2)
+        yield terminal, x1, x2, block.edge
+
+
+def channel_terminals(channel):
+    for row, from_above in ((channel.upper, True), (channel.lower, False)):
+        for block in row_blocks(row):
+            for terminal, x1, x2, edge in world_terminals(block):
+                yield block, terminal.net, x1, x2, from_above
+
+
+def far_risers(channels):
+    """Nets in more than one channel without a riser of their own, joined left of all rows."""
+    count = {}
+    for channel in channels:
+        for net in {net for _, net, _, _, _ in channel_terminals(channel)}:
+            count[net] = count.get(net, 0) + 1
+    local = {b.net for c in channels for b in row_blocks(c.upper) + row_blocks(c.lower) if isinstance(b, Riser)}
+    shared = sorted((net for net in count if count[net] > 1 and net not in local),
+                    key=lambda net: (net in WIDE_NETS, net))
+    left = min(b.x for c in channels for b in row_blocks(c.upper) + row_blocks(c.lower))
+    risers = {}
+    x = left - RISER_GAP
+    for net in shared:
+        width = stub_width(net)
+        risers[net] = (x - width, x)
+        x -= width + (QUIET_GAP if net in QUIET_NETS else LANE_GAP)
+    return risers
+
+
+def mirror_names():
+    return {name for pair in MIRROR_PAIRS for name in pair}
+
+
+def symmetric(channel, tracks, pairs):
+    """Make every track that enters the mirrored part of the channel symmetric there, so that
+    the nets of a mirrored pair of blocks see the same neighbours."""
+    rows = [channel.upper, channel.lower]
+    if not any(AXIS in row or any(isinstance(e, Riser) for e in row) for row in rows):
+        return
+    mirrored = mirror_names()
+    owners = {}
+    for block, net, x1, x2, _ in channel_terminals(channel):
+        inside = isinstance(block, Riser) or block.cell.name in mirrored
+        owners.setdefault(net, []).append((inside, x1, x2))
+    reach = [max(abs(x1), abs(x2)) for terminals in owners.values()
+             if all(inside for inside, _, _ in terminals) for _, x1, x2 in terminals]
+    if not reach:
+        return
+    half = max(reach)
+    paired = {net for pair in pairs for net in pair}
+    for track in tracks.values():
+        if track.net in paired:
+            continue
+        low, high = max(track.x1, -half), min(track.x2, half)
+        if low < high:
+            track.x1 = min(track.x1, -high)
+            track.x2 = max(track.x2, -low)
+
+
+def mirror_nets(blocks):
+    """Pairs of nets that only the mirrored blocks reach, in the same places of both."""
+    mirrored = mirror_names()
+    outside = {t.net for name, block in blocks.items() if name not in mirrored for t in block.terminals}
+    pairs = []
+    for first, second in MIRROR_PAIRS:
+        for a, b in zip(blocks[first].terminals, blocks[second].terminals):
+            if a.net != b.net and not {a.net, b.net} & outside and (a.net, b.net) not in pairs:
+                pairs.append((a.net, b.net))
+    return pairs
+
+
+def clash(a, b):
+    return a.x1 < b.x2 + end_gap(a.net, b.net) and b.x1 < a.x2 + end_gap(a.net, b.net)
+
+
+def plan_slots(tracks, reach, pairs):
+    """Share rows of tracks among nets that do not overlap, the mirrored pairs always together.
+    Nets reached mainly from above go high, and a net goes just below the lowest row holding
+    a net it overlaps, so that overlapping nets keep that order."""
+    units = []
+    paired = set()
+    for a, b in pairs:
+        if a in tracks and b in tracks and not clash(tracks[a], tracks[b]):
+            units.append((a, b))
+            paired.update((a, b))
+    units += [(net,) for net in tracks if net not in paired]
+
+    def key(unit):
+        above = sum(reach[net][0] for net in unit)
+        total = sum(reach[net][1] for net in unit)
+        return -above / total, unit
+
+    slots = []
+    for unit in sorted(units, key=key):
+        floor = 0
+        for index, slot in enumerate(slots):
+            if any(clash(tracks[a], tracks[b]) for a in unit for b in slot):
+                floor = index + 1
+        if floor == len(slots):
+            slots.append([])
+        slots[floor].extend(unit)
+    return slots
+
+
+def slot_gap(tracks, upper, lower):
+    for a in upper:
+        for b in lower:
+            near = tracks[a].x1 < tracks[b].x2 and tracks[b].x1 < tracks[a].x2
+            if near and (a in QUIET_NETS or b in QUIET_NETS):
+                return QUIET_GAP
+    return TRACK_GAP
+
+
+def plan_channel(channel, risers, pairs):
+    tracks = {}
+    reach = {}
+    for _, net, x1, x2, from_above in channel_terminals(channel):
+        if net not in tracks:
+            tracks[net] = Track(net, x1, x2)
+            reach[net] = (0, 0)
+        track = tracks[net]
+        track.x1, track.x2 = min(track.x1, x1), max(track.x2, x2)
+        above, total = reach[net]
+        reach[net] = (above + from_above, total + 1)
+    for net, (x1, _) in risers.items():
+        if net in tracks:
+            tracks[net].x1 = min(tracks[net].x1, x1)
+    symmetric(channel, tracks, pairs)
+    channel.tracks = tracks
+    channel.slots = plan_slots(tracks, reach, pairs)
+
+
+def channel_height(channel):
+    height = 2 * CHANNEL_MARGIN
+    for index, slot in enumerate(channel.slots):
+        height += max(track_width(net) for net in slot)
+        if index:
+            height += slot_gap(channel.tracks, channel.slots[index - 1], slot)
+    return height
+
+
+def place_tracks(channel):
+    y = channel.upper_edge - CHANNEL_MARGIN
+    for index, slot in enumerate(channel.slots):
+        if index:
+            y -= slot_gap(channel.tracks, channel.slots[index - 1], slot)
+        height = max(track_width(net) for net in slot)
+        for net in slot:
+            track = channel.tracks[net]
+            width = track_width(net)
+            track.y2 = y - (height - width) // 2
+            track.y1 = track.y2 - width
+        y -= height
 
 
 # routing
 
-def world_terminals(block):
-    for terminal in block.terminals:
-        box = db.Box(terminal.x1, block.bottom, terminal.x2, block.bottom + 1).transformed(block.trans)
-        edge = box.bottom if block.facing_down else box.top
-        yield terminal, box.left, box.right, edge
-
-
 def route_row(top, row, tracks):
     # Rows above a channel come down on Metal2 and rows below come up on Metal4, so stubs
     # from the two sides never meet whatever their x.
-    for block in row:
+    for block in row_blocks(row):
+        if isinstance(block, Riser):
+            continue
         for terminal, x1, x2, edge in world_terminals(block):
             track = tracks[terminal.net]
             if block.facing_down:
@@ -561,23 +810,29 @@ def route_row(top, row, tracks):
                     stack(top, x1, edge - TERMINAL_HEIGHT, x2, edge, low, high)
                 rect(top, "Metal4", x1, edge, x2, track.y2)
                 vias(top, 3, x1, track.y1, x2, track.y2)
-            track.x1 = x1 if track.x1 is None else min(track.x1, x1)
-            track.x2 = x2 if track.x2 is None else max(track.x2, x2)
 
 
-def route_risers(top, channels):
-    """Join the tracks of a net in several channels by a metal2 riser left of all rows."""
-    shared = sorted(shared_nets(channels), key=lambda net: (short_rank(net), net))
-    x = -RISER_GAP
-    for net in shared:
-        width = stub_width(net)
-        x1, x2 = x - width, x
-        x = x1 - riser_gap(net)
+def route_local_risers(top, channels):
+    for above, below in zip(channels, channels[1:]):
+        ups = [b for b in row_blocks(above.lower) if isinstance(b, Riser)]
+        downs = [b for b in row_blocks(below.upper) if isinstance(b, Riser)]
+        for riser in ups:
+            match = next((b for b in downs if b.net == riser.net), None)
+            if match is None or match.x != riser.x:
+                raise ValueError(f"riser {riser.net} has no partner straight below it")
+            upper, lower = above.tracks[riser.net], below.tracks[riser.net]
+            x1, x2 = riser.x, riser.x + riser.width()
+            rect(top, "Metal2", x1, lower.y1, x2, upper.y2)
+            vias(top, 2, x1, upper.y1, x2, upper.y2)
+            vias(top, 2, x1, lower.y1, x2, lower.y2)
+
+
+def route_far_risers(top, channels, risers):
+    for net, (x1, x2) in risers.items():
         tracks = [c.tracks[net] for c in channels if net in c.tracks]
         rect(top, "Metal2", x1, min(t.y1 for t in tracks), x2, max(t.y2 for t in tracks))
         for track in tracks:
             vias(top, 2, x1, track.y1, x2, track.y2)
-            track.x1 = min(track.x1, x1)
 
 
 def draw_tracks(top, channels):
@@ -601,17 +856,24 @@ def build(netlist_path):
     ports, devices = read_netlist(netlist_path, TOP)
     top = layout.create_cell(TOP)
 
-    blocks = [build_block(device) for device in devices]
-    channels = best_arrangement(blocks)
+    blocks = {device.name: build_block(device) for device in devices}
+    channels = floorplan_rows(blocks)
+    orient(blocks)
+    place_columns(channels)
+
+    risers = far_risers(channels)
+    pairs = mirror_nets(blocks)
+    for channel in channels:
+        plan_channel(channel, risers, pairs)
+    stack_rows(channels)
+    insert_blocks(top, channels)
 
     for channel in channels:
-        place_row(top, channel.upper, channel.upper_edge, True)
+        place_tracks(channel)
         route_row(top, channel.upper, channel.tracks)
-        if channel.lower:
-            place_row(top, channel.lower, channel.lower_edge, False)
-            route_row(top, channel.lower, channel.tracks)
-
-    route_risers(top, channels)
+        route_row(top, channel.lower, channel.tracks)
+    route_local_risers(top, channels)
+    route_far_risers(top, channels, risers)
     draw_tracks(top, channels)
     label_ports(top, ports, channels)
 
