@@ -54,6 +54,7 @@ TRACK_WIDTH = 500
 WIDE_TRACK_WIDTH = 2000
 TRACK_GAP = 400
 QUIET_GAP = 1500
+QUIET_RUN = 10000
 TRACK_END_GAP = 1000
 CHANNEL_MARGIN = 800
 TERMINAL_HEIGHT = 800
@@ -500,7 +501,7 @@ FLOORPLAN = [
         ["XM5", "XRD2", "XM1", "XR1", "XRD1", "XRG2", "XM2", "XM4", "XRL6", "XM6", Riser("T"), "XM7", "XRL7"],
     ),
     (
-        ["XM4R", "XRB4", "XCB4", "XMB", "XRC2", "XRC1", "XMT", Riser("T"), "XMTC"],
+        ["XM4R", "XRB4", "XMB", "XRC2", "XRC1", "XCB4", "XMT", Riser("T"), "XMTC"],
         ["XCD", "XCNC", "XCNB"],
     ),
 ]
@@ -597,11 +598,25 @@ def place_columns(channels):
                 block.x += left
 
 
+def nested_depth(lower, upper):
+    """Distance between the edges of a row facing up and the row facing down below it. Blocks
+    that do not stand above one another may reach past each other, so that a tall block
+    fills the space beside a short one."""
+    depth = max(row_height(lower), row_height(upper)) + ROW_GAP
+    for a in row_blocks(lower):
+        for b in row_blocks(upper):
+            if a.x < b.x + b.width() + BLOCK_GAP and b.x < a.x + a.width() + BLOCK_GAP:
+                depth = max(depth, a.height() + ROW_GAP + b.height())
+    return depth
+
+
 def stack_rows(channels):
     """Stack the rows top down in pairs around a channel: the upper row faces down, the lower up."""
-    y = 0
-    for channel in channels:
-        channel.upper_edge = y - row_height(channel.upper)
+    channels[0].upper_edge = -row_height(channels[0].upper)
+    for index, channel in enumerate(channels):
+        if index:
+            above = channels[index - 1]
+            channel.upper_edge = above.lower_edge - nested_depth(above.lower, channel.upper)
         channel.lower_edge = channel.upper_edge - channel_height(channel)
         for block in row_blocks(channel.upper):
             block.facing_down = True
@@ -609,7 +624,6 @@ def stack_rows(channels):
         for block in row_blocks(channel.lower):
             block.facing_down = False
             block.edge = channel.lower_edge
-        y = channel.lower_edge - row_height(channel.lower) - ROW_GAP
 
 
 def insert_blocks(top, channels):
@@ -741,8 +755,8 @@ def plan_slots(tracks, reach, pairs):
 def slot_gap(tracks, upper, lower):
     for a in upper:
         for b in lower:
-            near = tracks[a].x1 < tracks[b].x2 and tracks[b].x1 < tracks[a].x2
-            if near and (a in QUIET_NETS or b in QUIET_NETS):
+            run = min(tracks[a].x2, tracks[b].x2) - max(tracks[a].x1, tracks[b].x1)
+            if run > QUIET_RUN and (a in QUIET_NETS or b in QUIET_NETS):
                 return QUIET_GAP
     return TRACK_GAP
 
