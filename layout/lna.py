@@ -509,7 +509,9 @@ FLOORPLAN = [
 # The second block of each pair is drawn as the mirror image of the first about the axis.
 MIRROR_PAIRS = [("XCC6", "XCC7"), ("XRB6", "XRB7"), ("XM6", "XM7"), ("XRL6", "XRL7")]
 
-FLIPPED = set()
+# Terminals lined up across a channel, both left of the axis: the block further right moves
+# left, with the blocks before it in its row.
+LINED_UP = [("XCF", "XM1", "RFIN")]
 
 
 class Channel:
@@ -556,8 +558,6 @@ def floorplan_rows(blocks):
 
 
 def orient(blocks):
-    for name in FLIPPED:
-        blocks[name].mirrored = True
     for first, second in MIRROR_PAIRS:
         blocks[second].mirrored = not blocks[first].mirrored
 
@@ -588,9 +588,27 @@ def pack_row(row):
     return True
 
 
-def place_columns(channels):
+def terminal_x(block, net):
+    return min(block.world_x(t.x1, t.x2)[0] for t in block.terminals if t.net == net)
+
+
+def line_up(channels, blocks):
+    rows = [row for channel in channels for row in (channel.upper, channel.lower)]
+    for first, second, net in LINED_UP:
+        shift = terminal_x(blocks[first], net) - terminal_x(blocks[second], net)
+        moving = blocks[first] if shift > 0 else blocks[second]
+        row = next(row for row in rows if moving in row)
+        axis = next(i for i, e in enumerate(row) if e is AXIS or isinstance(e, Riser))
+        if row.index(moving) > axis:
+            raise ValueError(f"{moving.cell.name} lies right of the axis and cannot move left")
+        for block in row[:row.index(moving) + 1]:
+            block.x -= abs(shift)
+
+
+def place_columns(channels, blocks):
     rows = [row for channel in channels for row in (channel.upper, channel.lower) if row]
     aligned = [row for row in rows if pack_row(row)]
+    line_up(channels, blocks)
     left = min((min(b.x for b in row_blocks(row)) for row in aligned), default=0)
     for row in rows:
         if row not in aligned:
@@ -873,7 +891,7 @@ def build(netlist_path):
     blocks = {device.name: build_block(device) for device in devices}
     channels = floorplan_rows(blocks)
     orient(blocks)
-    place_columns(channels)
+    place_columns(channels, blocks)
 
     risers = far_risers(channels)
     pairs = mirror_nets(blocks)
