@@ -8,6 +8,7 @@ NETLIST = globals().get("netlist", "cells/lna.spice")
 GDS = globals().get("gds", "build/gds/lna.gds")
 TOP = "lna"
 
+# X carries the bleed current from M4 to M1 along its track.
 WIDE_NETS = {"VDD", "VSS", "X"}
 
 # X is the gain node and the input stage multiplies its coupling to RFIN, so both keep wider
@@ -119,7 +120,6 @@ class Block:
         self.facing_down = True
         self.x = 0
         self.edge = 0
-        self.trans = None
 
     def box(self):
         box = self.cell.bbox()
@@ -205,7 +205,6 @@ def read_netlist(path, cell_name):
     return ports, devices
 
 
-
 def snap(value):
     return value // GRID * GRID
 
@@ -281,7 +280,6 @@ def tap(cell, model, x, y, width):
     return activ, metal
 
 
-
 def mos_block(device):
     nets = device.nets
     cell = layout.create_cell(device.name)
@@ -313,10 +311,9 @@ def mos_block(device):
 
     # drain fingers and bar
     # Each drain strip drops on Metal2 across the source bar to a drain bar below it, so that
-    # drain metal crosses the source metal only where the fingers pass the bar.
-    # The PCell's strips are too narrow for a Via1. They are widened only to the side enclosure
-    # of the via, with the end enclosure along the strip, to stay as far as can be from the
-    # gates and sources beside them.
+    # drain and source metal meet only where the fingers cross the bar.
+    # The strips are too narrow for a Via1. They are widened only to its side enclosure, the
+    # end enclosure running along the strip, to keep them off the gates and sources beside them.
     fingers = []
     pad_top = DRAIN_INSET + DRAIN_VIA_HEIGHT
     via = VIAS[1][1]
@@ -343,7 +340,7 @@ def mos_block(device):
         block.terminals.append(Terminal(nets["D"], middle - half, middle + half, 2))
 
     # source bar and exits
-    # A long bar is left at both ends; the gate stub then moves out past the left exit.
+    # A long bar has an exit at each end, and the gate stub moves out past the left one.
     for x1, x2 in sources:
         rect(cell, "Metal1", x1, source_top, x2, 0)
     source_left = first
@@ -379,7 +376,7 @@ def mos_block(device):
     rect(cell, "Metal1", gate_left, poly_bottom + 70, poly_right, poly_top - 70)
     vias(cell, 1, gate_left, poly_bottom + 70, gate_right, poly_top - 70)
     rect(cell, "Metal2", gate_left, bottom, gate_right, poly_top - 70)
-    block.terminals.insert(0, Terminal(nets["G"], gate_left, gate_right, 2))
+    block.terminals.append(Terminal(nets["G"], gate_left, gate_right, 2))
 
     # bulk tap and stub
     # The tap runs along the far side so that every finger stays within latch-up distance
@@ -486,15 +483,14 @@ def build_block(device):
     return cap_block(device)
 
 
-
 # floorplan
 
 AXIS = "axis"
 
 # Channels top down, each with the row above it and the row below it, blocks left to right.
 # A row's axis is its AXIS mark or its riser, and rows are aligned on their axes.
-# Channel A holds the input stage around short X and RFIN tracks, with the converter on the
-# right, mirrored about the riser that takes its tail node T down to the cascode in channel B.
+# The first channel holds the input stage around short X and RFIN tracks, and the converter
+# on its right, mirrored about the riser that takes T down to the cascode in the bias channel.
 FLOORPLAN = [
     (
         ["XCF", "XCG2", "XCC6", "XRB6", AXIS, "XRB7", "XCC7"],
@@ -526,6 +522,14 @@ class Channel:
 
 def row_blocks(row):
     return [entry for entry in row if entry is not AXIS]
+
+
+def all_blocks(channels):
+    return [b for channel in channels for row in (channel.upper, channel.lower) for b in row_blocks(row)]
+
+
+def axis_index(row):
+    return next((i for i, entry in enumerate(row) if entry is AXIS or isinstance(entry, Riser)), None)
 
 
 def row_height(row):
@@ -564,7 +568,7 @@ def orient(blocks):
 
 def pack_row(row):
     """Set each block's left edge, relative to the axis if the row has one. Returns whether it has."""
-    axis = next((i for i, e in enumerate(row) if e is AXIS or isinstance(e, Riser)), None)
+    axis = axis_index(row)
     if axis is None:
         x = 0
         for block in row:
@@ -598,8 +602,8 @@ def line_up(channels, blocks):
         shift = terminal_x(blocks[first], net) - terminal_x(blocks[second], net)
         moving = blocks[first] if shift > 0 else blocks[second]
         row = next(row for row in rows if moving in row)
-        axis = next(i for i, e in enumerate(row) if e is AXIS or isinstance(e, Riser))
-        if row.index(moving) > axis:
+        axis = axis_index(row)
+        if axis is None or row.index(moving) > axis:
             raise ValueError(f"{moving.cell.name} lies right of the axis and cannot move left")
         for block in row[:row.index(moving) + 1]:
             block.x -= abs(shift)
@@ -645,20 +649,18 @@ def stack_rows(channels):
 
 
 def insert_blocks(top, channels):
-    for channel in channels:
-        for block in row_blocks(channel.upper) + row_blocks(channel.lower):
-            if isinstance(block, Riser):
-                continue
-            box = block.box()
-            if block.facing_down:
-                rotation = db.Trans.M90 if block.mirrored else db.Trans.R0
-                y = block.edge - block.bottom
-            else:
-                rotation = db.Trans.R180 if block.mirrored else db.Trans.M0
-                y = block.edge + block.bottom
-            x = block.x + box.right if block.mirrored else block.x - box.left
-            block.trans = db.Trans(rotation, x, y)
-            top.insert(db.CellInstArray(block.cell.cell_index(), block.trans))
+    for block in all_blocks(channels):
+        if isinstance(block, Riser):
+            continue
+        box = block.box()
+        if block.facing_down:
+            rotation = db.Trans.M90 if block.mirrored else db.Trans.R0
+            y = block.edge - block.bottom
+        else:
+            rotation = db.Trans.R180 if block.mirrored else db.Trans.M0
+            y = block.edge + block.bottom
+        x = block.x + box.right if block.mirrored else block.x - box.left
+        top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(rotation, x, y)))
 
 
 # channel tracks
@@ -682,10 +684,10 @@ def far_risers(channels):
     for channel in channels:
         for net in {net for _, net, _, _, _ in channel_terminals(channel)}:
             count[net] = count.get(net, 0) + 1
-    local = {b.net for c in channels for b in row_blocks(c.upper) + row_blocks(c.lower) if isinstance(b, Riser)}
+    local = {b.net for b in all_blocks(channels) if isinstance(b, Riser)}
     shared = sorted((net for net in count if count[net] > 1 and net not in local),
                     key=lambda net: (net in WIDE_NETS, net))
-    left = min(b.x for c in channels for b in row_blocks(c.upper) + row_blocks(c.lower))
+    left = min(b.x for b in all_blocks(channels))
     risers = {}
     x = left - RISER_GAP
     for net in shared:
@@ -702,19 +704,18 @@ def mirror_names():
 def symmetric(channel, tracks, pairs):
     """Make every track that enters the mirrored part of the channel symmetric there, so that
     the nets of a mirrored pair of blocks see the same neighbours."""
-    rows = [channel.upper, channel.lower]
-    if not any(AXIS in row or any(isinstance(e, Riser) for e in row) for row in rows):
+    if axis_index(channel.upper) is None and axis_index(channel.lower) is None:
         return
     mirrored = mirror_names()
     owners = {}
     for block, net, x1, x2, _ in channel_terminals(channel):
         inside = isinstance(block, Riser) or block.cell.name in mirrored
         owners.setdefault(net, []).append((inside, x1, x2))
-    reach = [max(abs(x1), abs(x2)) for terminals in owners.values()
-             if all(inside for inside, _, _ in terminals) for _, x1, x2 in terminals]
-    if not reach:
+    spread = [max(abs(x1), abs(x2)) for terminals in owners.values()
+              if all(inside for inside, _, _ in terminals) for _, x1, x2 in terminals]
+    if not spread:
         return
-    half = max(reach)
+    half = max(spread)
     paired = {net for pair in pairs for net in pair}
     for track in tracks.values():
         if track.net in paired:
