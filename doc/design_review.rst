@@ -20,7 +20,7 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - R2
      - A plain NMOS tail gives 0.7 dB to 2 dB and over 5 degrees of imbalance at L1 before mismatch, and a common-mode gate voltage taken from the tail's own diode puts the tail in triode.
      - high
-     - The first cut has a cascoded tail whose cascode gate comes from a resistor divider between VDD and the mirror diode, with a 2 pF capacitor to VSS. The pair's gates are biased from VDD through about 20 kohm, not from a replica. A replica of the pair stacked on the mirror diode puts V(IBIAS) two gate-source voltages above VSS, which leaves an IBIAS reference source no headroom at 1.08 V, and the cascode needs the tail node as high as VDD allows. At the slow corner the tail devices keep less than the required 0.1 V of saturation margin on the schematic. gm7 times the tail impedance is not yet computed by the tool. Both are left to the sizing tool.
+     - The first cut has a cascoded tail whose cascode gate comes from a resistor divider between VDD and the mirror diode, with a 2 pF capacitor to VSS. The pair's gates are biased from VDD through about 20 kohm, not from a replica. A replica of the pair stacked on the mirror diode puts V(IBIAS) two gate-source voltages above VSS, which leaves an IBIAS reference source no headroom at 1.08 V, and the cascode needs the tail node as high as VDD allows. The loads RL6 and RL7 are 6 um wide, because the rppd mismatch of narrower loads set most of the imbalance's spread over the mismatch samples. At the slow corner the tail devices keep less than the required 0.1 V of saturation margin on the schematic, and gm7 times the tail impedance is not yet computed. Both are left to the sizing tool.
      - The ac bench prints imbalance and phase error at 100 MHz, L2 and L1. The devices bench prints the tail's VDS minus VDSAT. The four balance rows run 40 samples at tt, slow and fast in ``signoff run``.
    * - R3
      - The plan's noise budget counted the converter as 0.1, where outside the loop it refers to the source through Av/2 and gives about 0.3, and M4's term was under-counted.

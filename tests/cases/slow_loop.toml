@@ -105,12 +105,12 @@ fingers = 16
 l_um = 0.13
 
 [device.RL6]
-w_um = 2.0
-l_um = 2.5
+w_um = 6.0
+l_um = 7.5
 
 [device.RL7]
-w_um = 2.0
-l_um = 2.5
+w_um = 6.0
+l_um = 7.5
 
 [device.MTC]
 fingers = 12
