@@ -183,11 +183,11 @@ BENCHES = ("op", "ac", "sp", "noise", "stability", "devices")
 
 BANDS = {"l1_hz": 1575.42e6, "l2_hz": 1227.6e6, "low_hz": 100e6}
 
-# Early and late windows have equal lengths and each is measured after its least-squares quadratic is taken out, so
-# that a response that only settles gives a ratio below one. The value at a window's start is taken out first,
-# because the integrals are trapezoids and their error on a large DC level would read as ringing. Ringing under floor times the whole swing counts as none,
-# because a window with no ringing at all would otherwise give a ratio near one. The coarse run spans microseconds
-# for the loop through the self-bias network, the fine one the RF loop.
+# Early and late windows have equal lengths and each is measured after its least-squares quadratic is taken out,
+# so that a response that only settles gives a ratio below one. The value at a window's start is taken out first,
+# because the integrals are trapezoids and their error on a large DC level would read as ringing. Ringing under
+# floor times the whole swing counts as none, because a window with no ringing at all would otherwise give a ratio
+# near one. The coarse run spans microseconds for the loop through the self-bias network, the fine one the RF loop.
 STABILITY = {
     "edge": 20e-12, "floor": 1e-3, "kick_a": 1e-3, "kick_width": 100e-12, "step_v": 0.02,
     "runs": [
@@ -214,8 +214,11 @@ def noisy(text):
 
 def write_benches(design, folder, names=BENCHES):
     cell = render(design)
-    fingers = {name.lower(): int(parameters["ng"]) for name, _, _, parameters in instances(cell) if "ng" in parameters}
-    extra = dict(BANDS, **STABILITY, mosfets=mosfets(cell), noisy=noisy(cell), bleed_ratio=fingers["xm4"] / fingers["xm4r"])
+    mirror = {name.lower(): parameters for name, _, _, parameters in instances(cell) if name.lower() in ("xm4", "xm4r")}
+    if len(mirror) != 2 or mirror["xm4"]["l"] != mirror["xm4r"]["l"]:
+        raise NetlistError("the bleed mirror needs M4 and M4R of one length, so that N is their ratio of fingers")
+    ratio = int(mirror["xm4"]["ng"]) / int(mirror["xm4r"]["ng"])
+    extra = dict(BANDS, **STABILITY, mosfets=mosfets(cell), noisy=noisy(cell), bleed_ratio=ratio)
     paths = []
     for name in names:
         text = render(design, f"benches/{name}.sp.j2", **extra)
