@@ -277,3 +277,9 @@ def test_kit_not_installed_fails(design, monkeypatch, tmp_path, root):
         monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(netlist.NetlistError, match="kit 'ihp-sg13g2' is not installed under PDK_ROOT"):
         netlist.render(design)
+
+
+def test_bleed_mirror_of_two_lengths_fails(edited, tmp_path):
+    edited["device"]["M4R"]["l_um"] = edited["device"]["M4"]["l_um"] * 2
+    with pytest.raises(netlist.NetlistError, match="M4 and M4R of one length"):
+        netlist.write_benches(edited, tmp_path, ["devices"])
