@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import checks, netlist, spice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = spice.ROOT
 ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
 
 
@@ -86,10 +86,9 @@ def main(argv=None):
     run.add_argument("--corner", default="tt")
     run.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     run.add_argument("--folder", default=str(ROOT / "build" / "runs"))
-    run.add_argument("--design", default=None)
     args = parser.parse_args(argv)
 
-    design = netlist.load_design(getattr(args, "design", None))
+    design = netlist.load_design()
     for path in write(design):
         print(f"wrote {path.relative_to(ROOT)}")
     if args.command == "write":

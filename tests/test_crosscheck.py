@@ -10,20 +10,22 @@ GHZ = netlist.STABILITY["runs"][0]
 FLOOR = netlist.STABILITY["floor"]
 
 
+def run_patched(written, corners, folder, bench, patch, output):
+    """Figures of a bench with a patch that makes it write a file, and the path of that file."""
+    deck = patched_bench(written.benches[bench], patch, folder / "deck")
+    return spice.run(deck, corners["tt"], folder / "run", cells=[written.cell]), folder / "run" / output
+
+
 @pytest.fixture(scope="module")
 def stability(written, corners, tmp_path_factory):
     folder = tmp_path_factory.mktemp("crosscheck_stability")
-    deck = patched_bench(written.benches["stability"], "stability_raw.patch", folder / "deck")
-    figures = spice.run(deck, corners["tt"], folder / "run", cells=[written.cell])
-    return figures, folder / "run" / "ring_ln_open_ghz.raw"
+    return run_patched(written, corners, folder, "stability", "stability_raw.patch", "ring_ln_open_ghz.raw")
 
 
 @pytest.fixture(scope="module")
 def sp(written, corners, tmp_path_factory):
     folder = tmp_path_factory.mktemp("crosscheck_sp")
-    deck = patched_bench(written.benches["sp"], "sp_touchstone.patch", folder / "deck")
-    figures = spice.run(deck, corners["tt"], folder / "run", cells=[written.cell])
-    return figures, folder / "run" / "sp_band.s2p"
+    return run_patched(written, corners, folder, "sp", "sp_touchstone.patch", "sp_band.s2p")
 
 
 # RFIN's ringing after the supply step lies below the floor, where the bench divides by the floor instead, so that
