@@ -6,7 +6,7 @@ VENV = build/venv
 PY = $(VENV)/bin/python
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: run test netlist layout signoff clean
+.PHONY: run test netlist tables benchmark layout signoff clean
 
 run: $(VENV)/ready
 	$(PY) -m ocobleed run --corner tt
@@ -16,6 +16,12 @@ test: $(VENV)/ready
 
 netlist: $(VENV)/ready
 	$(PY) -m ocobleed write
+
+tables: $(VENV)/ready
+	$(PY) -m ocobleed devices --stale
+
+benchmark: $(VENV)/ready
+	$(PY) -m ocobleed devices --benchmark tt --jobs 1
 
 layout: build/gds/lna.gds
 

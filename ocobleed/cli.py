@@ -3,10 +3,12 @@ import concurrent.futures
 import math
 import os
 import sys
+import tempfile
+import time
 import tomllib
 from pathlib import Path
 
-from . import checks, netlist, spice
+from . import checks, devices, netlist, spice
 
 ROOT = spice.ROOT
 ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
@@ -86,7 +88,14 @@ def main(argv=None):
     run.add_argument("--corner", default="tt")
     run.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     run.add_argument("--folder", default=str(ROOT / "build" / "runs"))
+    tables = commands.add_parser("devices", help="sweep the transistors into the device tables and write their report")
+    tables.add_argument("--stale", action="store_true", help="only the tables whose generator or kit files changed")
+    tables.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    tables.add_argument("--benchmark", metavar="CORNER", help="time one corner's sweep in a scratch folder and write nothing")
     args = parser.parse_args(argv)
+
+    if args.command == "devices":
+        return tables_command(args)
 
     design = netlist.load_design()
     for path in write(design):
@@ -100,4 +109,29 @@ def main(argv=None):
         return 2
     results = run_benches(corners[args.corner], args.folder, max(1, args.jobs))
     print(table(results, corners[args.corner]))
+    return 0
+
+
+def tables_command(args):
+    jobs = max(1, args.jobs)
+    if args.benchmark:
+        every = {**spice.corners(), **spice.corners(devices.CROSSINGS)}
+        if args.benchmark not in every:
+            print(f"no corner {args.benchmark!r}; there are {', '.join(every)}", file=sys.stderr)
+            return 2
+        condition = devices.condition_of(every[args.benchmark])
+        with tempfile.TemporaryDirectory(prefix="ocobleed-benchmark-") as folder:
+            started = time.perf_counter()
+            devices.generate(chosen=[condition], folder=folder, jobs=jobs)
+            seconds = time.perf_counter() - started
+        runs = len(devices.LENGTHS_UM) * len(netlist.MOS)
+        points = runs * len(devices.VDS_V) * len(devices.VGS_V)
+        print(f"corner {args.benchmark} ({condition.process}, {condition.temp:g} C): {runs} ngspice runs of "
+              f"{points // runs} points each, {seconds:.1f} s with {jobs} workers")
+        return 0
+    for path in devices.generate(jobs=jobs, stale_only=args.stale):
+        print(f"wrote {path.relative_to(ROOT)}")
+    report = ROOT / "doc" / "device_tables.rst"
+    report.write_text(devices.report())
+    print(f"wrote {report.relative_to(ROOT)}")
     return 0

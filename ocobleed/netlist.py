@@ -85,11 +85,15 @@ def _passive(design, name, model):
     return text
 
 
+def environment():
+    found = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    found.filters["number"] = lambda value: f"{value:.6g}"
+    return found
+
+
 def render(design, template=None, **extra):
     check_kit(design["kit"])
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    environment.filters["number"] = lambda value: f"{value:.6g}"
     values = {"cell": design["cell"], "ports": design["ports"], "bias": design["bias"], "template": template or design["template"],
               "design_file": design["path"].name, "generator": "ocobleed/netlist.py",
               "nmos": lambda name: _mosfet(design, name, "sg13_lv_nmos"),
@@ -97,7 +101,7 @@ def render(design, template=None, **extra):
               "rppd": lambda name: _passive(design, name, "rppd"),
               "cmim": lambda name: _passive(design, name, "cap_cmim"), **extra}
     try:
-        return environment.get_template(template or design["template"]).render(values)
+        return environment().get_template(template or design["template"]).render(values)
     except jinja2.UndefinedError as error:
         raise NetlistError(f"template {template or design['template']} needs a value that is not given: {error.message}") from None
     except jinja2.TemplateNotFound as error:
