@@ -25,8 +25,8 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - R3
      - The plan's noise budget counted the converter as 0.1, where outside the loop it refers to the source through Av/2 and gives about 0.3, and M4's term was under-counted.
      - high
-     - The plan's budget was re-done. The converter's share is to be modelled beside eq. (4) by the equation engine, which is not yet built.
-     - The nf rows in ``signoff run``. The model comparison is open as ``ocobleed:proof:prediction``.
+     - The plan's budget was re-done. The equation engine in ``ocobleed/noise.py`` models the converter beside eq. (4), referred to the source through A'v Rin/(RS + Rin), with the follower's sink, the bias resistors and M1's gate noise.
+     - The nf rows in ``signoff run``. ``tests/test_noise_equations.py`` holds the converter's term against a hand calculation. The comparison of the model with .noise is open as ``ocobleed:proof:prediction``.
    * - R4
      - A source resistor whose dtemp is an expression of temper becomes a noiseless B-source in ngspice without a warning, so the 290 K noise figure silently breaks.
      - high
@@ -36,7 +36,7 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
      - The kit's thin-oxide models collapse on wide single fingers, so sizes from tables swept only in VGS, VDS and L are not reproduced by the written netlist.
      - high
      - Each device type has one fixed finger width of 5 um. The writer sets ng so that w/ng equals it and refuses any other, and the layout draws the same fingers.
-     - ``tests/test_fingers.py`` compares the drain current of written instances at two widths and finger counts with a fresh single-device operating point within 5%, and shows that one wide finger differs by more. ``tests/test_netlist.py`` covers the refusal.
+     - ``tests/test_fingers.py`` compares the drain current of written instances at two widths and finger counts with a fresh single-device operating point within 5%, and shows that one wide finger differs by more. ``tests/test_device_simulation.py`` compares ID and gm from the device tables, which are swept at the fixed finger width, with written instances of 2 and 12 fingers at tt and slow within 5%. ``tests/test_netlist.py`` covers the refusal.
    * - R6
      - The balance rows had samples but no corners, so they ran at tt only, while the tail's term grows at the slow corner.
      - high

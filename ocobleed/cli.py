@@ -127,11 +127,10 @@ def tables_command(args):
         runs = len(devices.LENGTHS_UM) * len(netlist.MOS)
         points = runs * len(devices.VDS_V) * len(devices.VGS_V)
         print(f"corner {args.benchmark} ({condition.process}, {condition.temp:g} C): {runs} ngspice runs of "
-              f"{points // runs} points each, {seconds:.1f} s with {jobs} workers")
+              f"{points // runs} points each, {seconds:.1f} s with {jobs} worker{'s' if jobs > 1 else ''}")
         return 0
     for path in devices.generate(jobs=jobs, stale_only=args.stale):
         print(f"wrote {path.relative_to(ROOT)}")
-    report = ROOT / "doc" / "device_tables.rst"
-    report.write_text(devices.report())
-    print(f"wrote {report.relative_to(ROOT)}")
+    report = devices.write_report(ROOT / "doc" / "devices.rst")
+    print(f"wrote the tables of {report.relative_to(ROOT)}")
     return 0

@@ -67,3 +67,14 @@ def test_drain_noise_of_a_common_source_stage(corners, tmp_path):
 
     assert simulated["vds"] == pytest.approx(vds, abs=0.02)
     assert simulated["density"] == pytest.approx(predicted, rel=0.10)
+
+
+@pytest.mark.parametrize("model", netlist.MOS)
+@pytest.mark.parametrize("length", [0.15, 0.22, 0.35, 0.6])
+def test_lookup_between_lengths_agrees_with_one_finger(model, length, corners, tmp_path):
+    point = devices.lookup(model, corners["tt"], 12.0, length, 0.45)
+
+    simulated = operating_point(model, f"{model} w=5u l={length}u ng=1", point.vgs, 0.45, corners["tt"], tmp_path)
+
+    assert simulated["id"] == pytest.approx(point.id, rel=0.02)
+    assert simulated["gm"] == pytest.approx(point.gm, rel=0.02)

@@ -47,7 +47,15 @@ def test_drain_noise_at_zero_drain_voltage_is_thermal(model, condition):
 
 
 def test_device_report_is_current():
-    assert (devices.netlist.PACKAGE.parent / "doc" / "device_tables.rst").read_text() == devices.report()
+    text = (netlist.PACKAGE.parent / "doc" / "devices.rst").read_text()
+    assert devices.report_section(text) == "\n\n" + devices.report() + "\n"
+
+
+@pytest.mark.parametrize("text", ["no markers", devices.REPORT_END + "\n" + devices.REPORT_START,
+                                  devices.REPORT_START + devices.REPORT_START + devices.REPORT_END])
+def test_device_report_needs_one_pair_of_markers(text):
+    with pytest.raises(devices.DeviceError, match="marker"):
+        devices.report_section(text)
 
 
 # lookups

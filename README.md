@@ -12,7 +12,7 @@ One command sets up the same environment and passes the tests:
 
     make test
 
-Other targets are `make netlist` (the cell and the benches only), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. `python -m ocobleed run --corner slow` runs another corner of the specification.
+Other targets are `make netlist` (the cell and the benches only), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. `python -m ocobleed run --corner slow` runs another corner of the specification.
 
 The package depends on numpy, scipy, sympy, jinja2, spicelib and scikit-rf. pytest is needed for the tests.
 
@@ -27,9 +27,12 @@ The specification is `signoff/lna.limits.toml`. It and the locked list of open r
 | path | content |
 |---|---|
 | `ocobleed/designs/lna.toml` | device sizes, finger widths and bias currents of the first cut |
+| `ocobleed/devices.py`, `ocobleed/tables/` | the transistor sweeps, the committed device tables and their lookup |
+| `ocobleed/noise.py` | eq. (3) and eq. (4) of the paper with the design's extended terms, and the Y-factor formulas |
+| `ocobleed/crossings.toml` | the crossings of the specification's ranges that are run outside CI |
 | `ocobleed/templates/` | the cell template and the bench templates |
 | `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
 | `benches/*.sp` | the benches, written by the same command |
 | `layout/lna.py` | the layout generator |
 | `signoff/lna.toml` | the sign-off configuration |
-| `doc/` | the LNA's design notes and the table of review findings |
+| `doc/` | the LNA's design notes, the device tables and noise equations, and the table of review findings |
