@@ -123,8 +123,11 @@ def _value(name, value):
 
 
 def _numeric(terms):
-    return {name: (sorted(term.free_symbols, key=str), sympy.lambdify(sorted(term.free_symbols, key=str), term, "math"))
-            for name, term in terms.items()}
+    found = {}
+    for name, term in terms.items():
+        symbols = sorted(term.free_symbols, key=str)
+        found[name] = (symbols, sympy.lambdify(symbols, term, "math"))
+    return found
 
 
 NAMES = {symbol: name for name, symbol in SYMBOLS.items()}
