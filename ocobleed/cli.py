@@ -124,10 +124,9 @@ def tables_command(args):
             started = time.perf_counter()
             devices.generate(chosen=[condition], folder=folder, jobs=jobs)
             seconds = time.perf_counter() - started
-        runs = len(devices.LENGTHS_UM) * len(netlist.MOS)
-        points = runs * len(devices.VDS_V) * len(devices.VGS_V)
+        runs, points = len(devices.LENGTHS_UM) * len(netlist.MOS), len(devices.VDS_V) * len(devices.VGS_V)
         print(f"corner {args.benchmark} ({condition.process}, {condition.temp:g} C): {runs} ngspice runs of "
-              f"{points // runs} points each, {seconds:.1f} s with {jobs} worker{'s' if jobs > 1 else ''}")
+              f"{points} points each, {seconds:.1f} s with {jobs} worker{'s' if jobs > 1 else ''}")
         return 0
     for path in devices.generate(jobs=jobs, stale_only=args.stale):
         print(f"wrote {path.relative_to(ROOT)}")
