@@ -40,8 +40,8 @@ av_bled = bleed * av
 gm4 = gm_id4 * id4
 PRINTED_M4 = (1 + 1 / (1 - av_bled)) ** 2 * gamma3 / (alpha3 * gm1_bled ** 2 * rs)
 EQ4_TERMS = {name: term.subs({gm1: gm1_bled, av: av_bled}, simultaneous=True) for name, term in EQ3_TERMS.items()}
-# The printed last term has the unit of ohms. Multiplied by gm4, as M1's term is by gm1, it is M4's drain noise
-# current at X referred to the source: dimensionless, and zero without bleed current.
+# As printed the last term has the unit of ohms, so it is multiplied by gm4 to make it M4's drain noise current at X
+# referred to the source, which is dimensionless and zero without bleed current.
 EQ4_TERMS["M4"] = gm4 * PRINTED_M4
 EQ4 = 1 + sum(EQ4_TERMS.values())
 

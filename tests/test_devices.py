@@ -97,6 +97,18 @@ def test_lookup_refuses_gm_id_just_past_either_end(tt):
             tt.at(outside, 0.2, 0.45)
 
 
+def test_gm_id_range_is_the_overlap_of_the_neighbours(tt):
+    # between 0.5 V and 0.6 V the higher drain voltage sets the least gm/ID and the lower one the greatest
+    lower, upper = tt.gm_id_range(0.18, 0.5), tt.gm_id_range(0.18, 0.6)
+    assert upper[0] > lower[0] and lower[1] < upper[1]
+    assert tt.gm_id_range(0.18, 0.55) == (upper[0], lower[1])
+
+    # between 0.13 um and 0.18 um the shorter length sets both
+    short, long = tt.gm_id_range(0.13, 0.6), tt.gm_id_range(0.18, 0.6)
+    assert short[0] > long[0] and short[1] < long[1]
+    assert tt.gm_id_range(0.15, 0.6) == short
+
+
 def test_lookup_refuses_the_kit_nokit():
     with pytest.raises(netlist.NetlistError, match="nokit"):
         devices.table(NMOS, spice.corners()["tt"], kit="nokit")
