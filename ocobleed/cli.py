@@ -115,7 +115,7 @@ def main(argv=None):
 def tables_command(args):
     jobs = max(1, args.jobs)
     if args.benchmark:
-        every = {**spice.corners(), **spice.corners(devices.CROSSINGS)}
+        every = devices.corners()
         if args.benchmark not in every:
             print(f"no corner {args.benchmark!r}; there are {', '.join(every)}", file=sys.stderr)
             return 2

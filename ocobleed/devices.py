@@ -56,10 +56,15 @@ class Condition:
         return spice.Corner(self.name, self.process, 1.2, self.temp)
 
 
+def corners():
+    """The specification's corners and the crossings, by name."""
+    return {**spice.corners(), **spice.corners(CROSSINGS)}
+
+
 def conditions():
     """Process and temperature of every corner of the specification and every crossing, each once."""
     found = []
-    for corner in [*spice.corners().values(), *spice.corners(CROSSINGS).values()]:
+    for corner in corners().values():
         condition = Condition(corner.process, corner.temp)
         if condition not in found:
             found.append(condition)

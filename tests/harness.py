@@ -1,7 +1,8 @@
+import copy
 import re
 from pathlib import Path
 
-from ocobleed import spice
+from ocobleed import netlist, spice
 
 TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
@@ -76,3 +77,19 @@ def run_standin(bench, standin, corner, folder, **values):
 
 def kelvin(corner):
     return corner.temp + 273.15
+
+
+# design devices resized for comparisons with the tables and single fingers, with their own lengths
+RESIZED = {"sg13_lv_nmos": "M6", "sg13_lv_pmos": "M4"}
+
+
+def written_instance(model, fingers):
+    """The model and parameters that the writer gives a design device of this type at this many fingers, and its L."""
+    design = copy.deepcopy(netlist.load_design())
+    name = RESIZED[model]
+    design["device"][name]["fingers"] = fingers
+    found = [item for item in netlist.instances(netlist.render(design)) if item[0] == f"X{name}"]
+    assert len(found) == 1
+    _, _, written_model, parameters = found[0]
+    assert written_model == model
+    return f"{model} " + " ".join(f"{key}={value}" for key, value in parameters.items()), design["device"][name]["l_um"]

@@ -1,27 +1,9 @@
-import copy
-
 import pytest
 
+from harness import written_instance
 from ocobleed import devices, netlist, spice
 
 BOLTZMANN = 1.380649e-23
-
-# design devices resized for the comparison, with their own lengths
-RESIZED = {"sg13_lv_nmos": "M6", "sg13_lv_pmos": "M4"}
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return spice.corners()
-
-
-def written_instance(model, fingers):
-    design = copy.deepcopy(netlist.load_design())
-    name = RESIZED[model]
-    design["device"][name]["fingers"] = fingers
-    [(_, _, written, parameters)] = [item for item in netlist.instances(netlist.render(design)) if item[0] == f"X{name}"]
-    assert written == model
-    return f"{model} " + " ".join(f"{key}={value}" for key, value in parameters.items()), design["device"][name]["l_um"]
 
 
 def operating_point(model, instance, vgs, vds, corner, folder):

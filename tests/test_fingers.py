@@ -1,14 +1,10 @@
-import copy
-
 import pytest
 
+from harness import written_instance
 from ocobleed import netlist, spice
 
 FINGER_UM = 5.0
 TOLERANCE = 0.05
-
-# design devices resized for the comparison, with their own lengths
-RESIZED = {"sg13_lv_nmos": "M6", "sg13_lv_pmos": "M4"}
 
 BENCH = {
     "sg13_lv_nmos": ("VD D 0 0.6\nVG G 0 0.6\nXM D G 0 0 {instance}\n", "-i(vd)"),
@@ -19,17 +15,6 @@ BENCH = {
 @pytest.fixture(scope="module")
 def corner():
     return spice.corners()["tt"]
-
-
-def written_instance(model, fingers):
-    design = copy.deepcopy(netlist.load_design())
-    name = RESIZED[model]
-    design["device"][name]["fingers"] = fingers
-    found = [item for item in netlist.instances(netlist.render(design)) if item[0] == f"X{name}"]
-    assert len(found) == 1
-    _, _, written_model, parameters = found[0]
-    assert written_model == model
-    return f"{model} " + " ".join(f"{key}={value}" for key, value in parameters.items()), design["device"][name]["l_um"]
 
 
 def drain_current(model, instance, corner, folder):
