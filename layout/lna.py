@@ -8,8 +8,21 @@ NETLIST = globals().get("netlist", "cells/lna.spice")
 GDS = globals().get("gds", "build/gds/lna.gds")
 TOP = "lna"
 
-# X carries the bleed current from M4 to M1 along its track.
-WIDE_NETS = {"VDD", "VSS", "X"}
+# stub and track widths of the nets that carry current or signal, in nm
+WIDTHS = {
+    "VDD": (3000, 4000),
+    "VSS": (4000, 6000),
+    "RFIN": (3000, 3000),
+    "X": (2000, 2000),
+    "FB": (2000, 2000),
+    "T": (4000, 4000),
+    "TM": (2000, 2000),
+    "OUTP": (1500, 1500),
+    "OUTN": (1500, 1500),
+    "G6": (2000, 2000),
+    "G7": (2000, 2000),
+    "G2": (1000, 1000),
+}
 
 # X is the gain node and the input stage multiplies its coupling to RFIN, so both keep wider
 # gaps to other wires than the rest.
@@ -50,9 +63,7 @@ GRID = 5
 
 # routing sizes
 STUB_WIDTH = 500
-WIDE_STUB_WIDTH = 1000
 TRACK_WIDTH = 500
-WIDE_TRACK_WIDTH = 2000
 TRACK_GAP = 400
 QUIET_GAP = 1500
 QUIET_RUN = 10000
@@ -87,6 +98,27 @@ DRAIN_BAR = 600
 DRAIN_STUB_PITCH = 10000
 WELL_MARGIN = 600
 
+# input core
+STRAP = 210
+BAND_GAP = 1000
+GATE_STRAP = 1200
+STRAP_CLEAR = 300
+BUS = 3000
+BUS_OVERHANG = 500
+TAP_STRIP = 780
+LANE_CLEAR = 1500
+RF_LANE = 4000
+X_LANE = 3000
+SUPPLY_LANE = 3000
+BIAS_LANE = 1000
+CORE_GAP = 2000
+PIN = 2000
+VIA_CLEAR = 300
+LANDING = 2200
+PAIR_GAP = 2000
+TAP_BUS = 1500
+BUS_CLEAR = 1000
+
 # capacitor block
 CAP_TAB = 2200
 CAP_PAD_GAP = 800
@@ -120,6 +152,10 @@ class Block:
         self.facing_down = True
         self.x = 0
         self.edge = 0
+        self.pins = {}
+        self.trans = None
+        self.centred = False
+        self.pairs = []
 
     def box(self):
         box = self.cell.bbox()
@@ -210,11 +246,11 @@ def snap(value):
 
 
 def stub_width(net):
-    return WIDE_STUB_WIDTH if net in WIDE_NETS else STUB_WIDTH
+    return WIDTHS.get(net, (STUB_WIDTH, TRACK_WIDTH))[0]
 
 
 def track_width(net):
-    return WIDE_TRACK_WIDTH if net in WIDE_NETS else TRACK_WIDTH
+    return WIDTHS.get(net, (STUB_WIDTH, TRACK_WIDTH))[1]
 
 
 def end_gap(a, b):
@@ -249,6 +285,19 @@ def stack(cell, x1, y1, x2, y2, low, high):
         rect(cell, METALS[level], x1, y1, x2, y2)
     for level in range(low, high):
         vias(cell, level, x1, y1, x2, y2)
+
+
+def metal(cell, x1, y1, x2, y2, low, high):
+    for level in range(low, high + 1):
+        rect(cell, METALS[level], x1, y1, x2, y2)
+
+
+def lane(cell, x1, bottom, x2, top, low, high, via_top=None):
+    """A vertical wire on metals low to high from a block's bottom edge. Its vias keep clear of
+    the terminal, where the router stacks its own, and end at via_top."""
+    metal(cell, x1, bottom, x2, top, low, high)
+    for level in range(low, high):
+        vias(cell, level, x1, bottom + TERMINAL_HEIGHT + VIA_CLEAR, x2, top if via_top is None else via_top)
 
 
 def shapes_of(cell, layer):
@@ -371,7 +420,7 @@ def mos_block(device):
     for gate in gates:
         middle = snap(gate.center().x)
         rect(cell, "Cont", middle - 80, contact_y - 80, middle + 80, contact_y + 80)
-    gate_right = min(activ.left - GATE_LANE_GAP, source_left - LANE_GAP)
+    gate_right = min(activ.left - GATE_LANE_GAP, source_left - LANE_GAP, drain_left - LANE_GAP)
     gate_left = gate_right - stub_width(nets["G"])
     rect(cell, "Metal1", gate_left, poly_bottom + 70, poly_right, poly_top - 70)
     vias(cell, 1, gate_left, poly_bottom + 70, gate_right, poly_top - 70)
@@ -398,6 +447,262 @@ def mos_block(device):
     if model == "pmos":
         well = mos.bbox() + tap_activ.enlarged(WELL_MARGIN, WELL_MARGIN)
         rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
+    return block
+
+
+# input core
+
+def strap_fingers(cell, mos, x, y, source_low):
+    """Strap every finger of a transistor placed at (x, y) to Metal2, and join the sources in
+    one half of the fingers' height and the drains in the other on Metal3 and Metal4. Returns
+    the bands as (source, drain) boxes and the gates."""
+    place(cell, mos, x, y)
+    activ = shapes_of(mos, "Activ").bbox().moved(x, y)
+    strips = sorted({(b.left + x, b.right + x) for b in (p.bbox() for p in shapes_of(mos, "Metal1").each())
+                     if b.height() >= activ.height()})
+    gates = sorted((p.bbox().moved(x, y) for p in shapes_of(mos, "GatPoly").each()), key=lambda b: b.left)
+    if len(strips) != len(gates) + 1:
+        raise ValueError(f"{mos.name}: unexpected PCell geometry")
+
+    bottom, top = activ.bottom, activ.top
+    middle = (bottom + top) // 2
+    low = db.Box(activ.left, bottom, activ.right, middle - BAND_GAP // 2)
+    high = db.Box(activ.left, middle + BAND_GAP // 2, activ.right, top)
+    source_band, drain_band = (low, high) if source_low else (high, low)
+
+    # The strips are widened only to the side enclosure of Via1, to keep them off the gates.
+    # Each strip rises to Metal2 only under its own band, so that no Metal2 of the drain runs
+    # beside Metal2 of the source.
+    via = VIAS[1][1]
+    for index, (x1, x2) in enumerate(strips):
+        centre = (x1 + x2) // 2
+        left, right = centre - STRAP // 2, centre + STRAP // 2
+        band = source_band if index % 2 == 0 else drain_band
+        rect(cell, "Metal1", left, band.bottom, right, band.top)
+        rect(cell, "Metal2", left, band.bottom, right, band.top)
+        for level in (1, 2):
+            for y1, y2 in spans(band.bottom, band.top, *VIAS[level][1:]):
+                rect(cell, VIAS[level][0], centre - via // 2, y1, centre + via // 2, y2)
+
+    for band in (source_band, drain_band):
+        stack(cell, band.left, band.bottom, band.right, band.top, 3, 4)
+    return source_band, drain_band, gates
+
+
+def gate_strap(cell, gates, y, below, left, right):
+    """Poly bar across the gate ends on one side, a contact on every finger, and a Metal1 and
+    Metal2 strap over it reaching from left to right."""
+    if below:
+        poly_top = y
+        poly_bottom = y - POLY_BAR
+        strap_top = poly_top - 70
+        strap_bottom = poly_bottom - GATE_STRAP
+    else:
+        poly_bottom = y
+        poly_top = y + POLY_BAR
+        strap_bottom = poly_bottom + 70
+        strap_top = poly_top + GATE_STRAP
+    rect(cell, "GatPoly", gates[0].left - POLY_OVERHANG, poly_bottom, gates[-1].right + POLY_OVERHANG, poly_top)
+    contact_y = (poly_bottom + poly_top) // 2
+    for gate in gates:
+        centre = snap(gate.center().x)
+        rect(cell, "Cont", centre - 80, contact_y - 80, centre + 80, contact_y + 80)
+    rect(cell, "Metal1", left, strap_bottom, right, strap_top)
+
+    # Metal2 and the vias stay a strip's gap clear of the fingers' own Metal2.
+    if below:
+        metal2 = db.Box(left, strap_bottom, right, strap_top - STRAP_CLEAR)
+        via_box = db.Box(left, strap_bottom, right, poly_bottom)
+    else:
+        metal2 = db.Box(left, strap_bottom + STRAP_CLEAR, right, strap_top)
+        via_box = db.Box(left, poly_top, right, strap_top)
+    rect(cell, "Metal2", metal2.left, metal2.bottom, metal2.right, metal2.top)
+    vias(cell, 1, via_box.left, via_box.bottom, via_box.right, via_box.top)
+    return metal2
+
+
+def core_block(m1, m4, decoupling):
+    """M1 over a VSS bus and under M4, their drains joined on one X plate between them, and M4
+    under a VDD bus. M4's gate decoupling capacitor lies over M4 and its bus. RFIN, X, VDD and
+    M4's gate leave by lanes beside the devices."""
+    if (m1.nets["S"], m1.nets["B"], m4.nets["S"], m4.nets["B"]) != ("VSS", "VSS", "VDD", "VDD"):
+        raise ValueError("the core needs M1's source on VSS and M4's on VDD")
+    if m1.nets["D"] != m4.nets["D"]:
+        raise ValueError("the core needs M1 and M4 on one drain net")
+    if (decoupling.nets["PLUS"], decoupling.nets["MINUS"]) != (m4.nets["G"], "VDD"):
+        raise ValueError("the core's capacitor must hold M4's gate to VDD")
+    gate, drain, bleed = m1.nets["G"], m1.nets["D"], m4.nets["G"]
+    cell = layout.create_cell("core")
+    nmos = pcell("nmos", **m1.params)
+    pmos = pcell("pmos", **m4.params)
+    width1 = shapes_of(nmos, "Activ").bbox().width()
+    width4 = shapes_of(pmos, "Activ").bbox().width()
+    height = shapes_of(nmos, "Activ").bbox().height()
+
+    # M1 and its gate strap
+    m1x, m1y = 0, 0
+    source1, drain1, gates1 = strap_fingers(cell, nmos, m1x, m1y, source_low=True)
+    lane_right = m1x - BUS_OVERHANG - LANE_CLEAR
+    lane_left = lane_right - RF_LANE
+    strap2 = gate_strap(cell, gates1, gates1[0].bottom, True, lane_left, m1x + width1)
+    rect(cell, "Metal3", lane_left, strap2.bottom, m1x + width1, strap2.top)
+    vias(cell, 2, lane_left, strap2.bottom, m1x + width1, strap2.top)
+
+    # VSS bus with the substrate tap under it
+    bus_top = strap2.bottom - 2 * STRAP_CLEAR
+    bus_bottom = bus_top - BUS
+    bus_left, bus_right = m1x - BUS_OVERHANG, m1x + width1 + BUS_OVERHANG
+    tap_activ, tap_metal = tap(cell, "nmos", bus_left, bus_bottom + (BUS - TAP_STRIP) // 2, bus_right - bus_left)
+    stack(cell, bus_left, bus_bottom, bus_right, bus_top, 1, 5)
+
+    # sources down to the bus on Metal4 and Metal5, above the gate strap
+    rect(cell, "Metal4", source1.left, bus_bottom, source1.right, source1.top)
+    rect(cell, "Metal5", source1.left, bus_bottom, source1.right, source1.top)
+    vias(cell, 4, source1.left, source1.bottom, source1.right, source1.top)
+
+    # M4 above M1
+    m4y = m1y + height + CORE_GAP
+    m4x = m1x + (width1 - width4) // 2
+    source4, drain4, gates4 = strap_fingers(cell, pmos, m4x, m4y, source_low=False)
+    gate_left = m4x - 2 * LANE_CLEAR - LANDING
+    strap4 = gate_strap(cell, gates4, gates4[0].top, False, gate_left, m4x + width4)
+
+    # X plate from M1's drains to M4's, and out to its lane
+    x_left = m1x + width1 + LANE_CLEAR
+    x_right = x_left + X_LANE
+    metal(cell, m1x, drain1.bottom, x_right, drain4.top, 3, 4)
+
+    # VDD bus with the well tap under it
+    vdd_bottom = strap4.top + 2 * STRAP_CLEAR
+    vdd_top = vdd_bottom + BUS
+    vdd_left, vdd_right = m4x - BUS_OVERHANG, m4x + width4 + BUS_OVERHANG
+    vdd_lane_left = vdd_right + LANE_CLEAR
+    vdd_lane_right = vdd_lane_left + SUPPLY_LANE
+    well_activ, _ = tap(cell, "pmos", vdd_left, vdd_bottom + (BUS - TAP_STRIP) // 2, vdd_right - vdd_left)
+    stack(cell, vdd_left, vdd_bottom, vdd_right, vdd_top, 1, 4)
+    metal(cell, vdd_right, vdd_bottom, vdd_lane_right, vdd_top, 2, 4)
+    rect(cell, "Metal3", source4.left, source4.top, source4.right, vdd_bottom)
+    rect(cell, "Metal4", source4.left, source4.top, source4.right, vdd_bottom)
+    well = shapes_of(pmos, "NWell").bbox().moved(m4x, m4y) + well_activ
+    well = well.enlarged(WELL_MARGIN, WELL_MARGIN)
+    rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
+
+    # gate decoupling over M4's sources and the VDD bus, its top plate strapped to the gate
+    cap = pcell("cmim", **decoupling.params)
+    plate = shapes_of(cap, "Metal5").bbox()
+    cap_x = m4x + (width4 - plate.width()) // 2 - plate.left
+    cap_y = source4.bottom - plate.bottom
+    place(cell, cap, cap_x, cap_y)
+    plate = plate.moved(cap_x, cap_y)
+    top_plate = shapes_of(cap, "TopMetal1").bbox().moved(cap_x, cap_y)
+    if plate.left < gate_left + LANDING + LANE_CLEAR:
+        raise ValueError(f"{decoupling.name} is too wide for M4")
+    vias(cell, 4, max(plate.left, m4x), source4.bottom, min(plate.right, m4x + width4), vdd_top)
+    landing = db.Box(gate_left, strap4.top - LANDING, gate_left + LANDING, strap4.top)
+    stack(cell, landing.left, landing.bottom, landing.right, landing.top, 2, 6)
+    rect(cell, "TopMetal1", landing.left, landing.bottom, top_plate.left + LANDING, landing.top)
+
+    # lanes down to the terminals
+    bottom = bus_bottom - TERMINAL_HEIGHT - VIA_CLEAR
+    block = Block(cell, bottom)
+    lane(cell, lane_left, bottom, lane_right, strap2.top, 2, 3, via_top=strap2.bottom - VIA_CLEAR)
+    lane(cell, x_left, bottom, x_right, drain1.top, 2, 4)
+    metal(cell, bus_left, bottom, bus_right, bus_top, 2, 4)
+    lane(cell, vdd_lane_left, bottom, vdd_lane_right, vdd_top, 2, 4)
+    rect(cell, "Metal2", gate_left, bottom, gate_left + BIAS_LANE, strap4.top)
+    block.terminals += [
+        Terminal(bleed, gate_left, gate_left + BIAS_LANE, 2),
+        Terminal(gate, lane_left, lane_right, 2),
+        Terminal("VSS", bus_left, bus_right, 2),
+        Terminal(drain, x_left, x_right, 2),
+        Terminal("VDD", vdd_lane_left, vdd_lane_right, 2),
+    ]
+
+    # pins where the current enters the devices
+    centre = m1x + width1 // 2
+    block.pins = {
+        "VSS": db.Box(centre - PIN // 2, bus_bottom, centre + PIN // 2, bus_top),
+        gate: db.Box(lane_left, strap2.bottom, lane_right, strap2.top),
+        "VDD": db.Box(m4x + width4 // 2 - PIN // 2, vdd_bottom, m4x + width4 // 2 + PIN // 2, vdd_top),
+    }
+    return block
+
+
+# converter pair
+
+def pair_half(device, name):
+    """One transistor of the pair left of the axis, with its gate strap on top, its drain
+    lane outside and its source band reaching the axis."""
+    cell = layout.create_cell(name)
+    mos = pcell("nmos", **device.params)
+    width = shapes_of(mos, "Activ").bbox().width()
+    x = -PAIR_GAP // 2 - width
+    source, drain, gates = strap_fingers(cell, mos, x, 0, source_low=True)
+    rect(cell, "Metal3", source.right, source.bottom, 0, source.top)
+    rect(cell, "Metal4", source.right, source.bottom, 0, source.top)
+
+    drain_right = x - LANE_CLEAR
+    drain_left = drain_right - stub_width(device.nets["D"])
+    gate_right = drain_left - LANE_CLEAR
+    gate_left = gate_right - stub_width(device.nets["G"])
+    strap = gate_strap(cell, gates, gates[0].top, False, gate_left, x + width)
+    metal(cell, drain_left, drain.bottom, drain.left, drain.top, 3, 4)
+    return cell, source, strap, (gate_left, gate_right), (drain_left, drain_right), drain.top
+
+
+def converter_block(m6, m7, tail):
+    """The pair M6 and M7 mirrored about the axis on one source plate, with the cascode MTC
+    under it, so that T is drawn as one piece of metal."""
+    if m6.params != m7.params:
+        raise ValueError("the pair must be drawn alike")
+    if m6.nets["S"] != m7.nets["S"] or tail.nets["D"] != m6.nets["S"]:
+        raise ValueError("the cascode must feed both sources of the pair")
+    cell = layout.create_cell("converter")
+    half, source, strap, gate_lane, drain_lane, drain_top = pair_half(m6, "pair")
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans.R0))
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans.M90))
+
+    # cascode under the pair, its drains on the pair's source plate
+    mos = pcell("nmos", **tail.params)
+    width = shapes_of(mos, "Activ").bbox().width()
+    height = shapes_of(mos, "Activ").bbox().height()
+    x, y = -(width // 2), source.bottom - CORE_GAP - height
+    tail_source, tail_drain, gates = strap_fingers(cell, mos, x, y, source_low=True)
+    metal(cell, tail_drain.left, tail_drain.bottom, tail_drain.right, source.top, 3, 4)
+    bias_right = x - LANE_CLEAR
+    bias_left = bias_right - stub_width(tail.nets["G"])
+    tail_strap = gate_strap(cell, gates, gates[0].bottom, True, bias_left, x + width)
+
+    # substrate tap bus under everything
+    bus_top = tail_strap.bottom - 2 * STRAP_CLEAR
+    bus_bottom = bus_top - TAP_BUS
+    outer = gate_lane[0]
+    tap(cell, "nmos", outer, bus_bottom + (TAP_BUS - TAP_STRIP) // 2, -2 * outer)
+    rect(cell, "Metal1", outer, bus_bottom, -outer, bus_top)
+    bottom = bus_bottom - BUS_CLEAR - TERMINAL_HEIGHT
+    block = Block(cell, bottom)
+    block.centred = True
+    block.pairs = [(m6.nets["G"], m7.nets["G"]), (m6.nets["D"], m7.nets["D"])]
+
+    # lanes down to the terminals, mirrored for M7
+    tail_lane = stub_width(tail.nets["S"]) // 2
+    lane(cell, -tail_lane, bottom, tail_lane, tail_source.top, 3, 4, via_top=tail_source.bottom - VIA_CLEAR)
+    rect(cell, "Metal2", bias_left, bottom, bias_right, tail_strap.top)
+    vss_left = bias_right + BUS_CLEAR
+    vss_right = min(vss_left + stub_width("VSS"), -tail_lane - BUS_CLEAR)
+    rect(cell, "Metal2", vss_left, bottom, vss_right, bus_top)
+    vias(cell, 1, vss_left, bus_bottom, vss_right, bus_top)
+    for sign in (1, -1):
+        lanes = (gate_lane, "Metal2", (m6 if sign == 1 else m7).nets["G"], 2), (drain_lane, "Metal4", (m6 if sign == 1 else m7).nets["D"], 4)
+        for (left, right), layer, net, level in lanes:
+            left, right = sorted((sign * left, sign * right))
+            rect(cell, layer, left, bottom, right, strap.top if layer == "Metal2" else drain_top)
+            block.terminals.append(Terminal(net, left, right, level))
+    block.terminals += [
+        Terminal(tail.nets["G"], bias_left, bias_right, 2),
+        Terminal("VSS", vss_left, vss_right, 2),
+        Terminal(tail.nets["S"], -tail_lane, tail_lane, 4),
+    ]
     return block
 
 
@@ -444,30 +749,47 @@ def cap_block(device):
 
     plate = shapes_of(cap, "Metal5").bbox()
     top_plate = shapes_of(cap, "TopMetal1").bbox()
-    pad_left = plate.left + CAP_TAB + CAP_PAD_GAP
-    pad_right = pad_left + CAP_TAB
+    minus, plus = device.nets["MINUS"], device.nets["PLUS"]
+    tab = max(CAP_TAB, stub_width(minus))
+    pad = max(CAP_TAB, stub_width(plus))
+    pad_left = plate.left + tab + CAP_PAD_GAP
+    pad_right = pad_left + pad
     if pad_right > top_plate.right:
         raise ValueError(f"{device.name}: w={device.params['w']} leaves no room for both plate connections")
     bottom = plate.bottom - CAP_PAD_GAP - CAP_PAD
     block = Block(cell, bottom)
 
     # bottom plate tab
-    minus = device.nets["MINUS"]
-    rect(cell, "Metal5", plate.left, bottom, plate.left + CAP_TAB, plate.bottom)
-    middle = plate.left + CAP_TAB // 2
+    rect(cell, "Metal5", plate.left, bottom, plate.left + tab, plate.bottom)
+    middle = plate.left + tab // 2
     half = stub_width(minus) // 2
     block.terminals.append(Terminal(minus, middle - half, middle + half, 5))
 
     # top plate strap
     # The TopVia1 sit above the terminal, clear of the vias that the router stacks on it.
-    plus = device.nets["PLUS"]
     rect(cell, "TopMetal1", pad_left, bottom, pad_right, top_plate.bottom + CAP_TAB)
     rect(cell, "Metal5", pad_left, bottom, pad_right, bottom + CAP_PAD)
     vias(cell, 5, pad_left, bottom + TERMINAL_HEIGHT, pad_right, bottom + CAP_PAD)
-    middle = pad_left + CAP_TAB // 2
+    middle = pad_left + pad // 2
     half = stub_width(plus) // 2
     block.terminals.append(Terminal(plus, middle - half, middle + half, 5))
     return block
+
+
+# Devices drawn together in one block, which stands in the floorplan under the first name.
+GROUPS = {("XM1", "XM4", "XCB4"): core_block, ("XM6", "XM7", "XMTC"): converter_block}
+
+
+def build_blocks(devices):
+    named = {device.name: device for device in devices}
+    grouped = {name for group in GROUPS for name in group}
+    blocks = {name: build_block(device) for name, device in named.items() if name not in grouped}
+    for group, builder in GROUPS.items():
+        missing = [name for name in group if name not in named]
+        if missing:
+            raise ValueError(f"the netlist lacks {', '.join(missing)}")
+        blocks[group[0]] = builder(*(named[name] for name in group))
+    return blocks
 
 
 def build_block(device):
@@ -494,16 +816,19 @@ AXIS = "axis"
 FLOORPLAN = [
     (
         ["XCF", "XCG2", "XCC6", "XRB6", AXIS, "XRB7", "XCC7"],
-        ["XM5", "XRD2", "XM1", "XR1", "XRD1", "XRG2", "XM2", "XM4", "XRL6", "XM6", Riser("T"), "XM7", "XRL7"],
+        ["XM5", "XM2", "XRD2", "XM1", "XR1", "XRD1", "XRG2", "XRL6", "XM6", "XRL7", "XMT"],
     ),
     (
-        ["XM4R", "XRB4", "XMB", "XRC2", "XRC1", "XCB4", "XMT", Riser("T"), "XMTC"],
+        ["XM4R", "XRB4", "XMB", "XRC2", "XRC1"],
         ["XCD", "XCNC", "XCNB"],
     ),
 ]
 
 # The second block of each pair is drawn as the mirror image of the first about the axis.
-MIRROR_PAIRS = [("XCC6", "XCC7"), ("XRB6", "XRB7"), ("XM6", "XM7"), ("XRL6", "XRL7")]
+MIRROR_PAIRS = [("XCC6", "XCC7"), ("XRB6", "XRB7"), ("XRL6", "XRL7")]
+
+# ports labelled on their track above one block's terminal
+PIN_AT = {"OUTP": "XM6", "OUTN": "XM6"}
 
 # Terminals lined up across a channel, both left of the axis: the block further right moves
 # left, with the blocks before it in its row.
@@ -529,7 +854,8 @@ def all_blocks(channels):
 
 
 def axis_index(row):
-    return next((i for i, entry in enumerate(row) if entry is AXIS or isinstance(entry, Riser)), None)
+    return next((i for i, entry in enumerate(row) if entry is AXIS or isinstance(entry, Riser)
+                 or getattr(entry, "centred", False)), None)
 
 
 def row_height(row):
@@ -578,9 +904,9 @@ def pack_row(row):
     if row[axis] is AXIS:
         left_end, right_start = -AXIS_GAP // 2, AXIS_GAP // 2
     else:
-        riser = row[axis]
-        riser.x = -(riser.width() // 2)
-        left_end, right_start = riser.x - BLOCK_GAP, riser.x + riser.width() + BLOCK_GAP
+        centre = row[axis]
+        centre.x = -(centre.width() // 2)
+        left_end, right_start = centre.x - BLOCK_GAP, centre.x + centre.width() + BLOCK_GAP
     x = left_end
     for block in reversed(row[:axis]):
         block.x = x - block.width()
@@ -660,7 +986,8 @@ def insert_blocks(top, channels):
             rotation = db.Trans.R180 if block.mirrored else db.Trans.M0
             y = block.edge + block.bottom
         x = block.x + box.right if block.mirrored else block.x - box.left
-        top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(rotation, x, y)))
+        block.trans = db.Trans(rotation, x, y)
+        top.insert(db.CellInstArray(block.cell.cell_index(), block.trans))
 
 
 # channel tracks
@@ -686,7 +1013,7 @@ def far_risers(channels):
             count[net] = count.get(net, 0) + 1
     local = {b.net for b in all_blocks(channels) if isinstance(b, Riser)}
     shared = sorted((net for net in count if count[net] > 1 and net not in local),
-                    key=lambda net: (net in WIDE_NETS, net))
+                    key=lambda net: (stub_width(net), net))
     left = min(b.x for b in all_blocks(channels))
     risers = {}
     x = left - RISER_GAP
@@ -709,7 +1036,7 @@ def symmetric(channel, tracks, pairs):
     mirrored = mirror_names()
     owners = {}
     for block, net, x1, x2, _ in channel_terminals(channel):
-        inside = isinstance(block, Riser) or block.cell.name in mirrored
+        inside = isinstance(block, Riser) or block.centred or block.cell.name in mirrored
         owners.setdefault(net, []).append((inside, x1, x2))
     spread = [max(abs(x1), abs(x2)) for terminals in owners.values()
               if all(inside for inside, _, _ in terminals) for _, x1, x2 in terminals]
@@ -727,10 +1054,12 @@ def symmetric(channel, tracks, pairs):
 
 
 def mirror_nets(blocks):
-    """Pairs of nets that only the mirrored blocks reach, in the same places of both."""
+    """Pairs of nets that only the mirrored blocks and the centred blocks reach, in the same
+    places of both."""
     mirrored = mirror_names()
-    outside = {t.net for name, block in blocks.items() if name not in mirrored for t in block.terminals}
-    pairs = []
+    outside = {t.net for name, block in blocks.items() if name not in mirrored and not block.centred
+               for t in block.terminals}
+    pairs = [pair for block in blocks.values() for pair in block.pairs if not set(pair) & outside]
     for first, second in MIRROR_PAIRS:
         for a, b in zip(blocks[first].terminals, blocks[second].terminals):
             if a.net != b.net and not {a.net, b.net} & outside and (a.net, b.net) not in pairs:
@@ -874,22 +1203,31 @@ def draw_tracks(top, channels):
             rect(top, "Metal3", track.x1, track.y1, track.x2, track.y2)
 
 
-def label_ports(top, ports, channels):
+def label_ports(top, ports, channels, blocks):
+    """Label each port where its current enters: on a block's own pin, on its track above the
+    terminal of the block named in PIN_AT, or else at the track's left end."""
+    pins = {net: box.transformed(block.trans) for block in blocks.values() for net, box in block.pins.items()}
     for port in ports:
         track = next((c.tracks[port] for c in channels if port in c.tracks), None)
         if track is None:
             raise ValueError(f"port {port} has no device")
-        x2 = min(track.x2, track.x1 + 2000)
-        rect(top, "Metal3.pin", track.x1, track.y1, x2, track.y2)
-        middle = db.Point((track.x1 + x2) // 2, (track.y1 + track.y2) // 2)
-        top.shapes(LAYER["Metal3.pin"]).insert(db.Text(port, db.Trans(middle)))
+        if port in pins:
+            box = pins[port]
+        elif port in PIN_AT:
+            block = blocks[PIN_AT[port]]
+            x1 = terminal_x(block, port)
+            box = db.Box(x1, track.y1, x1 + stub_width(port), track.y2)
+        else:
+            box = db.Box(track.x1, track.y1, min(track.x2, track.x1 + 2000), track.y2)
+        rect(top, "Metal3.pin", box.left, box.bottom, box.right, box.top)
+        top.shapes(LAYER["Metal3.pin"]).insert(db.Text(port, db.Trans(box.center())))
 
 
 def build(netlist_path):
     ports, devices = read_netlist(netlist_path, TOP)
     top = layout.create_cell(TOP)
 
-    blocks = {device.name: build_block(device) for device in devices}
+    blocks = build_blocks(devices)
     channels = floorplan_rows(blocks)
     orient(blocks)
     place_columns(channels, blocks)
@@ -908,7 +1246,7 @@ def build(netlist_path):
     route_local_risers(top, channels)
     route_far_risers(top, channels, risers)
     draw_tracks(top, channels)
-    label_ports(top, ports, channels)
+    label_ports(top, ports, channels, blocks)
 
     box = top.bbox()
     top.transform(db.Trans(-box.left, -box.bottom))

@@ -39,8 +39,8 @@ l_um = 15.52
 bends = 2
 
 [device.CB4]
-w_um = 26.0
-l_um = 26.0
+w_um = 56.0
+l_um = 12.0
 
 [device.M2]
 fingers = 1
@@ -79,12 +79,12 @@ l_um = 39.11
 # converter
 
 [device.CC6]
-w_um = 18.0
-l_um = 18.0
+w_um = 26.0
+l_um = 26.0
 
 [device.CC7]
-w_um = 18.0
-l_um = 18.0
+w_um = 26.0
+l_um = 26.0
 
 [device.RB6]
 w_um = 0.5
