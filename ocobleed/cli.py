@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import checks, devices, netlist, spice
+from . import checks, devices, netlist, spice, wiring
 
 ROOT = spice.ROOT
 ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
@@ -92,10 +92,15 @@ def main(argv=None):
     tables.add_argument("--stale", action="store_true", help="only the tables whose generator or kit files changed")
     tables.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     tables.add_argument("--benchmark", metavar="CORNER", help="time one corner's sweep in a scratch folder and write nothing")
+    resistance = commands.add_parser("wiring", help="print the wire resistance from each pin to the devices it feeds, from an extracted netlist")
+    resistance.add_argument("--netlist", default=str(wiring.EXTRACTED), help="the netlist that `signoff extract` writes")
     args = parser.parse_args(argv)
 
     if args.command == "devices":
         return tables_command(args)
+    if args.command == "wiring":
+        print(wiring.table(wiring.report(args.netlist)))
+        return 0
 
     design = netlist.load_design()
     for path in write(design):
