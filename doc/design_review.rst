@@ -1,7 +1,7 @@
 Review findings
 ===============
 
-This table holds the findings of the two reviews of the LNA plan, each with its failing case, its severity, the fix taken in the plan or in the first cut, and the test or run that covers it. Findings R1 to R10 come from the review held before design work. Findings S1 and S2 come from a second reading of the plan and the specification. Where a covering test is named, it is in ``tests/`` and runs with ``make test``. Where a run is named, it is ``signoff run signoff/lna.toml`` in CI or ``python -m ocobleed run --corner NAME``.
+This table holds the findings of the two reviews of the LNA plan, each with its failing case, its severity, the fix taken in the plan or in the first cut, and the test or run that covers it. Findings R1 to R10 come from the review held before design work. Findings S1 and S2 come from a second reading of the plan and the specification. Finding L1 comes from the first signoff run with wire resistance extracted. Where a covering test is named, it is in ``tests/`` and runs with ``make test``. Where a run is named, it is ``signoff run signoff/lna.toml`` in CI or ``python -m ocobleed run --corner NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -72,5 +72,9 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
      - high
      - Every bench uses one IBIAS value in both modes and changes only IBLEED. One tail current is sized for both modes.
      - ``tests/test_modes.py`` checks the written benches. The idd_lp row at every corner in ``signoff run``.
-
+   * - L1
+     - The first layout was judged on a netlist extracted for capacitance only. With wire resistance extracted, it missed the gain, noise figure and S11 rows at every corner (7.55 dB and 14.4 dB at tt, 8.90 dB and 11.7 dB at ss with bcs passives at 85 C and 1.08 V), because RFIN reached M1's gates through about 34 ohm, VSS its sources through about 10 ohm and FB its devices through about 100 ohm.
+     - high
+     - ``signoff/lna.toml`` extracts with ``parasitics = "rc"``. The layout draws M1, M4 and CB4 as one block between a VSS and a VDD bus, and M6, M7 and MTC as one block on a single T plate, with the ports labelled at the devices that carry their current. CC6 and CC7 grew from 18 um to 26 um, so that wiring capacitance on G6 and G7 takes less of the converter's input, CB4 became 56 um by 12 um to lie over M4, and CG2 has X on its top plate. The layout's allowance of 0.3 dB of noise figure and 1 dB of gain against the schematic is not yet held (0.50 dB and 1.82 dB at slow), mostly because of the wiring capacitance on X.
+     - Every row in ``signoff run`` on the RC netlist, and the wire resistance table and the comparison with the schematic in ``doc/lna.rst``.
 One finding of the first review was not taken. It held that the balance rows judge the mean and the spread apart. signoff's 3sigma statistic holds both the mean minus and the mean plus three sigma against both bounds, so no fix was needed.

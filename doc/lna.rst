@@ -86,3 +86,80 @@ Every bench is a plain ngspice deck that instantiates the cell by name, feeds it
 The devices bench is apart from the op bench because signoff renumbers the devices of an extracted netlist, so a device's operating-point values can only be read on the schematic. signoff runs the other benches on the extracted netlist.
 
 The stability bench runs each case twice. A 60 ns run with 5 ps steps has windows of 5 ns for the RF loop, and a 6 us run with 1 ns steps has windows of 0.9 us for the loop through the self-bias network. Early and late windows have equal lengths. In each window the value at its start and then the least-squares quadratic over the window are taken out before the peak-to-peak value is read. A response that only settles therefore gives a ratio below one, and a growing one a ratio above one. Ringing below a thousandth of the signal's whole swing counts as none, because a window with no ringing at all would otherwise give a ratio near one.
+
+Layout
+------
+
+The layout is drawn by ``layout/lna.py``, a KLayout script with the SG13_dev PCells, into ``build/gds/lna.gds`` (``make layout``). signoff extracts it with Magic with wire resistance (``parasitics = "rc"`` in ``signoff/lna.toml``), so every row of the specification is judged on a netlist in which each wire is a resistor network.
+
+Floorplan
+~~~~~~~~~
+
+The devices stand in rows on either side of horizontal routing channels on Metal3. A row above a channel reaches its tracks on Metal2 and a row below on Metal4. The first channel holds the input stage and the converter, with the capacitors CF, CG2, CC6 and CC7 above it. The second channel holds the bias mirror, the bias dividers and the large decoupling capacitors CD, CNC and CNB. Nets that carry signal or current have their own stub and track widths, from 4 um for VSS and VDD down to 1 um for G2. Two blocks are drawn whole rather than from single devices.
+
+Input core
+~~~~~~~~~~
+
+M1, M4 and CB4 form one block. M1 sits between a VSS bus and the X plate, and M4 between the X plate and a VDD bus. Each finger's metal strip rises through Via1 and Via2 only in its own half of the finger, the sources in one half and the drains in the other. The two halves are joined on Metal3 and Metal4 bands that lie over the device. A drain strip therefore has no Metal2 beside a source strip, which keeps the capacitance from X to the supplies low. M1's source band reaches the VSS bus on Metal4 and Metal5 across the gate strap, and M4's source band reaches the VDD bus on Metal3 and Metal4. The buses lie over the substrate and well taps. M1's gates are contacted on every finger along a poly bar and strapped on Metal1, Metal2 and Metal3, fed from RFIN at one end. CB4 lies over M4's sources and the VDD bus, with its bottom plate on VDD and its top plate strapped on TopMetal1 to M4's gate strap, so that M4's gate is held to its source by a few ohm.
+
+Converter
+~~~~~~~~~
+
+M6, M7 and the cascode MTC form one block, mirrored about the floorplan's axis. The pair's sources are joined on one Metal3 and Metal4 plate, and MTC stands under the pair with its drains on the same plate, so that T is one piece of metal. The drains leave on Metal4 lanes outside the pair, and the gates on Metal2 lanes outside those. RL6 and RL7, CC6 and CC7, and RB6 and RB7 are mirrored pairs on either side of the block.
+
+Ports
+~~~~~
+
+Each port is labelled where its current enters. VSS is labelled on the VSS bus under M1, VDD on the VDD bus over M4, and RFIN on M1's gate strap. OUTP and OUTN are labelled on their tracks above the drain lanes of M6 and M7. IBIAS and IBLEED are labelled at the left end of their tracks.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+``python -m ocobleed wiring`` reads the netlist that ``signoff extract signoff/lna.toml lna`` writes to ``build/extracted/lna.spice`` and prints the resistance of the wires from a pin, or from a device's terminals where the net has no pin, to every terminal of one device, with the terminals of each end joined. Resistors of the kit's rppd devices are not counted. The table below is its output for the layout of the commit that added it.
+
+==== ============= ================ ==============
+net  from          to               resistance ohm
+==== ============= ================ ==============
+RFIN pin RFIN      M1 gates         0.67
+RFIN pin RFIN      CF top plate     4.55
+RFIN pin RFIN      RD2 end 2        42.72
+VSS  pin VSS       M1 sources       0.31
+VSS  pin VSS       M5 sources       4.40
+VSS  pin VSS       MT sources       3.46
+VDD  pin VDD       M4 sources       0.21
+VDD  pin VDD       R1 end 1         9.50
+VDD  pin VDD       M2 drains        12.12
+VDD  pin VDD       RL6 end 1        5.77
+VDD  pin VDD       RL7 end 1        6.75
+X    M1 drains     M4 drains        0.43
+X    M1 drains     R1 end 2         12.62
+X    M1 drains     CG2 top plate    6.90
+X    M1 drains     CC6 bottom plate 7.55
+X    M1 drains     RD1 end 1        43.94
+FB   M2 sources    CF bottom plate  14.64
+FB   M2 sources    M5 drains        16.74
+OUTP pin OUTP      M6 drains        3.24
+OUTP pin OUTP      RL6 end 2        7.59
+OUTN pin OUTN      M7 drains        3.24
+OUTN pin OUTN      RL7 end 2        7.59
+T    M6 sources    M7 sources       1.46
+T    M6 sources    MTC drains       1.73
+G6   CC6 top plate M6 gates         11.58
+G7   CC7 top plate M7 gates         11.50
+GB4  CB4 top plate M4 gates         3.29
+==== ============= ================ ==============
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The layout does not yet hold it. The table compares ``signoff sim signoff/lna.toml noise ac --corner CORNER --schematic`` with the figures of ``signoff run signoff/lna.toml`` on the RC netlist, both at the commit that added this section.
+
+====== ============== ============= ========== ================= ================ ==========
+corner nf_l1 schematic nf_l1 RC      difference gain_l1 schematic gain_l1 RC       difference
+====== ============== ============= ========== ================= ================ ==========
+tt     3.70 dB        4.12 dB       0.42 dB    23.77 dB          22.00 dB         -1.77 dB
+slow   4.47 dB        4.98 dB       0.50 dB    22.01 dB          20.20 dB         -1.82 dB
+fast   2.97 dB        3.34 dB       0.36 dB    25.02 dB          23.37 dB         -1.65 dB
+====== ============== ============= ========== ================= ================ ==========
+
+Setting every wire resistor of the RC netlist at tt to a milliohm gives 3.88 dB and 22.10 dB. The wire resistance therefore costs 0.24 dB of noise figure and 0.1 dB of gain, and the wiring capacitance the rest. Of the wiring capacitance, the 120 fF on X weighs most. Removing it as well gives 3.78 dB and 22.93 dB. These three runs used ``signoff sim`` with ``extracted`` pointed at edited copies of the RC netlist, which are not kept.

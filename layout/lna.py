@@ -174,19 +174,6 @@ class Block:
         return self.x + x1 - box.left, self.x + x2 - box.left
 
 
-class Riser(Block):
-    """A Metal2 wire straight through a row, from a track in the channel on one side to the
-    track of the same net in the channel on the other side."""
-
-    def __init__(self, net):
-        super().__init__(None, 0)
-        self.net = net
-        self.terminals = [Terminal(net, 0, stub_width(net), 2)]
-
-    def box(self):
-        return db.Box(0, 0, stub_width(self.net), 0)
-
-
 class Track:
     def __init__(self, net, x1, x2):
         self.net = net
@@ -810,9 +797,9 @@ def build_block(device):
 AXIS = "axis"
 
 # Channels top down, each with the row above it and the row below it, blocks left to right.
-# A row's axis is its AXIS mark or its riser, and rows are aligned on their axes.
+# A row's axis is its AXIS mark or its centred block, and rows are aligned on their axes.
 # The first channel holds the input stage around short X and RFIN tracks, and the converter
-# on its right, mirrored about the riser that takes T down to the cascode in the bias channel.
+# block on its right, centred on the axis with its loads mirrored about it.
 FLOORPLAN = [
     (
         ["XCF", "XCG2", "XCC6", "XRB6", AXIS, "XRB7", "XCC7"],
@@ -854,8 +841,7 @@ def all_blocks(channels):
 
 
 def axis_index(row):
-    return next((i for i, entry in enumerate(row) if entry is AXIS or isinstance(entry, Riser)
-                 or getattr(entry, "centred", False)), None)
+    return next((i for i, entry in enumerate(row) if entry is AXIS or getattr(entry, "centred", False)), None)
 
 
 def row_height(row):
@@ -976,8 +962,6 @@ def stack_rows(channels):
 
 def insert_blocks(top, channels):
     for block in all_blocks(channels):
-        if isinstance(block, Riser):
-            continue
         box = block.box()
         if block.facing_down:
             rotation = db.Trans.M90 if block.mirrored else db.Trans.R0
@@ -1006,13 +990,12 @@ def channel_terminals(channel):
 
 
 def far_risers(channels):
-    """Nets in more than one channel without a riser of their own, joined left of all rows."""
+    """Nets in more than one channel, joined left of all rows."""
     count = {}
     for channel in channels:
         for net in {net for _, net, _, _, _ in channel_terminals(channel)}:
             count[net] = count.get(net, 0) + 1
-    local = {b.net for b in all_blocks(channels) if isinstance(b, Riser)}
-    shared = sorted((net for net in count if count[net] > 1 and net not in local),
+    shared = sorted((net for net in count if count[net] > 1),
                     key=lambda net: (stub_width(net), net))
     left = min(b.x for b in all_blocks(channels))
     risers = {}
@@ -1036,7 +1019,7 @@ def symmetric(channel, tracks, pairs):
     mirrored = mirror_names()
     owners = {}
     for block, net, x1, x2, _ in channel_terminals(channel):
-        inside = isinstance(block, Riser) or block.centred or block.cell.name in mirrored
+        inside = block.centred or block.cell.name in mirrored
         owners.setdefault(net, []).append((inside, x1, x2))
     spread = [max(abs(x1), abs(x2)) for terminals in owners.values()
               if all(inside for inside, _, _ in terminals) for _, x1, x2 in terminals]
@@ -1157,8 +1140,6 @@ def route_row(top, row, tracks):
     # Rows above a channel come down on Metal2 and rows below come up on Metal4, so stubs
     # from the two sides never meet whatever their x.
     for block in row_blocks(row):
-        if isinstance(block, Riser):
-            continue
         for terminal, x1, x2, edge in world_terminals(block):
             track = tracks[terminal.net]
             if block.facing_down:
@@ -1172,21 +1153,6 @@ def route_row(top, row, tracks):
                     stack(top, x1, edge - TERMINAL_HEIGHT, x2, edge, low, high)
                 rect(top, "Metal4", x1, edge, x2, track.y2)
                 vias(top, 3, x1, track.y1, x2, track.y2)
-
-
-def route_local_risers(top, channels):
-    for above, below in zip(channels, channels[1:]):
-        ups = [b for b in row_blocks(above.lower) if isinstance(b, Riser)]
-        downs = [b for b in row_blocks(below.upper) if isinstance(b, Riser)]
-        for riser in ups:
-            match = next((b for b in downs if b.net == riser.net), None)
-            if match is None or match.x != riser.x:
-                raise ValueError(f"riser {riser.net} has no partner straight below it")
-            upper, lower = above.tracks[riser.net], below.tracks[riser.net]
-            x1, x2 = riser.x, riser.x + riser.width()
-            rect(top, "Metal2", x1, lower.y1, x2, upper.y2)
-            vias(top, 2, x1, upper.y1, x2, upper.y2)
-            vias(top, 2, x1, lower.y1, x2, lower.y2)
 
 
 def route_far_risers(top, channels, risers):
@@ -1243,7 +1209,6 @@ def build(netlist_path):
         place_tracks(channel)
         route_row(top, channel.upper, channel.tracks)
         route_row(top, channel.lower, channel.tracks)
-    route_local_risers(top, channels)
     route_far_risers(top, channels, risers)
     draw_tracks(top, channels)
     label_ports(top, ports, channels, blocks)

@@ -12,13 +12,13 @@ One command sets up the same environment and passes the tests:
 
     make test
 
-Other targets are `make netlist` (the cell and the benches only), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. `python -m ocobleed run --corner slow` runs another corner of the specification.
+Other targets are `make netlist` (the cell and the benches only), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes. `python -m ocobleed run --corner slow` runs another corner of the specification.
 
 The package depends on numpy, scipy, sympy, jinja2, spicelib and scikit-rf. pytest is needed for the tests.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/lna.toml` runs DRC, LVS, extraction and every row of the specification on the extracted netlist at the tt, slow and fast corners, with 40 mismatch samples for the balance rows. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, which is the one list of what is not yet met or not yet built.
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/lna.toml` runs DRC, LVS, extraction with wire resistance and every row of the specification on the extracted netlist at the tt, slow and fast corners, with 40 mismatch samples for the balance rows. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, which is the one list of what is not yet met or not yet built.
 
 The specification is `signoff/lna.limits.toml`. It and the locked list of open rows are copies that the project must not change.
 
@@ -29,7 +29,8 @@ The specification is `signoff/lna.limits.toml`. It and the locked list of open r
 | `ocobleed/designs/lna.toml` | device sizes, finger widths and bias currents of the first cut |
 | `ocobleed/devices.py`, `ocobleed/tables/` | the transistor sweeps, the committed device tables and their lookup |
 | `ocobleed/noise.py` | eq. (3) and eq. (4) of the paper with the design's extended terms, and the Y-factor formulas |
-| `ocobleed/crossings.toml` | the crossings of the specification's ranges that are run outside CI |
+| `ocobleed/crossings.toml`, `signoff/crossings.toml` | the crossings of the specification's ranges, and the configuration that runs them on the extracted netlist outside CI |
+| `ocobleed/wiring.py` | the wire resistance report |
 | `ocobleed/templates/` | the cell template and the bench templates |
 | `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
 | `benches/*.sp` | the benches, written by the same command |
