@@ -21,7 +21,7 @@ def test_bleed_mirror_conducts(devices, corners, mode):
 
 def test_reversed_ibleed_fails(written, corners, tmp_path):
     deck = patched_bench(written.benches["devices"], "reversed_ibleed.patch", tmp_path / "deck")
-    assert "\nIBLEED VDD IBLEED 160u\n" in deck.read_text()
+    assert "\nIBLEED VDD IBLEED 180u\n" in deck.read_text()
     figures = spice.run(deck, corners["tt"], tmp_path / "run", cells=[written.cell])
 
     with pytest.raises(checks.CheckError, match=r"V\(IBLEED\) = .* V in mode ln is within 0.2 V of VDD = 1.2 V"):

@@ -12,7 +12,7 @@ sg13_lv_pmos = 5.0
 
 [bias]
 ibias_ua = 200
-ibleed_ln_ua = 160
+ibleed_ln_ua = 180
 ibleed_lp_ua = 5
 
 # stage 1
