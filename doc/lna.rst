@@ -95,7 +95,7 @@ The layout is drawn by ``layout/lna.py``, a KLayout script with the SG13_dev PCe
 Floorplan
 ~~~~~~~~~
 
-The devices stand in rows on either side of horizontal routing channels on Metal3. A row above a channel reaches its tracks on Metal2 and a row below on Metal4. The first channel holds the input stage and the converter, with the capacitors CF, CG2, CC6 and CC7 above it. The second channel holds the bias mirror, the bias dividers and the large decoupling capacitors CD, CNC and CNB. Nets that carry signal or current have their own stub and track widths, from 4 um for VSS and VDD down to 1 um for G2. Two blocks are drawn whole rather than from single devices.
+The devices stand in rows on either side of horizontal routing channels on Metal3. A row above a channel reaches its tracks on Metal2 and a row below on Metal4. The first channel holds the input stage and the converter, with the capacitors CF, CG2, CC6 and CC7 above it. The second channel holds the bias mirror, the bias dividers and the large decoupling capacitors CD, CNC and CNB. Nets that carry signal or current have their own stub and track widths, from 6 um for the VSS track down to 1 um for G2. Two blocks are drawn whole rather than from single devices.
 
 Input core
 ~~~~~~~~~~
@@ -157,9 +157,28 @@ The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB 
 ====== ============== ============= ========== ================= ================ ==========
 corner nf_l1 schematic nf_l1 RC      difference gain_l1 schematic gain_l1 RC       difference
 ====== ============== ============= ========== ================= ================ ==========
-tt     3.70 dB        4.12 dB       0.42 dB    23.77 dB          22.00 dB         -1.77 dB
-slow   4.47 dB        4.98 dB       0.50 dB    22.01 dB          20.20 dB         -1.82 dB
-fast   2.97 dB        3.34 dB       0.36 dB    25.02 dB          23.37 dB         -1.65 dB
+tt     3.61 dB        4.03 dB       0.42 dB    23.93 dB          22.23 dB         -1.70 dB
+slow   4.43 dB        4.93 dB       0.50 dB    21.83 dB          20.12 dB         -1.71 dB
+fast   2.90 dB        3.26 dB       0.36 dB    25.24 dB          23.64 dB         -1.60 dB
 ====== ============== ============= ========== ================= ================ ==========
 
-Setting every wire resistor of the RC netlist at tt to a milliohm gives 3.88 dB and 22.10 dB. The wire resistance therefore costs 0.24 dB of noise figure and 0.1 dB of gain, and the wiring capacitance the rest. Of the wiring capacitance, the 120 fF on X weighs most. Removing it as well gives 3.78 dB and 22.93 dB. These three runs used ``signoff sim`` with ``extracted`` pointed at edited copies of the RC netlist, which are not kept.
+Setting every wire resistor of the RC netlist at tt to a milliohm gives 3.78 dB and 22.35 dB. The wire resistance therefore costs 0.25 dB of noise figure and 0.1 dB of gain, and the wiring capacitance the rest. Of the wiring capacitance, the 120 fF on X weighs most. Removing it as well gives 3.69 dB and 23.13 dB. These two runs used ``signoff sim`` with ``extracted`` pointed at edited copies of the RC netlist, which are not kept.
+
+Crossings
+~~~~~~~~~
+
+The crossings of the specification's ranges that ``ocobleed/crossings.toml`` defines were run once on the RC netlist, outside CI, with ``signoff sim signoff/crossings.toml op ac sp noise stability --corner slow_cold,fast_hot,ss_bcs,ff_wcs,sf_wcs,fs_bcs --samples 0`` at the commit that added this section. The balance rows were run without mismatch samples there, so the imbalance and phase columns are the nominal values only.
+
+========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
+crossing   nf_l1   nf_l2   gain_l1 gain_l2 s11     idd_ln  idd_lp  gain_lp_l1 imbalance phase   ring
+           dB      dB      dB      dB      dB      mA      mA      dB         l1 dB     l1 deg  ratio
+========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
+slow_cold  3.31    3.18    23.21   24.45   -18.45  8.02    2.60    15.04      0.26      -1.25   0.0023
+fast_hot   4.91    4.70    19.59   20.63   -14.92  8.75    3.21    12.42      0.28      -2.92   0.0088
+ss_bcs     5.07    4.85    18.83   19.89   -12.35  8.24    2.87    11.88      0.34      -1.60   0.0074
+ff_wcs     4.82    4.62    20.57   21.73   -15.83  8.61    3.05    12.49      0.25      -3.33   0.0093
+sf_wcs     4.88    4.67    20.37   21.57   -13.84  8.28    2.82    12.34      0.31      -2.06   0.0089
+fs_bcs     4.94    4.73    19.40   20.45   -14.39  8.60    3.12    12.19      0.29      -2.59   0.0085
+========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
+
+The table leaves out gain_lp_l2, whose least value is 13.82 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing but one. The noise figure at L1 is 5.07 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and it stays listed under ``ocobleed:corners:crossings`` in ``signoff/pending``. The nominal phase error at ff with wcs passives, -3.33 degrees, leaves 0.67 degrees for mismatch, which was not run there.
