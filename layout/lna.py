@@ -11,7 +11,7 @@ TOP = "lna"
 # stub and track widths of the nets that carry current or signal, in nm
 WIDTHS = {
     "VDD": (3000, 4000),
-    "VSS": (4000, 6000),
+    "VSS": (6000, 8000),
     "RFIN": (3000, 3000),
     "X": (2000, 2000),
     "FB": (2000, 2000),
@@ -69,7 +69,7 @@ QUIET_GAP = 1500
 QUIET_RUN = 10000
 TRACK_END_GAP = 1000
 CHANNEL_MARGIN = 800
-TERMINAL_HEIGHT = 800
+TERMINAL_HEIGHT = 1500
 LANE_GAP = 300
 
 # placement gaps
@@ -86,7 +86,7 @@ TAP_GAP = 1000
 TAP_OVERHANG = 300
 BULK_LANE_GAP = 400
 SOURCE_GAP = 300
-SOURCE_BAR = 600
+SOURCE_BAR = 1200
 SOURCE_EXIT_SPAN = 15000
 EXIT_GAP = 1000
 DRAIN_INSET = 250
@@ -101,6 +101,7 @@ WELL_MARGIN = 600
 # input core
 STRAP = 210
 BAND_GAP = 1000
+INPUT_SOURCE_SHARE = 0.72
 GATE_STRAP = 1200
 STRAP_CLEAR = 300
 BUS = 3000
@@ -439,9 +440,9 @@ def mos_block(device):
 
 # input core
 
-def strap_fingers(cell, mos, x, y, source_low):
+def strap_fingers(cell, mos, x, y, source_low, source_share=0.5):
     """Strap every finger of a transistor placed at (x, y) to Metal2, and join the sources in
-    one half of the fingers' height and the drains in the other on Metal3 and Metal4. Returns
+    one part of the fingers' height and the drains in the other on Metal3 and Metal4. Returns
     the bands as (source, drain) boxes and the gates."""
     place(cell, mos, x, y)
     activ = shapes_of(mos, "Activ").bbox().moved(x, y)
@@ -452,7 +453,8 @@ def strap_fingers(cell, mos, x, y, source_low):
         raise ValueError(f"{mos.name}: unexpected PCell geometry")
 
     bottom, top = activ.bottom, activ.top
-    middle = (bottom + top) // 2
+    share = source_share if source_low else 1 - source_share
+    middle = snap(bottom + round((top - bottom) * share))
     low = db.Box(activ.left, bottom, activ.right, middle - BAND_GAP // 2)
     high = db.Box(activ.left, middle + BAND_GAP // 2, activ.right, top)
     source_band, drain_band = (low, high) if source_low else (high, low)
@@ -528,7 +530,9 @@ def core_block(m1, m4, decoupling):
 
     # M1 and its gate strap
     m1x, m1y = 0, 0
-    source1, drain1, gates1 = strap_fingers(cell, nmos, m1x, m1y, source_low=True)
+    # M1's sources take most of each finger, because their wires degenerate M1 and its drain
+    # wires only add to the load.
+    source1, drain1, gates1 = strap_fingers(cell, nmos, m1x, m1y, source_low=True, source_share=INPUT_SOURCE_SHARE)
     lane_right = m1x - BUS_OVERHANG - LANE_CLEAR
     lane_left = lane_right - RF_LANE
     strap2 = gate_strap(cell, gates1, gates1[0].bottom, True, lane_left, m1x + width1)
