@@ -98,7 +98,7 @@ DRAIN_BAR = 600
 DRAIN_STUB_PITCH = 10000
 WELL_MARGIN = 600
 
-# input core
+# input core and converter blocks
 STRAP = 210
 BAND_GAP = 1000
 INPUT_SOURCE_SHARE = 0.72
@@ -143,7 +143,8 @@ class Terminal:
 
 
 class Block:
-    """A device with its tap and stubs, drawn facing down: every terminal ends on the bottom edge."""
+    """A device, or a group drawn together, with its taps and stubs, drawn facing down: every
+    terminal ends on the bottom edge."""
 
     def __init__(self, cell, bottom):
         self.cell = cell
