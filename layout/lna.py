@@ -439,7 +439,7 @@ def mos_block(device):
     return block
 
 
-# input core
+# strapped transistors
 
 def strap_fingers(cell, mos, x, y, source_low, source_share=0.5):
     """Strap every finger of a transistor placed at (x, y) to Metal2, and join the sources in
@@ -544,7 +544,7 @@ def core_block(m1, m4, decoupling):
     bus_top = strap2.bottom - 2 * STRAP_CLEAR
     bus_bottom = bus_top - BUS
     bus_left, bus_right = m1x - BUS_OVERHANG, m1x + width1 + BUS_OVERHANG
-    tap_activ, tap_metal = tap(cell, "nmos", bus_left, bus_bottom + (BUS - TAP_STRIP) // 2, bus_right - bus_left)
+    tap(cell, "nmos", bus_left, bus_bottom + (BUS - TAP_STRIP) // 2, bus_right - bus_left)
     stack(cell, bus_left, bus_bottom, bus_right, bus_top, 1, 5)
 
     # sources down to the bus on Metal4 and Metal5, above the gate strap
@@ -684,11 +684,12 @@ def converter_block(m6, m7, tail):
     vss_right = min(vss_left + stub_width("VSS"), -tail_lane - BUS_CLEAR)
     rect(cell, "Metal2", vss_left, bottom, vss_right, bus_top)
     vias(cell, 1, vss_left, bus_bottom, vss_right, bus_top)
-    for sign in (1, -1):
-        lanes = (gate_lane, "Metal2", (m6 if sign == 1 else m7).nets["G"], 2), (drain_lane, "Metal4", (m6 if sign == 1 else m7).nets["D"], 4)
-        for (left, right), layer, net, level in lanes:
+    for sign, device in ((1, m6), (-1, m7)):
+        lanes = ((gate_lane, "Metal2", device.nets["G"], 2, strap.top),
+                 (drain_lane, "Metal4", device.nets["D"], 4, drain_top))
+        for (left, right), layer, net, level, top in lanes:
             left, right = sorted((sign * left, sign * right))
-            rect(cell, layer, left, bottom, right, strap.top if layer == "Metal2" else drain_top)
+            rect(cell, layer, left, bottom, right, top)
             block.terminals.append(Terminal(net, left, right, level))
     block.terminals += [
         Terminal(tail.nets["G"], bias_left, bias_right, 2),

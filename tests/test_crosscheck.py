@@ -29,8 +29,8 @@ def sp(written, corners, tmp_path_factory):
 
 
 # RFIN's ringing after the supply step lies below the floor, where the bench divides by the floor instead, so that
-# pair is left out. Since the converter's coupling capacitors grew to 26 um the differential ringing after the
-# supply step lies below the floor too, and that case stays in as a listed miss.
+# pair is left out. In the present design the differential ringing after the supply step lies below the floor too,
+# and that case stays in as a listed miss.
 BELOW_FLOOR = pytest.mark.xfail(strict=True, reason="the differential ringing after the supply step lies below the floor")
 
 

@@ -78,3 +78,11 @@ def test_device_without_counterpart_fails(tmp_path):
 def test_unknown_pin_fails():
     with pytest.raises(ValueError, match="no pin"):
         resistance(("IN", "IN", "XM1.q"))
+
+
+def test_twin_schematic_devices_fail(tmp_path):
+    text = SCHEMATIC.read_text()
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(text.replace(".ends", "XR2 X VDD VSS rppd w=1u l=2u\n.ends"))
+    with pytest.raises(ValueError, match="cannot be told apart"):
+        wiring.report(EXTRACTED, schematic, [("IN", "IN", "XM1.g")])
