@@ -43,3 +43,8 @@ def test_own_checks_pass_on_good_figures(corners):
                "noise": {"source_check_l1_db": 0.0, "source_check_l2_db": -0.01}}
     found = cli.own_checks(results, corners["tt"])
     assert not [line for line in found if "FAILS" in line]
+
+
+def test_wiring_without_a_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no netlist"):
+        cli.main(["wiring", "--netlist", str(tmp_path / "lna.spice")])
