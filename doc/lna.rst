@@ -95,12 +95,12 @@ The layout is drawn by ``layout/lna.py``, a KLayout script with the SG13_dev PCe
 Floorplan
 ~~~~~~~~~
 
-The devices stand in rows on either side of horizontal routing channels on Metal3. A row above a channel reaches its tracks on Metal2 and a row below on Metal4. The first channel holds the input stage and the converter, with the capacitors CF, CG2, CC6 and CC7 above it. The second channel holds the bias mirror, the bias dividers and the large decoupling capacitors CD, CNC and CNB. Nets that carry signal or current have their own stub and track widths, from 8 um for the VSS track down to 1 um for G2. Two blocks are drawn whole rather than from single devices.
+The devices stand in rows on either side of horizontal routing channels on Metal3. A row above a channel reaches its tracks on Metal2 and a row below on Metal4. The first channel holds the input stage and the converter, with the capacitors CF, CG2, CC6 and CC7 above it. The second channel holds the mirror diodes MB and M4R, the bias resistors RB4, RC1 and RC2, and the large decoupling capacitors CD, CNC and CNB. Nets that carry signal or current have their own stub and track widths, from 8 um for the VSS track down to 1 um for G2. Two blocks are drawn whole rather than from single devices.
 
 Input core
 ~~~~~~~~~~
 
-M1, M4 and CB4 form one block. M1 sits between a VSS bus and the X plate, and M4 between the X plate and a VDD bus. Each finger's metal strip rises through Via1 and Via2 only in its own part of the finger, the sources in one part and the drains in the other, and the parts are joined on Metal3 and Metal4 bands that lie over the device. M4's fingers are split in halves. M1's sources take nearly three quarters of each finger, because wire resistance in M1's source degenerates it, while resistance in its drain only adds to a load of several hundred ohm. A drain strip therefore has no Metal2 beside a source strip, which keeps the capacitance from X to the supplies low. M1's source band reaches the VSS bus on Metal4 and Metal5 across the gate strap, and M4's source band reaches the VDD bus on Metal3 and Metal4. The buses lie over the substrate and well taps. M1's gates are contacted on every finger along a poly bar and strapped on Metal1, Metal2 and Metal3, fed from RFIN at one end. CB4 lies over M4's sources and the VDD bus, with its bottom plate on VDD and its top plate strapped on TopMetal1 to M4's gate strap, so that M4's gate is held to its source by a few ohm.
+M1, M4 and CB4 form one block. M1 sits between a VSS bus and the X plate, and M4 between the X plate and a VDD bus. Each finger's metal strip rises through Via1 and Via2 only in its own part of the finger, the sources in one part and the drains in the other, and the parts are joined on Metal3 and Metal4 bands that lie over the device. A drain strip therefore has no Metal2 beside a source strip, which keeps the capacitance from X to the supplies low. M4's fingers are split in halves. M1's sources take nearly three quarters of each finger, because wire resistance in M1's source degenerates it, while resistance in its drain only adds to a load of several hundred ohm. M1's source band reaches the VSS bus on Metal4 and Metal5 across the gate strap, and M4's source band reaches the VDD bus on Metal3 and Metal4. The buses lie over the substrate and well taps. M1's gates are contacted on every finger along a poly bar and strapped on Metal1, Metal2 and Metal3, fed from RFIN at one end. CB4 lies over M4's sources and the VDD bus, with its bottom plate on VDD and its top plate strapped on TopMetal1 to M4's gate strap, so that M4's gate is held to its source by a few ohm.
 
 Converter
 ~~~~~~~~~
