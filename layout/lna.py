@@ -103,6 +103,7 @@ STRAP = 210
 BAND_GAP = 1000
 INPUT_SOURCE_SHARE = 0.72
 GATE_STRAP = 1200
+STRAPPED_POLY_BAR = 700
 STRAP_CLEAR = 300
 BUS = 3000
 BUS_OVERHANG = 500
@@ -123,7 +124,7 @@ BUS_CLEAR = 1000
 # capacitor block
 CAP_TAB = 2200
 CAP_PAD_GAP = 800
-CAP_PAD = 2900
+CAP_PAD = 3600
 
 
 class Device:
@@ -484,19 +485,21 @@ def gate_strap(cell, gates, y, below, left, right):
     Metal2 strap over it reaching from left to right."""
     if below:
         poly_top = y
-        poly_bottom = y - POLY_BAR
+        poly_bottom = y - STRAPPED_POLY_BAR
         strap_top = poly_top - 70
         strap_bottom = poly_bottom - GATE_STRAP
     else:
         poly_bottom = y
-        poly_top = y + POLY_BAR
+        poly_top = y + STRAPPED_POLY_BAR
         strap_bottom = poly_bottom + 70
         strap_top = poly_top + GATE_STRAP
     rect(cell, "GatPoly", gates[0].left - POLY_OVERHANG, poly_bottom, gates[-1].right + POLY_OVERHANG, poly_top)
-    contact_y = (poly_bottom + poly_top) // 2
-    for gate in gates:
-        centre = snap(gate.center().x)
-        rect(cell, "Cont", centre - 80, contact_y - 80, centre + 80, contact_y + 80)
+
+    # two contacts on every finger
+    for contact_y in (poly_bottom + 150, poly_top - 150):
+        for gate in gates:
+            centre = snap(gate.center().x)
+            rect(cell, "Cont", centre - 80, contact_y - 80, centre + 80, contact_y + 80)
     rect(cell, "Metal1", left, strap_bottom, right, strap_top)
 
     # Metal2 and the vias stay a strip's gap clear of the fingers' own Metal2.
@@ -809,7 +812,7 @@ AXIS = "axis"
 FLOORPLAN = [
     (
         ["XCF", "XCG2", "XCC6", "XRB6", AXIS, "XRB7", "XCC7"],
-        ["XM5", "XM2", "XRD2", "XM1", "XR1", "XRD1", "XRG2", "XRL6", "XM6", "XRL7", "XMT"],
+        ["XM5", "XM2", "XRD2", "XM1", "XR1", "XRD1", "XRG2", "XMT", "XRL6", "XM6", "XRL7"],
     ),
     (
         ["XM4R", "XRB4", "XMB", "XRC2", "XRC1"],
