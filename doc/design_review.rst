@@ -75,6 +75,6 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - L1
      - The first layout was judged on a netlist extracted for capacitance only. With wire resistance extracted, it missed the gain, noise figure and S11 rows at every corner (7.55 dB and 14.4 dB at tt, 8.90 dB and 11.7 dB at ss with bcs passives at 85 C and 1.08 V), because RFIN reached M1's gates through about 34 ohm, VSS its sources through about 10 ohm and FB its devices through about 100 ohm.
      - high
-     - ``signoff/lna.toml`` extracts with ``parasitics = "rc"``. The layout draws M1, M4 and CB4 as one block between a VSS and a VDD bus, with M1's sources on most of each finger, and M6, M7 and MTC as one block on a single T plate, with the ports labelled at the devices that carry their current. CC6 and CC7 grew from 18 um to 26 um, so that wiring capacitance on G6 and G7 takes less of the converter's input, CB4 became 56 um by 12 um to lie over M4, and CG2 has X on its top plate. IBLEED in the low-noise mode rose from 160 uA to 180 uA for margin on the noise figure at the hot corners. The layout's allowance of 0.3 dB of noise figure and 1 dB of gain against the schematic is not yet held (0.47 dB and 1.65 dB at slow), mostly because of the wiring capacitance on X.
+     - ``signoff/lna.toml`` extracts with ``parasitics = "rc"``. The layout draws M1, M4 and CB4 as one block between a VSS and a VDD bus, with M1's sources on most of each finger, and M6, M7 and MTC as one block on a single T plate, with the ports labelled at the devices that carry their current. CC6 and CC7 grew from 18 um to 26 um, so that wiring capacitance on G6 and G7 takes less of the converter's input, CB4 became 56 um by 12 um to lie over M4, and CG2 has X on its top plate. IBLEED in the low-noise mode rose from 160 uA to 180 uA for margin on the noise figure at the hot corners. The layout's allowance of 0.3 dB of noise figure and 1 dB of gain against the schematic is not yet held (0.44 dB and 1.59 dB at slow), mostly because of the wiring capacitance on X.
      - Every row in ``signoff run`` on the RC netlist, and the wire resistance table and the comparison with the schematic in ``doc/lna.rst``.
 One finding of the first review was not taken. It held that the balance rows judge the mean and the spread apart. signoff's 3sigma statistic holds both the mean minus and the mean plus three sigma against both bounds, so no fix was needed.

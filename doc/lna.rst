@@ -100,7 +100,7 @@ The devices stand in rows on either side of horizontal routing channels on Metal
 Input core
 ~~~~~~~~~~
 
-M1, M4 and CB4 form one block. M1 sits between a VSS bus and the X plate, and M4 between the X plate and a VDD bus. Each finger's metal strip rises through Via1 and Via2 only in its own part of the finger, the sources in one part and the drains in the other, and the parts are joined on Metal3 and Metal4 bands that lie over the device. A drain strip therefore has no Metal2 beside a source strip, which keeps the capacitance from X to the supplies low. M4's fingers are split in halves. M1's sources take nearly three quarters of each finger, because wire resistance in M1's source degenerates it, while resistance in its drain only adds to a load of several hundred ohm. M1's source band reaches the VSS bus on Metal4 and Metal5 across the gate strap, and M4's source band reaches the VDD bus on Metal3 and Metal4. The buses lie over the substrate and well taps. M1's gates are contacted on every finger along a poly bar and strapped on Metal1, Metal2 and Metal3, fed from RFIN at one end. CB4 lies over M4's sources and the VDD bus, with its bottom plate on VDD and its top plate strapped on TopMetal1 to M4's gate strap, so that M4's gate is held to its source by a few ohm.
+M1, M4 and CB4 form one block. M1 sits between a VSS bus and the X plate, and M4 between the X plate and a VDD bus. Each finger's metal strip rises through Via1 and Via2 only in its own part of the finger, the sources in one part and the drains in the other, and the parts are joined on Metal3 and Metal4 bands that lie over the device. A drain strip therefore has no Metal2 beside a source strip, which keeps the capacitance from X to the supplies low. M4's fingers are split in halves. M1's sources take nearly three quarters of each finger, because wire resistance in M1's source degenerates it, while resistance in its drain only adds to a load of several hundred ohm. M1's source band reaches the VSS bus on Metal4 and Metal5 across the gate strap, and M4's source band reaches the VDD bus on Metal3 and Metal4. The buses lie over the substrate and well taps. M1's gates are contacted twice on every finger along a poly bar and strapped on Metal1, Metal2 and Metal3, fed from RFIN at one end. The pair and the cascode of the converter have the same gate straps. CB4 lies over M4's sources and the VDD bus, with its bottom plate on VDD and its top plate strapped on TopMetal1 to M4's gate strap, so that M4's gate is held to its source by a few ohm.
 
 Converter
 ~~~~~~~~~
@@ -120,33 +120,33 @@ Wire resistance
 ==== ============= ================ ==============
 net  from          to               resistance ohm
 ==== ============= ================ ==============
-RFIN pin RFIN      M1 gates         0.67
-RFIN pin RFIN      CF top plate     4.05
+RFIN pin RFIN      M1 gates         0.47
+RFIN pin RFIN      CF top plate     3.68
 RFIN pin RFIN      RD2 end 2        40.08
 VSS  pin VSS       M1 sources       0.23
 VSS  pin VSS       M5 sources       2.60
-VSS  pin VSS       MT sources       2.19
+VSS  pin VSS       MT sources       1.53
 VDD  pin VDD       M4 sources       0.21
-VDD  pin VDD       R1 end 1         8.92
-VDD  pin VDD       M2 drains        12.05
-VDD  pin VDD       RL6 end 1        5.41
-VDD  pin VDD       RL7 end 1        6.38
+VDD  pin VDD       R1 end 1         8.71
+VDD  pin VDD       M2 drains        12.06
+VDD  pin VDD       RL6 end 1        6.01
+VDD  pin VDD       RL7 end 1        6.99
 X    M1 drains     M4 drains        0.62
-X    M1 drains     R1 end 2         12.28
-X    M1 drains     CG2 top plate    6.62
-X    M1 drains     CC6 bottom plate 6.71
-X    M1 drains     RD1 end 1        41.71
-FB   M2 sources    CF bottom plate  11.50
+X    M1 drains     R1 end 2         11.86
+X    M1 drains     CG2 top plate    7.30
+X    M1 drains     CC6 bottom plate 7.95
+X    M1 drains     RD1 end 1        41.29
+FB   M2 sources    CF bottom plate  11.53
 FB   M2 sources    M5 drains        14.17
-OUTP pin OUTP      M6 drains        3.28
+OUTP pin OUTP      M6 drains        3.29
 OUTP pin OUTP      RL6 end 2        6.62
-OUTN pin OUTN      M7 drains        3.28
+OUTN pin OUTN      M7 drains        3.29
 OUTN pin OUTN      RL7 end 2        6.62
 T    M6 sources    M7 sources       1.46
 T    M6 sources    MTC drains       1.73
-G6   CC6 top plate M6 gates         10.37
-G7   CC7 top plate M7 gates         10.21
-GB4  CB4 top plate M4 gates         3.29
+G6   CC6 top plate M6 gates         9.34
+G7   CC7 top plate M7 gates         9.18
+GB4  CB4 top plate M4 gates         3.02
 ==== ============= ================ ==============
 
 Extracted against schematic
@@ -157,12 +157,12 @@ The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB 
 ====== ============== ============= ========== ================= ================ ==========
 corner nf_l1 schematic nf_l1 RC      difference gain_l1 schematic gain_l1 RC       difference
 ====== ============== ============= ========== ================= ================ ==========
-tt     3.61 dB        4.00 dB       0.39 dB    23.93 dB          22.31 dB         -1.63 dB
-slow   4.43 dB        4.90 dB       0.47 dB    21.83 dB          20.19 dB         -1.65 dB
-fast   2.90 dB        3.23 dB       0.34 dB    25.24 dB          23.73 dB         -1.51 dB
+tt     3.61 dB        3.97 dB       0.36 dB    23.93 dB          22.38 dB         -1.56 dB
+slow   4.43 dB        4.87 dB       0.44 dB    21.83 dB          20.24 dB         -1.59 dB
+fast   2.90 dB        3.21 dB       0.31 dB    25.24 dB          23.81 dB         -1.43 dB
 ====== ============== ============= ========== ================= ================ ==========
 
-Setting every wire resistor of the RC netlist at tt to a milliohm gives 3.78 dB and 22.31 dB. The wire resistance therefore costs 0.22 dB of noise figure and almost no gain, and the wiring capacitance the rest. Of the wiring capacitance, the 122 fF on X weighs most. Removing it as well gives 3.69 dB and 23.11 dB. These two runs used ``signoff sim`` with ``extracted`` pointed at edited copies of the RC netlist, which are not kept. Part of X's capacitance comes with the kit's PCells. A one-off Magic extraction of M1's and of M4's PCell alone, flattened and without any wiring of the project's, gave 27.8 fF and 47.6 fF between the PCells' own finger strips and gates, which the transistor models leave out. Even with no wiring capacitance on X at all, the gain at tt stays 0.82 dB below the schematic's.
+Setting every wire resistor of the RC netlist at tt to a milliohm gives 3.78 dB and 22.32 dB. The wire resistance therefore costs 0.20 dB of noise figure and almost no gain, and the wiring capacitance the rest. Of the wiring capacitance, the 124 fF on X weighs most. Removing it as well gives 3.69 dB and 23.13 dB. These two runs used ``signoff sim`` with ``extracted`` pointed at edited copies of the RC netlist, which are not kept. Part of X's capacitance comes with the kit's PCells. A one-off Magic extraction of M1's and of M4's PCell alone, flattened and without any wiring of the project's, gave 27.8 fF and 47.6 fF between the PCells' own finger strips and gates, which the transistor models leave out. Even with no wiring capacitance on X at all, the gain at tt stays 0.80 dB below the schematic's.
 
 Crossings
 ~~~~~~~~~
@@ -173,12 +173,12 @@ The crossings of the specification's ranges that ``ocobleed/crossings.toml`` def
 crossing   nf_l1   nf_l2   gain_l1 gain_l2 s11     idd_ln  idd_lp  gain_lp_l1 imbalance phase   ring
            dB      dB      dB      dB      dB      mA      mA      dB         l1 dB     l1 deg  ratio
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
-slow_cold  3.29    3.15    23.30   24.54   -18.60  8.05    2.63    15.08      0.27      -1.26   0.0022
-fast_hot   4.88    4.68    19.64   20.68   -14.99  8.78    3.24    12.43      0.28      -2.94   0.0084
-ss_bcs     5.04    4.81    18.89   19.95   -12.40  8.27    2.90    11.89      0.34      -1.62   0.0070
-ff_wcs     4.79    4.59    20.59   21.75   -15.92  8.65    3.08    12.48      0.26      -3.37   0.0093
-sf_wcs     4.85    4.64    20.43   21.63   -13.91  8.31    2.84    12.35      0.32      -2.07   0.0089
-fs_bcs     4.91    4.70    19.45   20.51   -14.46  8.64    3.16    12.21      0.30      -2.60   0.0081
+slow_cold  3.26    3.13    23.37   24.61   -18.75  8.07    2.64    15.15      0.28      -1.24   0.0022
+fast_hot   4.85    4.65    19.69   20.72   -15.06  8.80    3.26    12.50      0.29      -2.93   0.0086
+ss_bcs     5.01    4.79    18.94   20.00   -12.41  8.28    2.91    11.96      0.35      -1.61   0.0073
+ff_wcs     4.76    4.57    20.62   21.77   -15.98  8.66    3.10    12.52      0.27      -3.39   0.0092
+sf_wcs     4.82    4.61    20.48   21.68   -13.92  8.32    2.86    12.41      0.33      -2.06   0.0088
+fs_bcs     4.88    4.67    19.51   20.56   -14.51  8.65    3.17    12.27      0.31      -2.59   0.0083
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
 
-The table leaves out gain_lp_l2, whose least value is 13.83 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing but one. The noise figure at L1 is 5.04 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and it stays listed under ``ocobleed:corners:crossings`` in ``signoff/pending``. The nominal phase error at ff with wcs passives, -3.37 degrees, leaves 0.63 degrees for mismatch, which was not run there.
+The table leaves out gain_lp_l2, whose least value is 13.90 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing but one. The noise figure at L1 is 5.009 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and it stays listed under ``ocobleed:corners:crossings`` in ``signoff/pending``. The nominal phase error at ff with wcs passives, -3.39 degrees, leaves 0.61 degrees for mismatch, which was not run there.
