@@ -270,16 +270,15 @@ def vias(cell, level, x1, y1, x2, y2):
             rect(cell, name, a, c, b, d)
 
 
-def stack(cell, x1, y1, x2, y2, low, high):
-    for level in range(low, high + 1):
-        rect(cell, METALS[level], x1, y1, x2, y2)
-    for level in range(low, high):
-        vias(cell, level, x1, y1, x2, y2)
-
-
 def metal(cell, x1, y1, x2, y2, low, high):
     for level in range(low, high + 1):
         rect(cell, METALS[level], x1, y1, x2, y2)
+
+
+def stack(cell, x1, y1, x2, y2, low, high):
+    metal(cell, x1, y1, x2, y2, low, high)
+    for level in range(low, high):
+        vias(cell, level, x1, y1, x2, y2)
 
 
 def lane(cell, x1, bottom, x2, top, low, high, via_top=None):

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import netlist, spice
+from . import netlist, rst, spice
 
 TABLES = netlist.PACKAGE / "tables"
 CROSSINGS = netlist.PACKAGE / "crossings.toml"
@@ -455,11 +455,7 @@ def report(chosen=None):
                              f"{point.id * 1e6:.2f}", f"{point.gamma_over_alpha:.3f}", f"{point.alpha:.3f}",
                              f"{point.gamma:.3f}", f"{equilibrium:.3f}",
                              f"{point.sig_l1 * REPORT_SOURCE_OHM / (4 * BOLTZMANN * T0):.1e}"))
-        widths = [max(len(header[column]), *(len(row[column]) for row in rows)) for column in range(len(header))]
-        rule = " ".join("=" * width for width in widths)
-        lines += [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-        lines += [" ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
-        lines += [rule, ""]
+        lines += [*rst.simple_table(header, rows), ""]
         for gm_id, values in worst.items():
             where, value = greatest(values)
             lines.append(f"The greatest gamma over alpha at gm/ID = {gm_id:g} 1/V is {value:.3f}, at {where}.")

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import rst
 from .spice import ROOT
 
 EXTRACTED = ROOT / "build" / "extracted" / "lna.spice"
@@ -263,8 +264,4 @@ def table(rows):
     """The rows of report() as a reStructuredText table."""
     header = ("net", "from", "to", "resistance ohm")
     cells = [(net, describe(start), describe(end), f"{value:.2f}") for net, start, end, value in rows]
-    widths = [max(len(header[column]), *(len(row[column]) for row in cells)) for column in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in cells]
-    return "\n".join(lines + [rule])
+    return "\n".join(rst.simple_table(header, cells))
