@@ -9,7 +9,7 @@ KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: run test netlist tables benchmark layout signoff clean
 
 run: $(VENV)/ready
-	$(PY) -m ocobleed run --corner tt
+	$(PY) -m ocobleed size lna
 
 test: $(VENV)/ready
 	$(PY) -m pytest -q

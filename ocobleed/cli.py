@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import checks, devices, netlist, spice, wiring
+from . import checks, devices, lna, netlist, spice, wiring
 
 ROOT = spice.ROOT
 ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
@@ -34,23 +34,16 @@ def run_benches(corner, folder, jobs, names=ORDER):
         return dict(pool.map(one, names))
 
 
-def verdict(value, row):
-    low, high = row.get("min", -math.inf), row.get("max", math.inf)
-    return "met" if low <= value <= high else "missed"
-
-
 def table(results, corner):
     lines = [f"ocobleed: lna at corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), schematic", ""]
-    lines.append(f"{'row':14} {'figure':26} {'value':>10}  {'unit':4} {'limit':18} {'verdict'}")
+    lines.append(f"{'row':14} {'figure':26} {'value':>10}  {'unit':4}")
     for row in rows():
         bench, name = row["figure"].split(".", 1)
-        limit = " ".join(part for part in (f"min {row['min']:g}" if "min" in row else "", f"max {row['max']:g}" if "max" in row else "") if part)
         if bench not in results or name not in results[bench]:
-            lines.append(f"{row['name']:14} {row['figure']:26} {'':>10}  {row.get('unit', ''):4} {limit:18} not run here")
+            lines.append(f"{row['name']:14} {row['figure']:26} {'':>10}  {row.get('unit', ''):4} not run here")
             continue
-        value = results[bench][name]
-        note = verdict(value, row) + (", stretch" if row.get("stretch") else "") + (", one run of no mismatch" if "samples" in row else "")
-        lines.append(f"{row['name']:14} {row['figure']:26} {value:10.4g}  {row.get('unit', ''):4} {limit:18} {note}")
+        note = " one run of no mismatch" if "samples" in row else ""
+        lines.append(f"{row['name']:14} {row['figure']:26} {results[bench][name]:10.4g}  {row.get('unit', ''):4}{note}")
     devices = results.get("devices", {})
     margins = {name: value for name, value in devices.items() if name.startswith("margin_")}
     if margins:
@@ -84,7 +77,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ocobleed")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("write", help="write the cell netlist and the benches from their templates")
-    run = commands.add_parser("run", help="write, then run the benches at a corner and print the figures against the limits")
+    sizing = commands.add_parser("size", help="size a block from its choices, write its design file, netlist and benches, and print the predicted figures")
+    sizing.add_argument("block", choices=["lna"])
+    sizing.add_argument("--choices", default=str(lna.CHOICES))
+    sizing.add_argument("--output", default=str(lna.DESIGN))
+    sizing.add_argument("--tail-study", action="store_true", help="print the tail's margin against gm7 |Zt| at slow over cascode and mirror sizes, and write nothing")
+    run = commands.add_parser("run", help="write, then run the benches at a corner and print the figures, with no judgement against the limits")
     run.add_argument("--corner", default="tt")
     run.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     run.add_argument("--folder", default=str(ROOT / "build" / "runs"))
@@ -98,6 +96,8 @@ def main(argv=None):
 
     if args.command == "devices":
         return tables_command(args)
+    if args.command == "size":
+        return size_command(args)
     if args.command == "wiring":
         print(wiring.table(wiring.report(args.netlist)))
         return 0
@@ -114,6 +114,28 @@ def main(argv=None):
         return 2
     results = run_benches(corners[args.corner], args.folder, max(1, args.jobs))
     print(table(results, corners[args.corner]))
+    return 0
+
+
+def size_command(args):
+    choices = lna.load_choices(args.choices)
+    corners = devices.corners()
+    if args.tail_study:
+        design = netlist.load_design(args.output)
+        print(lna.tail_study_text(lna.tail_study(design, corners["slow"]), "slow"))
+        return 0
+    design = lna.size(choices, corners)
+    output = Path(args.output)
+    output.write_text(lna.design_text(design, choices))
+    print(f"wrote {output.resolve().relative_to(ROOT) if output.resolve().is_relative_to(ROOT) else output}")
+    design = netlist.load_design(output)
+    if output.resolve() == lna.DESIGN.resolve():
+        for path in write(design):
+            print(f"wrote {path.relative_to(ROOT)}")
+    predictions = {name: lna.predict(design, corner) for name, corner in corners.items()}
+    print("", "predicted on the schematic, low-noise mode unless marked lp; margins are VDS - VDSAT", "", lna.table(predictions), sep="\n")
+    findings = [lna.worst(bound, predictions) for bound in lna.limit_bounds() + lna.margin_bounds(choices)]
+    print("", lna.findings_text(findings), "", lna.loops_text(lna.loop_check(design, corners)), sep="\n")
     return 0
 
 

@@ -1,22 +1,6 @@
-import math
-
 import pytest
 
 from ocobleed import cli
-
-
-@pytest.mark.parametrize("value, verdict", [(13.999, "missed"), (14.0, "met"), (14.001, "met")])
-def test_verdict_at_a_minimum(value, verdict):
-    assert cli.verdict(value, {"min": 14}) == verdict
-
-
-@pytest.mark.parametrize("value, verdict", [(-0.501, "missed"), (-0.499, "met"), (0.499, "met"), (0.501, "missed")])
-def test_verdict_between_two_limits(value, verdict):
-    assert cli.verdict(value, {"min": -0.5, "max": 0.5}) == verdict
-
-
-def test_verdict_of_a_nan_is_missed():
-    assert cli.verdict(math.nan, {"max": 0.5}) == "missed"
 
 
 @pytest.mark.parametrize("margins", [{"margin_m1_ln": 0.31, "margin_m6_ln": 0.12},
@@ -24,6 +8,13 @@ def test_verdict_of_a_nan_is_missed():
 def test_table_names_the_least_margin(corners, margins):
     text = cli.table({"devices": margins}, corners["tt"])
     assert "least VDS - VDSAT: 0.120 V (m6_ln)" in text
+
+
+def test_table_shows_figures_without_limits(corners):
+    text = cli.table({"ac": {"gain_ln_l1_db": 13.9}}, corners["tt"])
+    line = text.split("gain_l1", 1)[1].splitlines()[0]
+    assert "13.9" in line
+    assert not any(word in text for word in ("met", "missed", "min 14", "limit"))
 
 
 def test_table_says_what_was_not_run(corners):

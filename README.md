@@ -4,7 +4,7 @@ ocobleed sizes and verifies the analog front of a low-IF GNSS receiver for GPS L
 
 ## Set-up and use
 
-On a fresh machine of the project's kind (ngspice, KLayout, Magic and Netgen on PATH, and the IHP SG13G2 kit under `PDK_ROOT`), one command sets up a virtual environment in `build/venv`, writes the netlist and the benches, runs every bench at the typical corner and prints the figures against the limits:
+On a fresh machine of the project's kind (ngspice, KLayout, Magic and Netgen on PATH, and the IHP SG13G2 kit under `PDK_ROOT`), one command sets up a virtual environment in `build/venv`, sizes the LNA from its choices, writes the design file, the netlist and the benches, and prints the predicted figures at every corner and crossing with their margins and the loop check:
 
     make run
 
@@ -12,7 +12,7 @@ One command sets up the same environment and passes the tests:
 
     make test
 
-Other targets are `make netlist` (the cell and the benches only), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes. `python -m ocobleed run --corner slow` runs another corner of the specification.
+Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes.
 
 The package depends on numpy, scipy, sympy, jinja2, spicelib and scikit-rf. pytest is needed for the tests.
 
@@ -26,7 +26,9 @@ The specification is `signoff/lna.limits.toml`. It and the locked list of open r
 
 | path | content |
 |---|---|
-| `ocobleed/designs/lna.toml` | device sizes, finger widths and bias currents of the first cut |
+| `ocobleed/designs/lna.choices.toml` | the designer's inputs to the sizing tool: bias currents, margins, lengths, targets and the sizes it is given |
+| `ocobleed/lna.py` | the sizing tool: operating point, small-signal network, noise figure, loop check and the sizing rules |
+| `ocobleed/designs/lna.toml` | device sizes, finger widths and bias currents, written by `python -m ocobleed size lna` |
 | `ocobleed/devices.py`, `ocobleed/tables/` | the transistor sweeps, the committed device tables and their lookup |
 | `ocobleed/noise.py` | eq. (3) and eq. (4) of the paper with the design's extended terms, and the Y-factor formulas |
 | `ocobleed/crossings.toml`, `signoff/crossings.toml` | the crossings of the specification's ranges, and the configuration that runs them on the extracted netlist outside CI |
