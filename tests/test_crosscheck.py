@@ -29,13 +29,8 @@ def sp(written, corners, tmp_path_factory):
 
 
 # RFIN's ringing after the supply step lies below the floor, where the bench divides by the floor instead, so that
-# pair is left out. In the present design the differential ringing after the supply step lies below the floor too,
-# and that case stays in as a listed miss.
-BELOW_FLOOR = pytest.mark.xfail(strict=True, reason="the differential ringing after the supply step lies below the floor")
-
-
-@pytest.mark.parametrize("event, signal", [("kick", "differential"), pytest.param("step", "differential", marks=BELOW_FLOOR),
-                                           ("kick", "input")])
+# pair is left out.
+@pytest.mark.parametrize("event, signal", [("kick", "differential"), ("step", "differential"), ("kick", "input")])
 def test_ring_ratio_agrees_with_the_raw_file(stability, event, signal):
     figures, raw = stability
     early, late = GHZ[f"{event}_early"], GHZ[f"{event}_late"]

@@ -15,15 +15,13 @@ ibias_ua = 200
 ibleed_ln_ua = 180
 ibleed_lp_ua = 5
 
-# stage 1
-
 [device.M1]
 fingers = 52
 l_um = 0.18
 
 [device.R1]
 w_um = 2.0
-l_um = 6.6
+l_um = 6.58
 
 [device.M4]
 fingers = 64
@@ -56,7 +54,7 @@ l_um = 4.27
 bends = 5
 
 [device.M5]
-fingers = 6
+fingers = 5
 l_um = 0.3
 
 [device.CF]
@@ -75,8 +73,6 @@ l_um = 81.6
 [device.RD2]
 w_um = 0.5
 l_um = 39.11
-
-# converter
 
 [device.CC6]
 w_um = 26.0
@@ -106,11 +102,11 @@ l_um = 0.13
 
 [device.RL6]
 w_um = 6.0
-l_um = 7.5
+l_um = 7.42
 
 [device.RL7]
 w_um = 6.0
-l_um = 7.5
+l_um = 7.42
 
 [device.MTC]
 fingers = 12
@@ -119,8 +115,6 @@ l_um = 0.13
 [device.MT]
 fingers = 32
 l_um = 0.3
-
-# bias
 
 [device.MB]
 fingers = 4
@@ -132,12 +126,12 @@ l_um = 26.0
 
 [device.RC1]
 w_um = 0.5
-l_um = 14.7
+l_um = 13.59
 bends = 3
 
 [device.RC2]
 w_um = 0.5
-l_um = 15.74
+l_um = 16.3
 bends = 7
 
 [device.CNC]
