@@ -134,7 +134,9 @@ def size_command(args):
             print(f"wrote {path.relative_to(ROOT)}")
     predictions = {name: lna.predict(design, corner) for name, corner in corners.items()}
     print("", "predicted on the schematic, low-noise mode unless marked lp; margins are VDS - VDSAT", "", lna.table(predictions), sep="\n")
-    findings = [lna.worst(bound, predictions) for bound in lna.limit_bounds() + lna.margin_bounds(choices)]
+    bounds = lna.limit_bounds() + lna.margin_bounds(choices)
+    print("", "margin of each bound, in its unit; negative where it is missed", "", lna.margins_table(bounds, predictions), sep="\n")
+    findings = [lna.worst(bound, predictions) for bound in bounds]
     print("", lna.findings_text(findings), "", lna.loops_text(lna.loop_check(design, corners)), sep="\n")
     return 0
 

@@ -621,8 +621,35 @@ def first_design(choices):
     found["M4"] = _mosfet(stage["m4r_fingers"] * stage["bleed_ratio"], stage["m4_l_um"])
     found["M2"] = _mosfet(stage["m2_fingers"], stage["m2_l_um"])
     found["M5"] = _mosfet(stage["m5_fingers_start"], stage["m5_l_um"])
-    side = cmim_side_um(1 / (2 * math.pi * L2_HZ * stage["cf_reactance_ohm"]), spice.corners()["tt"])
-    found["CF"] = {"w_um": _round(side, 0.1), "l_um": _round(side, 0.1)}
+    typical = spice.corners()["tt"]
+
+    def plate(farad, step=0.1):
+        side = _round(cmim_side_um(farad, typical), step)
+        return {"w_um": side, "l_um": side}
+
+    def resistor(ohm, w_um, bends=0):
+        found = {"w_um": w_um, "l_um": _round(rppd_length_um(ohm, w_um, bends, typical))}
+        return {**found, "bends": bends} if bends else found
+
+    def corner_ohm(farad, hertz):
+        return 1 / (2 * math.pi * farad * hertz)
+
+    found["CF"] = plate(1 / (2 * math.pi * L2_HZ * stage["cf_reactance_ohm"]))
+
+    # self-bias low-pass, the follower's and the converter's couplings, and the bleed filter
+    narrow = stage["bias_resistor_w_um"]
+    found["RD2"] = resistor(RS / stage["rd2_noise_share"], narrow)
+    found["CD"] = plate(1 / (2 * math.pi * rppd_ohm(narrow, found["RD2"]["l_um"], 0, typical) * stage["rd2_cd_hz"]), 1.0)
+    capacitance = cmim_farad(found["CD"]["w_um"], found["CD"]["l_um"], typical)
+    found["RD1"] = resistor(corner_ohm(capacitance, stage["rd1_cd_hz"]), narrow, stage["rd1_bends"])
+    for name in ("CG2", "CC6", "CC7"):
+        found[name] = plate(stage["coupling_pf"] * 1e-12, 1.0)
+    coupling = cmim_farad(found["CG2"]["w_um"], found["CG2"]["l_um"], typical)
+    found["RG2"] = resistor(corner_ohm(coupling, stage["rg2_cg2_hz"]), narrow, stage["rg2_bends"])
+    for name in ("RB6", "RB7"):
+        found[name] = resistor(corner_ohm(coupling, converter["rb6_cc6_hz"]), narrow, converter["rb6_bends"])
+    filter_farad = cmim_farad(found["CB4"]["w_um"], found["CB4"]["l_um"], typical)
+    found["RB4"] = resistor(corner_ohm(filter_farad, stage["rb4_cb4_hz"]), narrow, stage["rb4_bends"])
     for name in ("M6", "M7"):
         found[name] = _mosfet(converter["pair_fingers"], converter["pair_l_um"])
     found["MB"] = _mosfet(converter["mb_fingers"], converter["mirror_l_um"])
@@ -748,8 +775,9 @@ def design_text(design, choices):
 # report
 
 COLUMNS = (("op.idd_ln_ma", "IDD ln", "mA"), ("op.idd_lp_ma", "IDD lp", "mA"), ("stage_l1_db", "stage L1", "dB"),
-           ("ac.gain_ln_l1_db", "gain L1", "dB"), ("ac.gain_ln_l2_db", "gain L2", "dB"),
-           ("ac.gain_lp_l1_db", "lp L1", "dB"), ("rin_1g1_ohm", "Rin 1.1G", "ohm"), ("rin_1g7_ohm", "Rin 1.7G", "ohm"),
+           ("stage_l2_db", "stage L2", "dB"), ("ac.gain_ln_l1_db", "gain L1", "dB"), ("ac.gain_ln_l2_db", "gain L2", "dB"),
+           ("ac.gain_lp_l1_db", "lp L1", "dB"), ("ac.gain_lp_l2_db", "lp L2", "dB"), ("rin_1g1_ohm", "Rin 1.1G", "ohm"),
+           ("rin_1g7_ohm", "Rin 1.7G", "ohm"),
            ("s11_1g1_db", "S11 1.1G", "dB"), ("s11_1g7_db", "S11 1.7G", "dB"), ("nf_eq4_l1_db", "eq4 L1", "dB"),
            ("noise.nf_l1_db", "NF L1", "dB"), ("nf_eq4_l2_db", "eq4 L2", "dB"), ("noise.nf_l2_db", "NF L2", "dB"),
            ("margin_m4_v", "M4", "V"), ("margin_mt_v", "MT", "V"), ("margin_mtc_v", "MTC", "V"),
@@ -762,6 +790,21 @@ def table(predictions):
              "           " + "".join(f"{unit:>{width}}" for _, _, unit in COLUMNS)]
     for corner, figures in predictions.items():
         lines.append(f"{corner:11}" + "".join(f"{figures[key]:{width}.3g}" for key, _, _ in COLUMNS))
+    return "\n".join(lines)
+
+
+def margins_table(bounds, predictions):
+    """The margin of every bound at every corner it applies to, in the bound's unit."""
+    width = max(len(corner) for corner in predictions) + 1
+    lines = [f"{'bound':18}" + "".join(f"{corner:>{width}}" for corner in predictions)]
+    for bound in bounds:
+        cells = []
+        for corner, figures in predictions.items():
+            if bound.corners and corner not in bound.corners:
+                cells.append(f"{'':>{width}}")
+                continue
+            cells.append(f"{Finding(bound, corner, _finite(corner, bound.figure, figures[bound.figure])).margin:{width}.3g}")
+        lines.append(f"{bound.name:18}" + "".join(cells))
     return "\n".join(lines)
 
 

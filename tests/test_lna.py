@@ -255,3 +255,44 @@ def test_slow_loop_pole_matches_the_ngspice_input_resonance(corners, tmp_path):
     print(f"model {hertz / 1e6:.3f} MHz at damping {damping:.3f}, ngspice peak {simulated['resonance_hz'] / 1e6:.3f} MHz")
     assert damping < lna.DAMPING
     assert hertz == pytest.approx(simulated["resonance_hz"], rel=0.2)
+
+
+@pytest.mark.parametrize("damping, stable", [(0.299, False), (0.3, True), (0.301, True)])
+def test_damping_just_past_its_bound(damping, stable):
+    assert lna.Loop("tt", "ln", "open", damping, 3e6).stable is stable
+
+
+def test_margins_table_leaves_out_corners_a_bound_does_not_name():
+    predictions = {"tt": {"x": 1.0, "y": 2.0}, "slow": {"x": 3.0, "y": 0.5}}
+    text = lna.margins_table([lna.Bound("bx", "x", high=2.0), lna.Bound("by", "y", low=1.0, corners=("slow",))],
+                             predictions)
+    rows = {line.split()[0]: line.split()[1:] for line in text.splitlines()}
+    assert rows["bound"] == ["tt", "slow"]
+    assert rows["bx"] == ["1", "-1"]
+    assert rows["by"] == ["-0.5"]
+
+
+def test_margins_table_fails_on_a_garbled_figure():
+    with pytest.raises(lna.SizingError, match="not a finite number"):
+        lna.margins_table([lna.Bound("bx", "x", high=2.0)], {"tt": {"x": "high"}})
+
+
+# stage gain and input impedance against ngspice
+
+def test_stage_gain_and_input_resistance_match_ngspice(design, corners, tmp_path):
+    bias = lna.solve(design, corners["tt"], "ln")
+    reply = lna.response(design, bias, lna.L1_HZ)
+    deck = tmp_path / "stage.sp"
+    deck.write_text("\n".join([
+        "* stage gain and input impedance at L1",
+        "XDUT VDD 0 RFIN OUTP OUTN IBIAS IBLEED lna", "VDD VDD 0 {vdd}", "IBIAS VDD IBIAS 200u", "IBLEED IBLEED 0 180u",
+        "V1 SOURCE 0 dc 0 ac 1", "RS SOURCE RFIN_S 50", "VM RFIN_S RFIN_M 0", "CB RFIN_M RFIN 100p",
+        "CP OUTP 0 100f", "CN OUTN 0 100f",
+        ".control", f"ac lin 1 {lna.L1_HZ} {lna.L1_HZ}", "let stage_db = db(v(xdut.x) / v(rfin))",
+        "let rin = real(v(rfin) / i(vm))",
+        "print stage_db rin", ".endc", ".end", ""]))
+    simulated = spice.run(deck, corners["tt"], tmp_path / "run", cells=[netlist.write_cell(design, tmp_path)])
+    print(f"stage gain {lna.decibel(reply['stage']):.2f} dB against {simulated['stage_db']:.2f} dB, "
+          f"Rin {reply['rin'].real:.1f} ohm against {simulated['rin']:.1f} ohm")
+    assert lna.decibel(reply["stage"]) == pytest.approx(simulated["stage_db"], abs=1.5)
+    assert reply["rin"].real == pytest.approx(simulated["rin"], rel=0.2)

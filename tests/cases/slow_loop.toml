@@ -33,7 +33,7 @@ l_um = 0.5
 
 [device.RB4]
 w_um = 0.5
-l_um = 15.52
+l_um = 15.53
 bends = 2
 
 [device.CB4]
@@ -84,12 +84,12 @@ l_um = 26.0
 
 [device.RB6]
 w_um = 0.5
-l_um = 12.18
+l_um = 12.25
 bends = 2
 
 [device.RB7]
 w_um = 0.5
-l_um = 12.18
+l_um = 12.25
 bends = 2
 
 [device.M6]
