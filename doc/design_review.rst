@@ -1,7 +1,7 @@
 Review findings
 ===============
 
-This table holds the findings of the two reviews of the LNA plan, each with its failing case, its severity, the fix taken in the plan or in the first cut, and the test or run that covers it. Findings R1 to R10 come from the review held before design work. Findings S1 and S2 come from a second reading of the plan and the specification. Finding L1 comes from the first signoff run with wire resistance extracted. Where a covering test is named, it is in ``tests/`` and runs with ``make test``. Where a run is named, it is ``signoff run signoff/lna.toml`` in CI or ``python -m ocobleed run --corner NAME``.
+This table holds the findings of the two reviews of the LNA plan, each with its failing case, its severity, the fix taken in the plan or in the first cut, and the test or run that covers it. Findings R1 to R10 come from the review held before design work. Findings S1 and S2 come from a second reading of the plan and the specification. Finding L1 comes from the first signoff run with wire resistance extracted. Where a covering test is named, it is in ``tests/`` and runs with ``make test``. Where a run is named, it is ``signoff run signoff/lna.toml`` in CI, ``python -m ocobleed size lna`` (``make run``) or ``python -m ocobleed run --corner NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - R2
      - A plain NMOS tail gives 0.7 dB to 2 dB and over 5 degrees of imbalance at L1 before mismatch, and a common-mode gate voltage taken from the tail's own diode puts the tail in triode.
      - high
-     - The first cut has a cascoded tail whose cascode gate comes from a resistor divider between VDD and the mirror diode, with a 2 pF capacitor to VSS. The pair's gates are biased from VDD through about 20 kohm, not from a replica. A replica of the pair stacked on the mirror diode puts V(IBIAS) two gate-source voltages above VSS, which leaves an IBIAS reference source no headroom at 1.08 V, and the cascode needs the tail node as high as VDD allows. The loads RL6 and RL7 are 6 um wide, because the rppd mismatch of narrower loads set most of the imbalance's spread over the mismatch samples. At the slow corner the tail devices keep less than the required 0.1 V of saturation margin on the schematic, and gm7 times the tail impedance is not yet computed. Both are left to the sizing tool.
-     - The ac bench prints imbalance and phase error at 100 MHz, L2 and L1. The devices bench prints the tail's VDS minus VDSAT. The four balance rows run 40 samples at tt, slow and fast in ``signoff run``.
+     - The first cut has a cascoded tail whose cascode gate comes from a resistor divider between VDD and the mirror diode, with a 2 pF capacitor to VSS. The pair's gates are biased from VDD through about 20 kohm, not from a replica. A replica of the pair stacked on the mirror diode puts V(IBIAS) two gate-source voltages above VSS, which leaves an IBIAS reference source no headroom at 1.08 V, and the cascode needs the tail node as high as VDD allows. The loads RL6 and RL7 are 6 um wide, because the rppd mismatch of narrower loads set most of the imbalance's spread over the mismatch samples. The sizing tool shares the divider so that MT and MTC keep the same margin at the slow corner, 0.044 V each in its prediction and 0.041 V and 0.043 V on the schematic, where the first cut had 0.031 V on MT. gm7 times the tail impedance at L1 is 15.4 at slow. Neither reaches the required 0.1 V or 40, and ``doc/sizing.rst`` shows why both are out of reach with this tail at 1.08 V.
+     - ``python -m ocobleed size lna`` prints VDS minus VDSAT of MT and MTC and gm7 times the tail impedance at every corner and crossing, and its margin check at slow misses both. ``tests/test_lna.py`` compares the predicted margins with the devices bench at tt, slow and fast within 20 mV, and the tail impedance with ngspice at slow within 20%. The ac bench prints imbalance and phase error at 100 MHz, L2 and L1, and the four balance rows run 40 samples at tt, slow and fast in ``signoff run``. The tail's margin and gm7 times the tail impedance stay open under ``ocobleed:sizing:lna``.
    * - R3
      - The plan's noise budget counted the converter as 0.1, where outside the loop it refers to the source through Av/2 and gives about 0.3, and M4's term was under-counted.
      - high
@@ -65,16 +65,16 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - S1
      - With RFIN open, the loop through the self-bias low-pass and the loop through the follower's high-pass can oscillate together at a few megahertz. Windows of some 20 ns, natural for gigahertz ringing, see a decaying response and pass.
      - high
-     - The stability bench runs 6 us per case. Its gigahertz windows are 5 ns long and its megahertz windows 0.9 us long, each measured after a quadratic fit is taken out, so that a response that only settles gives a ratio below one. The check of the combined loop's poles is to be part of the sizing tool, which is not yet built.
-     - ``tests/test_slow_loop.py`` runs the stability bench on the reviewer's component values and finds the largest ringing in a megahertz window. The pole check is open as ``ocobleed:sizing:lna``.
+     - The stability bench runs 6 us per case. Its gigahertz windows are 5 ns long and its megahertz windows 0.9 us long, each measured after a quadratic fit is taken out, so that a response that only settles gives a ratio below one. The sizing tool finds the poles of the whole small-signal network with RFIN open and on 50 ohm, in both modes at every corner and crossing, and requires a damping ratio of at least 0.3. The design's least damped pole has 0.425, at 3.49 MHz.
+     - ``tests/test_slow_loop.py`` runs the stability bench on the reviewer's component values and finds the largest ringing in a megahertz window. ``tests/test_lna.py`` reports the same values unstable in the loop check (a damping ratio of 0.032 at 3.80 MHz), passes the design, and holds the model's pole within 20% of the peak of the input impedance that ngspice gives (3.90 MHz).
    * - S2
      - The plan's low-power budget lowers the converter's tail, which only IBIAS can set, while the ports say that IBLEED alone selects the mode. A user who lowers only IBLEED exceeds 4 mA at the fast corner.
      - high
-     - Every bench uses one IBIAS value in both modes and changes only IBLEED. One tail current is sized for both modes.
-     - ``tests/test_modes.py`` checks the written benches. The idd_lp row at every corner in ``signoff run``.
+     - Every bench uses one IBIAS value in both modes and changes only IBLEED. The sizing tool takes one IBIAS value and two IBLEED values, and holds the low-power current at fast to at most 3.6 mA as a design margin.
+     - ``tests/test_modes.py`` checks the written benches. ``python -m ocobleed size lna`` predicts 3.49 mA at fast, and ``tests/test_lna.py`` holds the predicted supply current of both modes within 2% of the op bench at tt, slow and fast. The idd_lp row at every corner in ``signoff run``.
    * - L1
      - The first layout was judged on a netlist extracted for capacitance only. With wire resistance extracted, it missed the gain, noise figure and S11 rows at every corner (7.55 dB and 14.4 dB at tt, 8.90 dB and 11.7 dB at ss with bcs passives at 85 C and 1.08 V), because RFIN reached M1's gates through about 34 ohm, VSS its sources through about 10 ohm and FB its devices through about 100 ohm.
      - high
-     - ``signoff/lna.toml`` extracts with ``parasitics = "rc"``. The layout draws M1, M4 and CB4 as one block between a VSS and a VDD bus, with M1's sources on most of each finger, and M6, M7 and MTC as one block on a single T plate, with the ports labelled at the devices that carry their current. CC6 and CC7 grew from 18 um to 26 um, so that wiring capacitance on G6 and G7 takes less of the converter's input, CB4 became 56 um by 12 um to lie over M4, and CG2 has X on its top plate. IBLEED in the low-noise mode rose from 160 uA to 180 uA for margin on the noise figure at the hot corners. The layout's allowance of 0.3 dB of noise figure and 1 dB of gain against the schematic is not yet held (0.44 dB and 1.59 dB at slow), mostly because of the wiring capacitance on X.
+     - ``signoff/lna.toml`` extracts with ``parasitics = "rc"``. The layout draws M1, M4 and CB4 as one block between a VSS and a VDD bus, with M1's sources on most of each finger, and M6, M7 and MTC as one block on a single T plate, with the ports labelled at the devices that carry their current. CC6 and CC7 grew from 18 um to 26 um, so that wiring capacitance on G6 and G7 takes less of the converter's input, CB4 became 56 um by 12 um to lie over M4, and CG2 has X on its top plate. IBLEED in the low-noise mode rose from 160 uA to 180 uA for margin on the noise figure at the hot corners. The layout's allowance of 0.3 dB of noise figure and 1 dB of gain against the schematic is not yet held (0.44 dB and 1.58 dB at slow with the sized design), mostly because of the wiring capacitance on X.
      - Every row in ``signoff run`` on the RC netlist, and the wire resistance table and the comparison with the schematic in ``doc/lna.rst``.
 One finding of the first review was not taken. It held that the balance rows judge the mean and the spread apart. signoff's 3sigma statistic holds both the mean minus and the mean plus three sigma against both bounds, so no fix was needed.

@@ -4,7 +4,7 @@ LNA with single-to-differential converter
 Design
 ------
 
-The cell ``lna`` is an inductorless common-drain feedback LNA with current bleeding, after section II of "Design of the RF Front-end for L1/L2 Dual-Band GPS Receiver", followed by a differential pair that turns its single-ended output into OUTP and OUTN. Its netlist ``cells/lna.spice`` is written by ``python -m ocobleed write`` from ``ocobleed/templates/lna.spice.j2`` and the sizes in ``ocobleed/designs/lna.toml``. Only sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim are used. Every transistor type has one finger width of 5 um, and the writer refuses any other.
+The cell ``lna`` is an inductorless common-drain feedback LNA with current bleeding, after section II of "Design of the RF Front-end for L1/L2 Dual-Band GPS Receiver", followed by a differential pair that turns its single-ended output into OUTP and OUTN. Its sizes in ``ocobleed/designs/lna.toml`` are written by the sizing tool (``doc/sizing.rst``), and its netlist ``cells/lna.spice`` is written from ``ocobleed/templates/lna.spice.j2`` and those sizes. Only sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim are used. Every transistor type has one finger width of 5 um, and the writer refuses any other.
 
 Stage 1
 ~~~~~~~
@@ -122,9 +122,9 @@ net  from          to               resistance ohm
 ==== ============= ================ ==============
 RFIN pin RFIN      M1 gates         0.47
 RFIN pin RFIN      CF top plate     3.68
-RFIN pin RFIN      RD2 end 2        40.08
+RFIN pin RFIN      RD2 end 2        40.07
 VSS  pin VSS       M1 sources       0.23
-VSS  pin VSS       M5 sources       2.60
+VSS  pin VSS       M5 sources       2.88
 VSS  pin VSS       MT sources       1.53
 VDD  pin VDD       M4 sources       0.21
 VDD  pin VDD       R1 end 1         8.71
@@ -137,7 +137,7 @@ X    M1 drains     CG2 top plate    7.30
 X    M1 drains     CC6 bottom plate 7.95
 X    M1 drains     RD1 end 1        41.29
 FB   M2 sources    CF bottom plate  11.53
-FB   M2 sources    M5 drains        14.17
+FB   M2 sources    M5 drains        14.16
 OUTP pin OUTP      M6 drains        3.29
 OUTP pin OUTP      RL6 end 2        6.62
 OUTN pin OUTN      M7 drains        3.29
@@ -157,12 +157,12 @@ The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB 
 ====== ============== ============= ========== ================= ================ ==========
 corner nf_l1 schematic nf_l1 RC      difference gain_l1 schematic gain_l1 RC       difference
 ====== ============== ============= ========== ================= ================ ==========
-tt     3.61 dB        3.97 dB       0.36 dB    23.93 dB          22.38 dB         -1.56 dB
-slow   4.43 dB        4.87 dB       0.44 dB    21.83 dB          20.24 dB         -1.59 dB
-fast   2.90 dB        3.21 dB       0.31 dB    25.24 dB          23.81 dB         -1.43 dB
+tt     3.46 dB        3.82 dB       0.35 dB    23.92 dB          22.37 dB         -1.56 dB
+slow   4.29 dB        4.73 dB       0.44 dB    21.82 dB          20.24 dB         -1.58 dB
+fast   2.74 dB        3.04 dB       0.30 dB    25.23 dB          23.81 dB         -1.43 dB
 ====== ============== ============= ========== ================= ================ ==========
 
-Setting every wire resistor of the RC netlist at tt to a milliohm gives 3.78 dB and 22.32 dB. The wire resistance therefore costs 0.20 dB of noise figure and almost no gain, and the wiring capacitance the rest. Of the wiring capacitance, the 124 fF on X weighs most. Removing it as well gives 3.69 dB and 23.13 dB. These two runs used ``signoff sim`` with ``extracted`` pointed at edited copies of the RC netlist, which are not kept. Part of X's capacitance comes with the kit's PCells. A one-off Magic extraction of M1's and of M4's PCell alone, flattened and without any wiring of the project's, gave 27.8 fF and 47.6 fF between the PCells' own finger strips and gates, which the transistor models leave out. Even with no wiring capacitance on X at all, the gain at tt stays 0.80 dB below the schematic's.
+The first cut, whose follower sink had six fingers, read 3.97 dB and 22.38 dB at tt on the RC netlist. Setting every wire resistor of its RC netlist to a milliohm gave 3.78 dB and 22.32 dB. The wire resistance therefore cost 0.20 dB of noise figure and almost no gain, and the wiring capacitance the rest. Of the wiring capacitance, the 124 fF on X weighs most. Removing it as well gave 3.69 dB and 23.13 dB. These two runs used ``signoff sim`` with ``extracted`` pointed at edited copies of the RC netlist, which are not kept. Part of X's capacitance comes with the kit's PCells. A one-off Magic extraction of M1's and of M4's PCell alone, flattened and without any wiring of the project's, gave 27.8 fF and 47.6 fF between the PCells' own finger strips and gates, which the transistor models leave out. Even with no wiring capacitance on X at all, the first cut's gain at tt stayed 0.80 dB below its schematic's.
 
 Crossings
 ~~~~~~~~~

@@ -1,0 +1,277 @@
+Sizing tool
+===========
+
+Design
+------
+
+``python -m ocobleed size lna`` sizes the LNA and its converter for both modes, writes ``ocobleed/designs/lna.toml``, writes the cell netlist and the benches from it, and prints its predictions at every corner of the specification and every crossing that ``ocobleed/crossings.toml`` defines. ``make run`` runs it. Its inputs are the designer's choices in ``ocobleed/designs/lna.choices.toml``, the specification's limits, the device tables of ``ocobleed/tables`` and the noise equations of ``ocobleed/noise.py``. The design file says that it is generated, and CI sizes again and fails if the committed design file, netlist or benches differ from what the tool writes.
+
+The tool predicts and does not simulate. Simulated figures of the schematic come from ``signoff sim signoff/lna.toml BENCH --schematic``, and sign-off is ``signoff run signoff/lna.toml`` on the extracted netlist.
+
+Model
+-----
+
+Operating point
+~~~~~~~~~~~~~~~
+
+``ocobleed/lna.py`` solves the DC operating point of the cell in the benches' set-up at each corner and mode. IBIAS and the divider current set the mirror diode MB, whose gate voltage sets the follower sink M5 and the tail MT. The follower M2 carries M5's current with its gate at VDD. The pair's gates are at VDD, so the tail node T lies one gate-source voltage of the pair below VDD, and the cascode's source lies one gate-source voltage of MTC below the divider's output. The bleed diode M4R carries IBLEED, and M4 takes its gate voltage. The self-bias makes V(X) equal to M1's gate-source voltage, so M1's current equals the load current (VDD - V(X))/R1 plus M4's current. Each transistor is looked up in the device tables by its current or by its gate voltage at its own VDS.
+
+The tables hold the source on the bulk. A source above the bulk raises the threshold by 0.095 V for each volt of VSB, which is the slope that a single-device ngspice run gave at L = 0.13 um at tt (0.434 V to 0.491 V from VSB = 0 to 0.6 V), and the body transconductance is taken as the same share of gm. The tables do not hold the drain junction, so each finger adds 0.45 fF from drain to bulk, and from source to bulk where the source is not on the bulk.
+
+The rppd resistors follow the kit's model, with the sheet resistance of the corner's passives over the effective length and width, the end contacts and the body's temperature coefficients. The MIM capacitors follow the kit's area and edge capacitance. ``tests/test_lna.py`` compares both with ngspice at tt, slow and fast within 0.5%.
+
+Figures
+~~~~~~~
+
+A nodal admittance matrix G + sC is built from the cell netlist with every transistor's gm, gmb, gds, gate capacitances and junctions, every resistor and capacitor, and the bench's 50 ohm source, 100 pF DC block and 100 fF loads. It gives the stage gain, the differential gain, the input impedance at the RFIN pin and S11 behind the DC block.
+
+The noise figure is given twice. Eq. (4) of section II is evaluated with the paper's definitions, where Av is -gm1 times the whole load at X (the impedance at X with RFIN grounded) and gm1 and Av are those of M1 at the load current alone, raised by sqrt(1 + ID4/ID3). The extended model adds the follower sink M5, the converter's input noise resistance referred through Av Rin/(RS + Rin), the resistors RD1, RB6 and RG2 at X, RD2 at RFIN and M1's induced gate noise, with every term at the corner's temperature. Most of the load at X is the output resistance of M1 and M4, which has no noise of its own, so the extended model counts only the thermal noise of the resistor R1 where eq. (4) counts the whole load.
+
+gm7 times the tail impedance is gm7 times the impedance into MTC's drain at L1, with the pair left out. It holds MTC's drain junction and gate-drain capacitance, the capacitance at the node between MTC and MT, and the cascode's gain.
+
+Sizing rules
+------------
+
+Each rule is applied at tt in the low-noise mode unless it names another corner, and each step holds what the steps before it sized. Resistor lengths are rounded to 0.01 um, the feedback capacitor's side to 0.1 um and the other capacitors' sides to 1 um. The passives of the self-bias, the couplings and the bleed filter are sized first, because they carry no DC current. The corners of these filters set the poles of the combined loop, and the loop check below holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - devices
+     - rule
+     - choice
+   * - R1
+     - (VDD - V(X))/I at tt, for the load current I, drawn 2 um wide
+     - ``load_ua`` 730
+   * - RC1, RC2
+     - a fixed total, shared so that MT and MTC have the same VDS - VDSAT at slow
+     - ``divider_kohm`` 97.8
+   * - RL6, RL7
+     - the drop across the load at half the tail current, drawn 6 um wide
+     - ``load_drop_v`` 0.256
+   * - M1
+     - the fewest fingers, in steps of two, that leave M4 its VDS - VDSAT at slow, because more fingers lower V(X) and give M4 more headroom
+     - ``m4_margin_v`` 0.07
+   * - M5
+     - the fewest fingers whose predicted worst S11 from 1.1 GHz to 1.7 GHz meets the target at every corner and crossing, because a smaller sink adds less noise but lowers gm2 and raises Rin
+     - ``s11_db`` -11.5
+   * - CF
+     - a square plate whose reactance at L2 is the given value
+     - ``cf_reactance_ohm`` 42.5
+   * - RD2
+     - RS over the share of F - 1 that its noise may take, drawn 0.5 um wide
+     - ``rd2_noise_share`` 0.01
+   * - CD
+     - a square plate that puts the corner of RD2 and CD at the given frequency
+     - ``rd2_cd_hz`` 6.3 MHz
+   * - RD1
+     - the corner of RD1 and CD at the given frequency
+     - ``rd1_cd_hz`` 1.6 MHz
+   * - CG2, CC6, CC7
+     - square plates of the given coupling capacitance
+     - ``coupling_pf`` 1.0
+   * - RG2
+     - the high-pass corner of CG2 and RG2 at the given frequency
+     - ``rg2_cg2_hz`` 3.2 MHz
+   * - RB6, RB7
+     - the high-pass corner of CC6 and RB6 at the given frequency
+     - ``rb6_cc6_hz`` 8 MHz
+   * - RB4
+     - the corner of the bleed filter RB4 and CB4 at the given frequency
+     - ``rb4_cb4_hz`` 6.4 MHz
+   * - M4, M4R
+     - M4 has the bleed ratio times M4R's fingers, L = 0.5 um
+     - ``bleed_ratio`` 32
+   * - MT, MB
+     - MT has the tail ratio times MB's fingers, L = 0.3 um
+     - ``tail_ratio`` 8
+   * - M2, M6, M7, MTC, MB
+     - given fingers and lengths
+     - 1, 16, 16, 12 and 4 fingers
+   * - CB4, CNB, CNC
+     - given sizes, CB4 drawn to lie over M4
+     - as in the choices file
+
+The bias currents are 200 uA for IBIAS in both modes and 180 uA and 5 uA for IBLEED in the low-noise and the low-power mode.
+
+Checks
+------
+
+The tool prints every predicted figure at every corner and crossing, and then, for each bound, the corner with the least margin. The bounds are the specification's binding rows whose figure the tool predicts, and the design margins below, which the schematic must hold so that extraction, the crossings and mismatch do not use them up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - margin
+     - bound
+     - corners
+   * - noise figure at L1 and L2
+     - at most 4.5 dB
+     - every corner and crossing
+   * - VDS - VDSAT of MT and of MTC
+     - at least 0.1 V
+     - slow
+   * - gm7 times the tail impedance at L1
+     - at least 40
+     - slow
+   * - low-power supply current
+     - at most 3.6 mA
+     - fast
+   * - VDS - VDSAT of M4
+     - at least 0 V
+     - every corner and crossing
+
+Loop check
+~~~~~~~~~~
+
+The poles of the combined self-bias and RF loop are the roots of det(G + sC) = 0 for the whole small-signal network, with RFIN open and with RFIN on the 50 ohm source behind the DC block, in both modes, at every corner and crossing. Every pole must lie in the left half plane with a damping ratio of at least 0.3. A pole that fails is printed as unstable.
+
+The design's least damped pole in the ``make run`` output is at 3.49 MHz with a damping ratio of 0.425, at fast in the low-noise mode with RFIN open. The slow-loop case of ``tests/cases/slow_loop.toml`` has a pole pair at 3.80 MHz with a damping ratio of 0.032 at tt with RFIN open, and it is reported unstable. ``tests/test_lna.py`` compares that pole with ngspice. An .ac run of the same case, driven by a current into the open RFIN, puts the peak of the input impedance at 3.90 MHz, 2.6% from the model's natural frequency. The peak of a resonance with so little damping lies at its natural frequency within 0.1%. A ``.pz`` run of the first cut at tt, which is not kept, found real poles at 2.47 MHz, 3.75 MHz and 7.06 MHz, within 2.5% of the model's, but returned its complex poles as repeated pairs with an imaginary part of exactly 1e8 rad/s, so ``.pz`` is not used for the comparison.
+
+Predicted against simulated
+---------------------------
+
+The predicted figures are the ``make run`` output of the committed design. The simulated figures are ``signoff sim signoff/lna.toml op ac sp noise --schematic --corner tt,slow,fast --samples 0``, and the VDS - VDSAT figures come from the devices bench of ``python -m ocobleed run --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt predicted
+     - tt simulated
+     - slow predicted
+     - slow simulated
+     - fast predicted
+     - fast simulated
+   * - IDD, low-noise mode, mA
+     - 8.58
+     - 8.58
+     - 8.02
+     - 8.02
+     - 9.12
+     - 9.11
+   * - IDD, low-power mode, mA
+     - 3.07
+     - 3.06
+     - 2.68
+     - 2.68
+     - 3.49
+     - 3.48
+   * - differential gain at L1, dB
+     - 23.1
+     - 23.9
+     - 21.1
+     - 21.8
+     - 24.3
+     - 25.2
+   * - differential gain at L2, dB
+     - 24.0
+     - 24.7
+     - 22.0
+     - 22.6
+     - 25.2
+     - 26.0
+   * - low-power gain at L1, dB
+     - 16.3
+     - 17.3
+     - 14.4
+     - 15.3
+     - 18.4
+     - 19.6
+   * - worst S11, 1.1 GHz to 1.7 GHz, dB
+     - -14.6
+     - -18.2
+     - -12.1
+     - -13.4
+     - -13.4
+     - -15.2
+   * - noise figure at L1, eq. (4), dB
+     - 2.53
+     - 3.46
+     - 3.45
+     - 4.29
+     - 1.77
+     - 2.74
+   * - noise figure at L1, extended, dB
+     - 3.58
+     - 3.46
+     - 4.68
+     - 4.29
+     - 2.71
+     - 2.74
+   * - noise figure at L2, extended, dB
+     - 3.41
+     - 3.38
+     - 4.43
+     - 4.17
+     - 2.59
+     - 2.68
+   * - VDS - VDSAT of M4, V
+     - 0.260
+     - 0.260
+     - 0.074
+     - 0.074
+     - 0.449
+     - 0.449
+   * - VDS - VDSAT of MT, V
+     - 0.157
+     - 0.153
+     - 0.045
+     - 0.041
+     - 0.270
+     - 0.266
+   * - VDS - VDSAT of MTC, V
+     - 0.082
+     - 0.082
+     - 0.044
+     - 0.043
+     - 0.123
+     - 0.124
+
+The operating point agrees within 0.02 mA and 5 mV. The stage gain and the input resistance are not simulated by signoff. ``tests/test_lna.py`` compares them with an .ac run of the schematic at L1 at tt, which gave 17.74 dB from RFIN to X against the model's 16.96 dB, and 48.5 ohm against 43.1 ohm. Runs of the same kind at slow, which are not kept, put the stage gain 0.7 dB low at L1 and 0.25 dB low at 100 MHz, while the converter's gain from X to the outputs agreed within 0.1 dB, so the model overstates the capacitance at X. The extended noise figure is within 0.4 dB of the simulation, and it is pessimistic where the corner is hot, because the low stage gain raises every term after M1's. gm7 times the tail impedance is not simulated by signoff. ``tests/test_lna.py`` drives the tail alone at the predicted bias in ngspice at slow, which gave 1.87 kohm at L1 against the model's 1.70 kohm.
+
+Results
+-------
+
+The tool meets every binding row of the specification in its predictions, with the least margin at ss with bcs passives at 85 C and 1.08 V. Of the design margins, the low-power current at fast (3.49 mA) and M4's saturation hold. The noise figure margin holds on the schematic, where the greatest is 4.42 dB at L1 at ss with bcs passives in ``signoff sim signoff/crossings.toml noise op --schematic --corner slow_cold,fast_hot,ss_bcs,ff_wcs,sf_wcs,fs_bcs --samples 0``, and 4.29 dB at slow. The prediction there is 4.80 dB, so the tool prints the margin as missed. The tail's margins are missed and are out of reach, as the next section shows.
+
+Tail requirements out of reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the pair's gates are at VDD = 1.08 V, and the pair's gate-source voltage with its source 0.49 V above the substrate puts T at 0.49 V. MT and MTC must share that headroom. Their VDSAT is 0.19 V and 0.21 V at 1.4 mA, so 0.1 V of margin on each needs about 0.6 V at T. gm7 |Zt| of 40 at L1 with gm7 = 9 mS needs at most 23 fF at T from the tail, and MTC's gate-drain overlap and drain junction come to about 0.7 fF per micrometre of width, so MTC can be at most about 33 um wide. At 1.4 mA that is deep in strong inversion, where its VDSAT alone takes most of the headroom. The two requirements therefore move against each other, and neither is reached.
+
+``python -m ocobleed size lna --tail-study`` prints the trade at slow over MTC's fingers and over MT, MB and M5 scaled together, with the divider shared between MT and MTC as the tool shares it.
+
+====== ===== ============== ======
+scale  MTC   least margin V gm7 Zt
+====== ===== ============== ======
+1      6     0.024          23.0
+1      12    0.044          15.4
+1      32    0.063          6.9
+2      12    0.058          13.9
+3      6     0.044          17.2
+3      32    0.081          6.3
+====== ===== ============== ======
+
+Three changes were also run on the schematic at the nine corners, on copies of the first cut's design file that are not kept. MT at 48 fingers, MB at 6, M5 at 9 and MTC at 20 gave 0.077 V and 0.044 V at slow, raised the imbalance at L1 at slow from 0.23 dB to 0.34 dB, and raised the noise figure at ss with bcs passives to 4.57 dB. MT at 24 fingers (1.2 mA of tail current) with RL6 and RL7 at 10 um gave 0.055 V and 0.061 V, and the noise figure at ss with bcs passives rose to 4.72 dB. MT at 96 fingers, MB at 12, M5 at 18 and MTC at 16 gave 0.067 V and 0.068 V, with 0.34 dB of imbalance at slow and 4.66 dB at ss with bcs passives. The pair at 24 and 32 fingers lowered the noise figure but took the phase error at tt to -3.9 and -6.0 degrees before mismatch. The committed design keeps the divider's equal share, 0.044 V on both devices at slow, where the first cut had 0.031 V on MT and 0.056 V on MTC.
+
+Against the first cut
+~~~~~~~~~~~~~~~~~~~~~
+
+The tool's design differs from the first cut in M5 (5 fingers where there were 6), in the divider (RC1 13.59 um and RC2 16.3 um, where they were 14.7 um and 15.74 um), and in the lengths of R1, RL6, RL7, RD1, RD2, RG2, RB4, RB6 and RB7, each by less than 0.2 um. The smaller sink lowers the noise figure by about 0.15 dB at every corner, and the divider evens the tail's margins. Both designs were signed off with ``signoff run signoff/lna.toml``, the first cut at the commit before the sizing tool and the tool's design at the commit that last changed this table. The table gives the binding rows that moved by more than 0.02 in their unit, at the corner where each is worst, and S11 at all three corners because it moved both ways. The stretch rows are left out.
+
+================================= ============ ========= ================
+row                               corner       first cut tool's design
+================================= ============ ========= ================
+nf_l1, dB                         slow         4.867     4.729
+nf_l2, dB                         slow         4.657     4.513
+s11, dB                           slow         -12.95    -11.88
+s11, dB                           tt           -19.70    -17.58
+s11, dB                           fast         -16.54    -17.86
+idd_ln, mA                        fast         9.348     9.307
+idd_lp, mA                        fast         3.626     3.588
+phase_l1, mean - 3 sigma, deg     fast         -2.710    -2.510
+================================= ============ ========= ================
+
+The gain rows moved by less than 0.015 dB, and the imbalance rows rose by at most 0.013 dB (0.400 dB to 0.414 dB at L1 at slow). The tool's design is therefore not at least as good on every row. Its S11 at slow and tt and its imbalance are worse, because the smaller sink lowers gm2 and raises Rin at the hot corners, and the divider's share lowers MTC's margin and with it the tail impedance. It replaces the first cut because the first cut misses the noise figure margin on the schematic (4.56 dB at L1 at ss with bcs passives, from the same command at the earlier commit) and missed the noise figure row itself at that crossing after extraction (5.009 dB), while the S11 row keeps 1.88 dB to its limit. The low-power current at fast now also holds its 3.6 mA margin after extraction.

@@ -38,4 +38,4 @@ The specification is `signoff/lna.limits.toml`. It and the locked list of open r
 | `benches/*.sp` | the benches, written by the same command |
 | `layout/lna.py` | the layout generator |
 | `signoff/lna.toml` | the sign-off configuration |
-| `doc/` | the LNA's design notes, the device tables and noise equations, and the table of review findings |
+| `doc/` | the LNA's design notes, the sizing tool, the device tables and noise equations, and the table of review findings |
