@@ -173,12 +173,12 @@ The crossings of the specification's ranges that ``ocobleed/crossings.toml`` def
 crossing   nf_l1   nf_l2   gain_l1 gain_l2 s11     idd_ln  idd_lp  gain_lp_l1 imbalance phase   ring
            dB      dB      dB      dB      dB      mA      mA      dB         l1 dB     l1 deg  ratio
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
-slow_cold  3.26    3.13    23.37   24.61   -18.75  8.07    2.64    15.15      0.28      -1.24   0.0022
-fast_hot   4.85    4.65    19.69   20.72   -15.06  8.80    3.26    12.50      0.29      -2.93   0.0086
-ss_bcs     5.01    4.79    18.94   20.00   -12.41  8.28    2.91    11.96      0.35      -1.61   0.0073
-ff_wcs     4.76    4.57    20.62   21.77   -15.98  8.66    3.10    12.52      0.27      -3.39   0.0092
-sf_wcs     4.82    4.61    20.48   21.68   -13.92  8.32    2.86    12.41      0.33      -2.06   0.0088
-fs_bcs     4.88    4.67    19.51   20.56   -14.51  8.65    3.17    12.27      0.31      -2.59   0.0083
+slow_cold  3.12    2.99    23.37   24.60   -16.79  8.03    2.61    15.16      0.29      -1.09   0.0023
+fast_hot   4.69    4.49    19.68   20.71   -13.64  8.77    3.23    12.50      0.31      -2.74   0.0093
+ss_bcs     4.87    4.64    18.94   20.00   -11.43  8.25    2.89    11.96      0.36      -1.44   0.0077
+ff_wcs     4.60    4.41    20.62   21.77   -14.34  8.63    3.06    12.52      0.28      -3.19   0.0094
+sf_wcs     4.67    4.46    20.48   21.67   -12.67  8.29    2.83    12.42      0.34      -1.89   0.0089
+fs_bcs     4.72    4.51    19.50   20.55   -13.16  8.62    3.14    12.27      0.33      -2.41   0.0090
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
 
-The table leaves out gain_lp_l2, whose least value is 13.90 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing but one. The noise figure at L1 is 5.009 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and it stays listed under ``ocobleed:corners:crossings`` in ``signoff/pending``. The nominal phase error at ff with wcs passives, -3.39 degrees, leaves 0.61 degrees for mismatch, which was not run there.
+The table leaves out gain_lp_l2, whose least value is 13.90 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.87 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB. The first cut, whose follower sink had six fingers, read 5.009 dB there and missed the row. The nominal phase error at ff with wcs passives, -3.19 degrees, leaves 0.81 degrees for mismatch, which was not run there.

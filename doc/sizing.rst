@@ -274,4 +274,4 @@ idd_lp, mA                        fast         3.626     3.588
 phase_l1, mean - 3 sigma, deg     fast         -2.710    -2.510
 ================================= ============ ========= ================
 
-The gain rows moved by less than 0.015 dB, and the imbalance rows rose by at most 0.013 dB (0.400 dB to 0.414 dB at L1 at slow). The tool's design is therefore not at least as good on every row. Its S11 at slow and tt and its imbalance are worse, because the smaller sink lowers gm2 and raises Rin at the hot corners, and the divider's share lowers MTC's margin and with it the tail impedance. It replaces the first cut because the first cut misses the noise figure margin on the schematic (4.56 dB at L1 at ss with bcs passives, from the same command at the earlier commit) and missed the noise figure row itself at that crossing after extraction (5.009 dB), while the S11 row keeps 1.88 dB to its limit. The low-power current at fast now also holds its 3.6 mA margin after extraction.
+The gain rows moved by less than 0.015 dB, and the imbalance rows rose by at most 0.013 dB (0.400 dB to 0.414 dB at L1 at slow). The tool's design is therefore not at least as good on every row. Its S11 at slow and tt and its imbalance are worse, because the smaller sink lowers gm2 and raises Rin at the hot corners, and the divider's share lowers MTC's margin and with it the tail impedance. It replaces the first cut because the first cut misses the noise figure margin on the schematic (4.56 dB at L1 at ss with bcs passives, from the same command at the earlier commit) and missed the noise figure row itself at that crossing after extraction (5.009 dB, where the tool's design reads 4.87 dB), while the S11 row keeps 1.88 dB to its limit. The low-power current at fast now also holds its 3.6 mA margin after extraction.
