@@ -183,9 +183,14 @@ def write_cell(design, folder):
     return path
 
 
-BENCHES = ("op", "ac", "sp", "noise", "stability", "devices")
+BENCHES = ("op", "ac", "sp", "noise", "yfactor", "stability", "devices")
 
 BANDS = {"l1_hz": 1575.42e6, "l2_hz": 1227.6e6, "low_hz": 100e6}
+
+# The hot source gives an ENR of 12.0 dB, the middle of what a noise source gives, and the off resistor draws
+# 1e12 ohm so that its own noise current is a millionth of the source's. Y below 1 dB would mean a noise figure
+# above 18 dB at this ENR, or a hot run that is not hot.
+YFACTOR = {"hot_k": 4890.0, "open_ohm": 1e12, "y_floor_db": 1.0}
 
 # Early and late windows have equal lengths and each is measured after its least-squares quadratic is taken out,
 # so that a response that only settles gives a ratio below one. The value at a window's start is taken out first,
@@ -222,7 +227,7 @@ def write_benches(design, folder, names=BENCHES):
     if len(mirror) != 2 or mirror["xm4"]["l"] != mirror["xm4r"]["l"]:
         raise NetlistError("the bleed mirror needs M4 and M4R of one length, so that N is their ratio of fingers")
     ratio = int(mirror["xm4"]["ng"]) / int(mirror["xm4r"]["ng"])
-    extra = dict(BANDS, **STABILITY, mosfets=mosfets(cell), noisy=noisy(cell), bleed_ratio=ratio)
+    extra = dict(BANDS, **STABILITY, **YFACTOR, mosfets=mosfets(cell), noisy=noisy(cell), bleed_ratio=ratio)
     paths = []
     for name in names:
         text = render(design, f"benches/{name}.sp.j2", **extra)
