@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import checks, devices, lna, netlist, spice, wiring
+from . import checks, devices, lna, netlist, proof, spice, wiring
 
 ROOT = spice.ROOT
 ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
@@ -90,6 +90,10 @@ def main(argv=None):
     tables.add_argument("--stale", action="store_true", help="only the tables whose generator or kit files changed")
     tables.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     tables.add_argument("--benchmark", metavar="CORNER", help="time one corner's sweep in a scratch folder and write nothing")
+    comparison = commands.add_parser("proof", help="compare the noise figure of eq. (4) and of the extended model with the .noise runs that signoff left")
+    comparison.add_argument("--schematic", nargs="+", default=[str(ROOT / "build" / "signoff" / "schematic"), str(ROOT / "build" / "signoff" / "crossings_schematic")],
+                            help="output folders of `signoff sim ... noise --schematic` at every corner and crossing")
+    comparison.add_argument("--extracted", default=str(ROOT / "build" / "signoff" / "lna"), help="output folder of `signoff run signoff/lna.toml`")
     resistance = commands.add_parser("wiring", help="print the wire resistance from each pin to the devices it feeds, from an extracted netlist")
     resistance.add_argument("--netlist", default=str(wiring.EXTRACTED), help="the netlist that `signoff extract` writes")
     args = parser.parse_args(argv)
@@ -98,6 +102,17 @@ def main(argv=None):
         return tables_command(args)
     if args.command == "size":
         return size_command(args)
+    if args.command == "proof":
+        found = proof.run(args.schematic, args.extracted)
+        misses = [item for item in found if item.miss]
+        print(proof.table(found))
+        print(f"\n{len(misses)} of {len(found)} predictions lie more than {proof.TARGET_DB:g} dB from .noise")
+        for item in misses:
+            print(f"  {item.model} at {item.corner}, {item.netlist}, mode {item.mode}, {item.band.upper()}: "
+                  f"{item.predicted:.2f} dB against {item.simulated:.2f} dB")
+        print("\nthe three terms of F - 1 at L1, low-noise mode, farthest from the devices bench's shares on the schematic\n")
+        print(proof.term_table(netlist.load_design(), devices.corners(), ROOT / "build" / "proof"))
+        return 0
     if args.command == "wiring":
         print(wiring.table(wiring.report(args.netlist)))
         return 0

@@ -432,12 +432,12 @@ def predict(design, corner):
         for band, hertz in BANDS.items():
             reply = response(design, bias, hertz)
             figures[f"ac.gain_{mode}_{band}_db"] = decibel(reply["differential"])
-            if mode == "lp":
-                continue
-            figures[f"stage_{band}_db"] = decibel(reply["stage"])
             paper, extended = noise_terms(design, bias, hertz, reply)
-            figures[f"nf_eq4_{band}_db"] = noise.noise_figure_db(paper)
-            figures[f"noise.nf_{band}_db"] = noise.noise_figure_db(extended)
+            marked = band if mode == "ln" else f"lp_{band}"
+            figures[f"nf_eq4_{marked}_db"] = noise.noise_figure_db(paper)
+            figures[f"noise.nf_{marked}_db"] = noise.noise_figure_db(extended)
+            if mode == "ln":
+                figures[f"stage_{band}_db"] = decibel(reply["stage"])
         replies = [response(design, bias, hertz) for hertz in S11_POINTS]
         key = "sp.s11_max_db" if mode == "ln" else "sp.s11_lp_max_db"
         figures[key] = max(decibel(reply["s11"]) for reply in replies)

@@ -6,7 +6,7 @@ import pytest
 from ocobleed import netlist
 
 OTHER_BIAS = {"ibias_ua": 123, "ibleed_ln_ua": 77, "ibleed_lp_ua": 9}
-LOW_NOISE_ONLY = {"noise"}
+LOW_NOISE_ONLY = {"yfactor"}
 ANALYSES = ("op", "ac", "sp", "noise", "tran")
 
 
