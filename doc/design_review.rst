@@ -26,7 +26,7 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
      - The plan's noise budget counted the converter as 0.1, where outside the loop it refers to the source through Av/2 and gives about 0.3, and M4's term was under-counted.
      - high
      - The plan's budget was re-done. The equation engine in ``ocobleed/noise.py`` models the converter beside eq. (4), referred to the source through A'v Rin/(RS + Rin), with the follower's sink, the bias resistors and M1's gate noise.
-     - The nf rows in ``signoff run``. ``tests/test_noise_equations.py`` holds the converter's term against a hand calculation. The comparison of the model with .noise is open as ``ocobleed:proof:prediction``.
+     - The nf rows in ``signoff run``. ``tests/test_noise_equations.py`` holds the converter's term against a hand calculation. ``python -m ocobleed proof`` compares eq. (4) and the extended model with .noise at every corner and crossing, and ``doc/noise_proof.rst`` gives the table. The extended model lies within 1 dB everywhere, and the converter's term is the largest part of its error at the hot corners. Eq. (4) alone misses by up to 1.28 dB, listed under ``ocobleed:proof:prediction``.
    * - R4
      - A source resistor whose dtemp is an expression of temper becomes a noiseless B-source in ngspice without a warning, so the 290 K noise figure silently breaks.
      - high

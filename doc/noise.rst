@@ -6,7 +6,7 @@ Design
 
 ``ocobleed/noise.py`` holds the noise factor of the common-drain feedback LNA with current bleeding from "Design of the RF Front-end for L1/L2 Dual-Band GPS Receiver", section II, eq. (3) and eq. (4). Each equation is a sympy expression kept term by term, with a numeric form that the sizing tool calls with values from the device tables. Beside them stand the terms of the parts that this design has and the paper's circuit does not, and the Y-factor formulas of section III, eq. (6) and eq. (7).
 
-The numeric forms are not yet compared with ngspice's .noise of the LNA. That comparison is open as ``ocobleed:proof:prediction``, and the Y-factor bench as ``ocobleed:proof:yfactor``.
+``doc/noise_proof.rst`` compares the numeric forms with ngspice's .noise of the LNA and describes the Y-factor bench.
 
 Eq. (3)
 -------
