@@ -558,7 +558,8 @@ def core_block(m1, m4, decoupling):
     m4y = m1y + height + CORE_GAP
     m4x = m1x + (width1 - width4) // 2
     source4, drain4, gates4 = strap_fingers(cell, pmos, m4x, m4y, source_low=False)
-    gate_left = m4x - 2 * LANE_CLEAR - LANDING
+    # The gate's lane keeps left of M1's input lane, and the VDD lane right of the X lane, where M4 is narrower than M1.
+    gate_left = min(m4x - 2 * LANE_CLEAR - LANDING, lane_left - LANE_CLEAR - BIAS_LANE)
     strap4 = gate_strap(cell, gates4, gates4[0].top, False, gate_left, m4x + width4)
 
     # X plate from M1's drains to M4's, and out to its lane
@@ -570,7 +571,7 @@ def core_block(m1, m4, decoupling):
     vdd_bottom = strap4.top + 2 * STRAP_CLEAR
     vdd_top = vdd_bottom + BUS
     vdd_left, vdd_right = m4x - BUS_OVERHANG, m4x + width4 + BUS_OVERHANG
-    vdd_lane_left = vdd_right + LANE_CLEAR
+    vdd_lane_left = max(vdd_right, x_right) + LANE_CLEAR
     vdd_lane_right = vdd_lane_left + SUPPLY_LANE
     well_activ, _ = tap(cell, "pmos", vdd_left, vdd_bottom + (BUS - TAP_STRIP) // 2, vdd_right - vdd_left)
     stack(cell, vdd_left, vdd_bottom, vdd_right, vdd_top, 1, 4)
@@ -586,11 +587,11 @@ def core_block(m1, m4, decoupling):
     plate = shapes_of(cap, "Metal5").bbox()
     cap_x = m4x + (width4 - plate.width()) // 2 - plate.left
     cap_y = source4.bottom - plate.bottom
+    # A capacitor wider than M4 moves right, clear of the gate's landing, over the X and VDD lanes.
+    cap_x += max(0, gate_left + LANDING + LANE_CLEAR - (cap_x + plate.left))
     place(cell, cap, cap_x, cap_y)
     plate = plate.moved(cap_x, cap_y)
     top_plate = shapes_of(cap, "TopMetal1").bbox().moved(cap_x, cap_y)
-    if plate.left < gate_left + LANDING + LANE_CLEAR:
-        raise ValueError(f"{decoupling.name} is too wide for M4")
     vias(cell, 4, max(plate.left, m4x), source4.bottom, min(plate.right, m4x + width4), vdd_top)
     landing = db.Box(gate_left, strap4.top - LANDING, gate_left + LANDING, strap4.top)
     stack(cell, landing.left, landing.bottom, landing.right, landing.top, 2, 6)
@@ -647,14 +648,18 @@ def pair_half(device, name):
 def converter_block(m6, m7, tail):
     """The pair M6 and M7 mirrored about the axis on one source plate, with the cascode MTC
     under it, so that T is drawn as one piece of metal."""
-    if m6.params != m7.params:
-        raise ValueError("the pair must be drawn alike")
     if m6.nets["S"] != m7.nets["S"] or tail.nets["D"] != m6.nets["S"]:
         raise ValueError("the cascode must feed both sources of the pair")
     cell = layout.create_cell("converter")
     half, source, strap, gate_lane, drain_lane, drain_top = pair_half(m6, "pair")
+    lanes = {m6.name: (gate_lane, drain_lane), m7.name: (gate_lane, drain_lane)}
+    mirrored = half
+    # A pair drawn unlike, as a planted fault makes it, gets a half of its own for M7.
+    if m7.params != m6.params:
+        mirrored, _, _, other_gate, other_drain, _ = pair_half(m7, "pair_m7")
+        lanes[m7.name] = (other_gate, other_drain)
     cell.insert(db.CellInstArray(half.cell_index(), db.Trans.R0))
-    cell.insert(db.CellInstArray(half.cell_index(), db.Trans.M90))
+    cell.insert(db.CellInstArray(mirrored.cell_index(), db.Trans.M90))
 
     # cascode under the pair, its drains on the pair's source plate
     mos = pcell("nmos", **tail.params)
@@ -670,9 +675,9 @@ def converter_block(m6, m7, tail):
     # substrate tap bus under everything
     bus_top = tail_strap.bottom - 2 * STRAP_CLEAR
     bus_bottom = bus_top - TAP_BUS
-    outer = gate_lane[0]
-    tap(cell, "nmos", outer, bus_bottom + (TAP_BUS - TAP_STRIP) // 2, -2 * outer)
-    rect(cell, "Metal1", outer, bus_bottom, -outer, bus_top)
+    outer_left, outer_right = lanes[m6.name][0][0], -lanes[m7.name][0][0]
+    tap(cell, "nmos", outer_left, bus_bottom + (TAP_BUS - TAP_STRIP) // 2, outer_right - outer_left)
+    rect(cell, "Metal1", outer_left, bus_bottom, outer_right, bus_top)
     bottom = bus_bottom - BUS_CLEAR - TERMINAL_HEIGHT
     block = Block(cell, bottom)
     block.centred = True
@@ -687,9 +692,10 @@ def converter_block(m6, m7, tail):
     rect(cell, "Metal2", vss_left, bottom, vss_right, bus_top)
     vias(cell, 1, vss_left, bus_bottom, vss_right, bus_top)
     for sign, device in ((1, m6), (-1, m7)):
-        lanes = ((gate_lane, "Metal2", device.nets["G"], 2, strap.top),
-                 (drain_lane, "Metal4", device.nets["D"], 4, drain_top))
-        for (left, right), layer, net, level, top in lanes:
+        gates, drains = lanes[device.name]
+        ends = ((gates, "Metal2", device.nets["G"], 2, strap.top),
+                (drains, "Metal4", device.nets["D"], 4, drain_top))
+        for (left, right), layer, net, level, top in ends:
             left, right = sorted((sign * left, sign * right))
             rect(cell, layer, left, bottom, right, top)
             block.terminals.append(Terminal(net, left, right, level))
