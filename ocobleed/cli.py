@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import checks, devices, lna, netlist, proof, spice, wiring
+from . import checks, devices, faults, lna, netlist, proof, spice, wiring
 
 ROOT = spice.ROOT
 ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
@@ -94,6 +94,7 @@ def main(argv=None):
     comparison.add_argument("--schematic", nargs="+", default=[str(ROOT / "build" / "signoff" / "schematic"), str(ROOT / "build" / "signoff" / "crossings_schematic")],
                             help="output folders of `signoff sim ... noise --schematic` at every corner and crossing")
     comparison.add_argument("--extracted", default=str(ROOT / "build" / "signoff" / "lna"), help="output folder of `signoff run signoff/lna.toml`")
+    commands.add_parser("faults", help="predict each planted fault's shift of the row it must fail, against the design's margin")
     resistance = commands.add_parser("wiring", help="print the wire resistance from each pin to the devices it feeds, from an extracted netlist")
     resistance.add_argument("--netlist", default=str(wiring.EXTRACTED), help="the netlist that `signoff extract` writes")
     args = parser.parse_args(argv)
@@ -102,6 +103,8 @@ def main(argv=None):
         return tables_command(args)
     if args.command == "size":
         return size_command(args)
+    if args.command == "faults":
+        return faults_command()
     if args.command == "proof":
         found = proof.run(args.schematic, args.extracted)
         misses = [item for item in found if item.miss]
@@ -129,6 +132,21 @@ def main(argv=None):
         return 2
     results = run_benches(corners[args.corner], args.folder, max(1, args.jobs))
     print(table(results, corners[args.corner]))
+    return 0
+
+
+def faults_command():
+    design, corners, bounds = netlist.load_design(), devices.corners(), faults.row_bounds()
+    found, others = [], []
+    for fault in faults.entries():
+        if fault.fails.startswith("spec:"):
+            found += faults.shifts(fault, design, bounds, corners)
+        else:
+            others.append(fault)
+    print("predicted on the schematic without mismatch; margin is the design's distance to the row's bound\n")
+    print(faults.table(found))
+    for fault in others:
+        print(f"{fault.name}: planted in the layout and found by {fault.fails}, with no figure to predict")
     return 0
 
 

@@ -438,6 +438,7 @@ def predict(design, corner):
             figures[f"noise.nf_{marked}_db"] = noise.noise_figure_db(extended)
             if mode == "ln":
                 figures[f"stage_{band}_db"] = decibel(reply["stage"])
+                figures[f"ac.imbalance_{band}_db"] = decibel(reply["balance"])
         replies = [response(design, bias, hertz) for hertz in S11_POINTS]
         key = "sp.s11_max_db" if mode == "ln" else "sp.s11_lp_max_db"
         figures[key] = max(decibel(reply["s11"]) for reply in replies)
@@ -519,6 +520,8 @@ def limit_bounds(path=spice.LIMITS):
 
 PREDICTED = {"ac.gain_ln_l1_db", "ac.gain_ln_l2_db", "ac.gain_lp_l1_db", "ac.gain_lp_l2_db", "noise.nf_l1_db",
              "noise.nf_l2_db", "sp.s11_max_db", "op.idd_ln_ma", "op.idd_lp_ma"}
+# The model gives the balance without mismatch, so the balance rows, which hold the spread over mismatch samples,
+# are predicted only as a planted fault's shift.
 
 
 def margin_bounds(choices):

@@ -1,0 +1,117 @@
+import dataclasses
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+from . import lna, netlist, rst, spice
+
+CONFIG = spice.ROOT / "signoff" / "lna.toml"
+CORNERS = ("tt", "slow", "fast")
+
+
+class FaultError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Fault:
+    name: str
+    patch: Path
+    fails: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Shift:
+    fault: str
+    row: str
+    corner: str
+    nominal: float
+    faulted: float
+    bound: lna.Bound
+
+    @property
+    def shift(self):
+        return self.faulted - self.nominal
+
+    @property
+    def margin(self):
+        return lna.Finding(self.bound, self.corner, self.nominal).margin
+
+    @property
+    def caught(self):
+        return not lna.Finding(self.bound, self.corner, self.faulted).met
+
+
+def entries(config=CONFIG):
+    """The [[fault]] entries of the sign-off configuration, by name."""
+    path, table = lna.read_toml(config, "configuration")
+    found = []
+    for entry in table.get("fault", []):
+        if "patch" not in entry or "fails" not in entry:
+            raise FaultError(f"a [[fault]] of {path} has no patch or no fails")
+        name = entry.get("name", Path(entry["patch"]).stem)
+        found.append(Fault(name, spice.ROOT / entry["patch"], entry["fails"]))
+    if not found:
+        raise FaultError(f"{path} has no [[fault]]")
+    return found
+
+
+def patched_design(fault, folder):
+    """The design file with the fault's patch applied to a copy of it, or None where the patch leaves it alone."""
+    if not fault.patch.is_file():
+        raise FaultError(f"the patch {fault.patch} does not exist")
+    if "ocobleed/designs/lna.toml" not in fault.patch.read_text():
+        return None
+    target = Path(folder) / "ocobleed" / "designs"
+    target.mkdir(parents=True, exist_ok=True)
+    shutil.copy(lna.DESIGN, target / "lna.toml")
+    done = subprocess.run(["patch", "-p1", "--quiet", "-d", str(folder), "-i", str(fault.patch)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise FaultError(f"{fault.patch} does not apply to the design file: {done.stdout}{done.stderr}")
+    return netlist.load_design(target / "lna.toml")
+
+
+def shifts(fault, design, bounds, corners):
+    """The fault's shift of the row that it must fail, at each corner, against the design's margin there."""
+    if not fault.fails.startswith("spec:"):
+        raise FaultError(f"{fault.name} fails {fault.fails}, which the tool does not predict")
+    row = fault.fails.removeprefix("spec:")
+    matching = [bound for bound in bounds if bound.name == row]
+    if not matching:
+        raise FaultError(f"{fault.name} fails the row {row}, which the limits do not hold")
+    [bound] = matching
+    with tempfile.TemporaryDirectory(prefix="ocobleed-fault-") as folder:
+        faulted = patched_design(fault, folder)
+        if faulted is None:
+            raise FaultError(f"{fault.patch} does not change the design file, so the tool cannot predict it")
+        found = []
+        for name in CORNERS:
+            corner = corners[name]
+            before = lna.predict(design, corner)[bound.figure]
+            after = lna.predict(faulted, corner)[bound.figure]
+            found.append(Shift(fault.name, row, name, before, after, bound))
+    return found
+
+
+def row_bounds(limits=spice.LIMITS):
+    """Every binding row of the specification as a bound, the balance rows included."""
+    path, table = lna.read_toml(limits, "limits")
+    found = []
+    for row in table.get("spec", []):
+        if row.get("stretch") or "name" not in row or "figure" not in row:
+            continue
+        found.append(lna.Bound(row["name"], row["figure"], float(row.get("min", float("-inf"))),
+                               float(row.get("max", float("inf")))))
+    return found
+
+
+def table(found):
+    lines = []
+    for item in found:
+        lines.append([item.fault, item.row, item.corner, f"{item.nominal:.3f}", f"{item.faulted:.3f}",
+                      f"{item.shift:+.3f}", f"{item.margin:.3f}", "caught" if item.caught else "missed"])
+    header = ["fault", "row", "corner", "design", "with fault", "shift", "margin", "predicted"]
+    return "\n".join(rst.simple_table(header, lines))

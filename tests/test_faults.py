@@ -1,0 +1,104 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from harness import ROOT
+from ocobleed import faults, lna, netlist
+
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def touched(patch):
+    return [line[6:].strip() for line in patch.read_text().splitlines() if line.startswith("+++ b/")]
+
+
+def test_every_fault_entry_has_its_patch():
+    found = faults.entries()
+    assert {fault.patch.name for fault in found} == {patch.name for patch in PATCHES}
+    assert {fault.name for fault in found} == {"quarter_bleed_nf", "quarter_bleed_gain", "wide_converter",
+                                                "wide_pair_device", "shorted_feedback", "cut_spacing"}
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_says_it_is_a_deliberate_test_bug(patch):
+    assert patch.read_text().startswith("Deliberate test bug")
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_applies_cleanly_to_a_fresh_copy(patch, tmp_path):
+    files = touched(patch)
+    assert files
+    for name in files:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    done = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout
+    for name in files:
+        assert (tmp_path / name).read_text() != (ROOT / name).read_text()
+
+
+# prediction code
+
+BOUND = lna.Bound("nf_l1", "noise.nf_l1_db", high=5.0)
+
+
+@pytest.mark.parametrize("faulted, caught", [(4.999, False), (5.0, False), (5.001, True)])
+def test_shift_just_inside_or_past_the_margin(faulted, caught):
+    shift = faults.Shift("quarter_bleed_nf", "nf_l1", "slow", 4.7, faulted, BOUND)
+    assert shift.margin == pytest.approx(0.3)
+    assert shift.shift == pytest.approx(faulted - 4.7)
+    assert shift.caught is caught
+
+
+@pytest.mark.parametrize("faulted, caught", [(-0.499, False), (-0.501, True), (0.499, False), (0.501, True)])
+def test_shift_of_a_row_with_two_bounds_in_both_senses(faulted, caught):
+    bound = lna.Bound("imbalance_l1", "ac.imbalance_l1_db", low=-0.5, high=0.5)
+    assert faults.Shift("wide_converter", "imbalance_l1", "tt", 0.1, faulted, bound).caught is caught
+
+
+def test_layout_patch_leaves_the_design_alone(tmp_path):
+    fault = faults.Fault("cut_spacing", ROOT / "tests" / "faults" / "cut_spacing.patch", "drc")
+    assert faults.patched_design(fault, tmp_path) is None
+
+
+def test_design_patch_changes_only_its_device(tmp_path):
+    fault = faults.Fault("wide_converter", ROOT / "tests" / "faults" / "wide_converter.patch", "spec:imbalance_l1")
+    design, patched = netlist.load_design(), faults.patched_design(fault, tmp_path)
+    changed = {name for name in design["device"] if design["device"][name] != patched["device"][name]}
+    assert changed == {"RL6"}
+    assert patched["device"]["RL6"]["w_um"] == pytest.approx(1.2 * design["device"]["RL6"]["w_um"])
+
+
+def test_missing_or_stale_patch_fails(tmp_path):
+    with pytest.raises(faults.FaultError, match="does not exist"):
+        faults.patched_design(faults.Fault("gone", tmp_path / "gone.patch", "spec:nf_l1"), tmp_path / "copy")
+    stale = tmp_path / "stale.patch"
+    stale.write_text((ROOT / "tests" / "faults" / "quarter_bleed.patch").read_text().replace("fingers = 64", "fingers = 65"))
+    with pytest.raises(faults.FaultError, match="does not apply"):
+        faults.patched_design(faults.Fault("stale", stale, "spec:nf_l1"), tmp_path / "copy")
+
+
+def test_fault_of_an_unknown_row_fails():
+    fault = faults.Fault("odd", ROOT / "tests" / "faults" / "wide_converter.patch", "spec:nokit_row")
+    with pytest.raises(faults.FaultError, match="nokit_row"):
+        faults.shifts(fault, netlist.load_design(), faults.row_bounds(), {})
+
+
+@pytest.mark.parametrize("text, message", [("[[fault]\n", "not valid TOML"), ("[[fault]]\nfails = 'lvs'\n", "no patch"),
+                                           ("include = 'x'\n", "no \\[\\[fault\\]\\]")])
+def test_garbled_configuration_fails(tmp_path, text, message):
+    path = tmp_path / "lna.toml"
+    path.write_text(text)
+    with pytest.raises((faults.FaultError, lna.SizingError), match=message):
+        faults.entries(path)
+
+
+def test_row_bounds_hold_the_balance_rows():
+    bounds = {bound.name: bound for bound in faults.row_bounds()}
+    assert (bounds["imbalance_l1"].low, bounds["imbalance_l1"].high) == (-0.5, 0.5)
+    assert bounds["nf_l1"].high == 5.0 and math.isinf(bounds["nf_l1"].low)
+    assert "area" not in bounds
