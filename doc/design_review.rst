@@ -45,8 +45,8 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - R7
      - The planted quarter-width bleed fault and a 20% wide pair transistor cannot move their rows far enough to be caught.
      - high
-     - Every fault is to be simulated on the schematic at the three corners with its predicted shift against the margin. The faults are not yet planted.
-     - Open as ``lna:faults:*`` and the ``ocobleed:faults`` rows.
+     - Every fault is a ``[[fault]]`` entry of ``signoff/lna.toml`` with a patch under ``tests/faults/``. ``python -m ocobleed faults`` prints each design fault's predicted shift at tt, slow and fast against the design's margin, and ``doc/faults.rst`` holds it against schematic runs of the patched copies. The bleed fault keeps an entry for the noise figure, which catches it (5.67 dB at slow), and one for the gain, a listed miss at 18.61 dB. The converter fault is planted on the load RL6 and is caught at -1.09 dB. The pair transistor case stays as a listed miss at 0.216 dB, because it moves the imbalance towards zero. The margin was not trimmed.
+     - The faults check of ``signoff run``. ``tests/test_faults.py`` applies every patch to a fresh copy and holds the prediction code at its margin. The two misses are listed as ``lna:faults:quarter_bleed_gain`` and ``lna:faults:wide_pair_device``, and the guard ring fault is open as ``ocobleed:faults:no_guard_ring``.
    * - R8
      - A bleed PMOS of 80 um by 0.3 um leaves the slow corner in triode, stage gain falls, the follower's current falls with its gate on VDD, and S11 spreads to -9.65 dB at the slow corner.
      - medium

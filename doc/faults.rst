@@ -1,0 +1,88 @@
+Planted faults
+==============
+
+Design
+------
+
+Each planted fault is a deliberate test bug kept as a patch under ``tests/faults/``, whose first lines say so, and a ``[[fault]]`` entry of ``signoff/lna.toml``. ``signoff run`` applies the patch to a copy of the project, runs the entry's build there and then the one check or row that the entry names, which must fail. A fault of the design file changes ``ocobleed/designs/lna.toml``, and its build writes the netlist and draws the layout from it, so that both follow. A fault of the layout changes ``layout/lna.py`` only, and its build draws the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 42 20 18
+
+   * - entry
+     - fault
+     - build
+     - must fail
+   * - quarter_bleed_nf
+     - M4 with 16 fingers where the design has 64 (``quarter_bleed.patch``)
+     - netlist and layout
+     - nf_l1
+   * - quarter_bleed_gain
+     - the same patch
+     - netlist and layout
+     - gain_l1
+   * - wide_converter
+     - RL6 7.2 um wide where RL7 is 6 um (``wide_converter.patch``)
+     - netlist and layout
+     - imbalance_l1
+   * - wide_pair_device
+     - M6 with 19 fingers where M7 has 16, 19% wide, the whole number of fingers nearest to 20% (``wide_pair_device.patch``)
+     - netlist and layout
+     - imbalance_l1
+   * - shorted_feedback
+     - a Metal2 plate over both contacts of RD1, in the layout only (``shorted_feedback.patch``)
+     - layout
+     - lvs
+   * - cut_spacing
+     - a Metal1 square 0.1 um from a contact of RD1, where the kit asks for 0.18 um (``cut_spacing.patch``)
+     - layout
+     - drc
+
+The deleted guard ring, the specification's sixth fault, waits for the guard ring and its rule script.
+
+The layout generator draws the faulted designs too. Where M4 is narrower than M1, the lanes of M4's gate and of VDD are kept clear of M1's input lane and of the X lane, and CB4 moves right, clear of the gate's landing. Where the pair is drawn unlike, M7 gets a half of its own. Neither changes the layout of the design itself. KLayout's LayoutDiff found the design's GDS from the changed generator equal in geometry to the one from the generator before.
+
+Predictions
+-----------
+
+``python -m ocobleed faults`` applies each patch of the design file to a copy of it, predicts the named row with the sizing tool at tt, slow and fast, and prints the shift against the design's margin, the distance of the design's own prediction to the row's bound. The model has no mismatch, so for the balance rows it predicts the shift of the nominal imbalance, while the row holds the mean plus and minus three sigma of 40 samples. Three sigma is about 0.06 dB at L1 on the RC netlist in ``signoff run signoff/lna.toml``. A fault is predicted caught when its predicted figure lies past the bound.
+
+The simulated shifts are ``signoff sim signoff/lna.toml noise ac --schematic --corner tt,slow,fast --samples 0`` of a copy with the patch applied and the netlist written again, less the same run of the design, both at the commit that last changed the table.
+
+================== ============ ====== ================ ================ ========== =================
+entry              row          corner predicted shift  simulated shift  margin     predicted
+================== ============ ====== ================ ================ ========== =================
+quarter_bleed_nf   nf_l1        tt     +0.81 dB         +0.79 dB         1.42 dB    missed
+quarter_bleed_nf   nf_l1        slow   +0.85 dB         +0.87 dB         0.32 dB    caught
+quarter_bleed_nf   nf_l1        fast   +0.54 dB         +0.55 dB         2.29 dB    missed
+quarter_bleed_gain gain_l1      tt     -1.45 dB         -1.49 dB         9.11 dB    missed
+quarter_bleed_gain gain_l1      slow   -0.75 dB         -0.72 dB         7.08 dB    missed
+quarter_bleed_gain gain_l1      fast   -1.22 dB         -1.29 dB         10.34 dB   missed
+wide_converter     imbalance_l1 tt     -1.26 dB         -1.28 dB         0.38 dB    caught
+wide_converter     imbalance_l1 slow   -1.21 dB         -1.23 dB         0.32 dB    caught
+wide_converter     imbalance_l1 fast   -1.31 dB         -1.33 dB         0.40 dB    caught
+wide_pair_device   imbalance_l1 tt     -0.17 dB         -0.14 dB         0.38 dB    missed
+wide_pair_device   imbalance_l1 slow   -0.19 dB         -0.17 dB         0.32 dB    missed
+wide_pair_device   imbalance_l1 fast   -0.14 dB         -0.12 dB         0.40 dB    missed
+================== ============ ====== ================ ================ ========== =================
+
+The predicted shifts agree with the schematic within 0.07 dB. A row needs only one corner to fail, so the quarter-width bleed PMOS is caught by the noise figure at slow, where the schematic reads 5.16 dB with the fault. Its gain rows move by 0.7 dB to 1.5 dB against 7 dB of margin, because a smaller M4 also raises the output resistance at X, and that entry is a listed miss. The wide converter load puts the nominal imbalance at -1.0 dB to -1.2 dB, well past 0.5 dB. The wide pair transistor moves the imbalance by 0.12 dB to 0.17 dB towards zero, because the design's nominal imbalance is positive, so it cannot be caught, and it stays a listed miss.
+
+Results
+-------
+
+The faults check of ``signoff run signoff/lna.toml`` plants each entry in a copy of the project and runs the named check on the RC netlist of the copy's own layout. The figures below come from that check, run with ``--only faults`` on the commit that last changed the table.
+
+================== ============ ========================================================= ==========
+entry              check        result                                                    state
+================== ============ ========================================================= ==========
+quarter_bleed_nf   nf_l1        5.67 dB at slow, against at most 5 dB                     caught
+quarter_bleed_gain gain_l1      18.61 dB at slow, against at least 14 dB                  missed
+wide_converter     imbalance_l1 -1.09 dB at fast, mean minus 3 sigma of 40 samples         caught
+wide_pair_device   imbalance_l1 0.216 dB at slow, mean plus 3 sigma of 40 samples          missed
+shorted_feedback   lvs          RD1 missing from the layout, X and D one net               caught
+cut_spacing        drc          one Metal1 spacing violation (M1.b) next to RD1            caught
+================== ============ ========================================================= ==========
+
+The two misses are listed in ``signoff/pending`` as ``lna:faults:quarter_bleed_gain`` and ``lna:faults:wide_pair_device`` with their figures. Neither is a weakness that the design can mend without losing what it is for. A gain row that a quarter-width M4 could fail would need a stage gain within 1.5 dB of the limit, and a pair transistor could only move the balance past its bound if the tail impedance were far lower than the converter needs. The design is not changed so that either gets caught.

@@ -12,13 +12,13 @@ One command sets up the same environment and passes the tests:
 
     make test
 
-Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes.
+Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes.
 
 The package depends on numpy, scipy, sympy, jinja2, spicelib and scikit-rf. pytest is needed for the tests.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/lna.toml` runs DRC, LVS, extraction with wire resistance and every row of the specification on the extracted netlist at the tt, slow and fast corners, with 40 mismatch samples for the balance rows, and the project's own rows that hold the Y-factor noise figure to the direct one. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, which is the one list of what is not yet met or not yet built.
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/lna.toml` runs DRC, LVS, extraction with wire resistance and every row of the specification on the extracted netlist at the tt, slow and fast corners, with 40 mismatch samples for the balance rows, and the project's own rows that hold the Y-factor noise figure to the direct one, and plants each fault that the configuration lists in a copy of the project. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, which is the one list of what is not yet met or not yet built.
 
 The specification is `signoff/lna.limits.toml`. It and the locked list of open rows are copies that the project must not change.
 
@@ -33,10 +33,11 @@ The specification is `signoff/lna.limits.toml`. It and the locked list of open r
 | `ocobleed/noise.py` | eq. (3) and eq. (4) of the paper with the design's extended terms, and the Y-factor formulas |
 | `ocobleed/crossings.toml`, `signoff/crossings.toml` | the crossings of the specification's ranges, and the configuration that runs them on the extracted netlist outside CI |
 | `ocobleed/proof.py` | the comparison of the predicted noise figure with .noise |
+| `ocobleed/faults.py`, `tests/faults/` | the prediction of the planted faults, and the faults as deliberate test bugs |
 | `ocobleed/wiring.py` | the wire resistance report |
 | `ocobleed/templates/` | the cell template and the bench templates |
 | `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
 | `benches/*.sp` | the benches, written by the same command |
 | `layout/lna.py` | the layout generator |
 | `signoff/lna.toml` | the sign-off configuration |
-| `doc/` | the LNA's design notes, the sizing tool, the device tables, the noise equations and their proof, and the table of review findings |
+| `doc/` | the LNA's design notes, the sizing tool, the device tables, the noise equations and their proof, the planted faults, and the table of review findings |
