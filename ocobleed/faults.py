@@ -9,6 +9,7 @@ from . import lna, netlist, rst, spice
 
 CONFIG = spice.ROOT / "signoff" / "lna.toml"
 CORNERS = ("tt", "slow", "fast")
+BALANCE = {"ac.imbalance_l1_db", "ac.imbalance_l2_db"}
 
 
 class FaultError(ValueError):
@@ -97,15 +98,8 @@ def shifts(fault, design, bounds, corners):
 
 
 def row_bounds(limits=spice.LIMITS):
-    """Every binding row of the specification as a bound, the balance rows included."""
-    path, table = lna.read_toml(limits, "limits")
-    found = []
-    for row in table.get("spec", []):
-        if row.get("stretch") or "name" not in row or "figure" not in row:
-            continue
-        found.append(lna.Bound(row["name"], row["figure"], float(row.get("min", float("-inf"))),
-                               float(row.get("max", float("inf")))))
-    return found
+    """Every binding row of the specification that a planted fault can name, the balance rows included."""
+    return lna.limit_bounds(limits, lna.PREDICTED | BALANCE)
 
 
 def table(found):

@@ -100,7 +100,6 @@ def _table(model, corner):
 def at_current(model, corner, l_um, fingers, current, vds):
     """A device carrying a drain current at a VDS, or a DeviceError where the table does not reach it."""
     table = _table(model, corner)
-    vds = min(max(vds, table.vds[1]), table.vds[-1])
     low, high = table.gm_id_range(l_um, vds)
     per_finger = current / fingers
 
@@ -117,7 +116,6 @@ def at_current(model, corner, l_um, fingers, current, vds):
 def at_gate(model, corner, l_um, fingers, vgs, vds):
     """A device at a gate-source voltage and a VDS."""
     table = _table(model, corner)
-    vds = min(max(vds, table.vds[1]), table.vds[-1])
     low, high = table.gm_id_range(l_um, vds)
 
     def excess(gm_id):
@@ -284,7 +282,6 @@ class Network:
     """Nodal admittance G + sC of the cell at an operating point, with the bench's source, DC block and loads."""
 
     def __init__(self, design, bias, source="50"):
-        self.bias = bias
         self.index = {}
         self.elements = []
         for name, nets, model, _ in netlist.instances(netlist.render(design)):
@@ -496,8 +493,10 @@ def read_toml(path, kind):
         raise SizingError(f"{kind} file {path} is not valid TOML: {error}") from None
 
 
-def limit_bounds(path=spice.LIMITS):
-    """The rows of the specification whose figure the tool predicts, as bounds at every corner."""
+def limit_bounds(path=spice.LIMITS, figures=None):
+    """The binding rows of the specification whose figure is one of figures, the ones that the tool predicts unless
+    given, as bounds at every corner."""
+    figures = PREDICTED if figures is None else figures
     path, table = read_toml(path, "limits")
     rows = table.get("spec")
     if not isinstance(rows, list) or not rows:
@@ -506,7 +505,7 @@ def limit_bounds(path=spice.LIMITS):
     for row in rows:
         if not isinstance(row, dict) or "name" not in row or "figure" not in row:
             raise SizingError(f"limits file {path} has a row without a name or a figure")
-        if row.get("stretch") or row["figure"] not in PREDICTED:
+        if row.get("stretch") or row["figure"] not in figures:
             continue
         if "min" not in row and "max" not in row:
             raise SizingError(f"row {row['name']} of {path} has no bound")
@@ -514,7 +513,7 @@ def limit_bounds(path=spice.LIMITS):
                            _finite(path, f"{row['name']}.min", row.get("min", -math.inf)) if "min" in row else -math.inf,
                            _finite(path, f"{row['name']}.max", row.get("max", math.inf)) if "max" in row else math.inf))
     if not found:
-        raise SizingError(f"limits file {path} has no row that the tool predicts")
+        raise SizingError(f"limits file {path} has no row of {', '.join(sorted(figures))}")
     return found
 
 
