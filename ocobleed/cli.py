@@ -1,6 +1,5 @@
 import argparse
 import concurrent.futures
-import math
 import os
 import sys
 import tempfile
@@ -137,10 +136,11 @@ def main(argv=None):
 
 def faults_command():
     design, corners, bounds = netlist.load_design(), devices.corners(), faults.row_bounds()
+    nominal = {name: lna.predict(design, corners[name]) for name in faults.CORNERS}
     found, others = [], []
     for fault in faults.entries():
         if fault.fails.startswith("spec:"):
-            found += faults.shifts(fault, design, bounds, corners)
+            found += faults.shifts(fault, nominal, bounds, corners)
         else:
             others.append(fault)
     print("predicted on the schematic without mismatch; margin is the design's distance to the row's bound\n")

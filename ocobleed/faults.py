@@ -2,7 +2,6 @@ import dataclasses
 import shutil
 import subprocess
 import tempfile
-import tomllib
 from pathlib import Path
 
 from . import lna, netlist, rst, spice
@@ -46,7 +45,7 @@ class Shift:
 
 
 def entries(config=CONFIG):
-    """The [[fault]] entries of the sign-off configuration, by name."""
+    """The [[fault]] entries of the sign-off configuration, in its order."""
     path, table = lna.read_toml(config, "configuration")
     found = []
     for entry in table.get("fault", []):
@@ -75,8 +74,9 @@ def patched_design(fault, folder):
     return netlist.load_design(target / "lna.toml")
 
 
-def shifts(fault, design, bounds, corners):
-    """The fault's shift of the row that it must fail, at each corner, against the design's margin there."""
+def shifts(fault, nominal, bounds, corners):
+    """The fault's shift of the row that it must fail, at each corner, against the design's margin there. nominal
+    holds the design's own predictions by corner."""
     if not fault.fails.startswith("spec:"):
         raise FaultError(f"{fault.name} fails {fault.fails}, which the tool does not predict")
     row = fault.fails.removeprefix("spec:")
@@ -91,9 +91,8 @@ def shifts(fault, design, bounds, corners):
         found = []
         for name in CORNERS:
             corner = corners[name]
-            before = lna.predict(design, corner)[bound.figure]
             after = lna.predict(faulted, corner)[bound.figure]
-            found.append(Shift(fault.name, row, name, before, after, bound))
+            found.append(Shift(fault.name, row, name, nominal[name][bound.figure], after, bound))
     return found
 
 

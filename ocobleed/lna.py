@@ -416,6 +416,7 @@ def noise_terms(design, bias, hertz, reply=None):
 # predictions at a corner
 
 BANDS = {"l1": L1_HZ, "l2": L2_HZ}
+# the sweep's ends are the band's edges, where Rin and S11 are printed
 S11_POINTS = np.linspace(*S11_HZ, 7)
 TAIL = ("MT", "MTC")
 
@@ -440,8 +441,7 @@ def predict(design, corner):
         key = "sp.s11_max_db" if mode == "ln" else "sp.s11_lp_max_db"
         figures[key] = max(decibel(reply["s11"]) for reply in replies)
         if mode == "ln":
-            for hertz, name in zip(S11_HZ, ("1g1", "1g7")):
-                reply = response(design, bias, hertz)
+            for reply, name in ((replies[0], "1g1"), (replies[-1], "1g7")):
                 figures[f"rin_{name}_ohm"] = reply["rin"].real
                 figures[f"s11_{name}_db"] = decibel(reply["s11"])
             for name in ("M4", *TAIL):

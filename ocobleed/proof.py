@@ -83,10 +83,10 @@ def table(comparisons):
         key = (item.corner, item.netlist, item.mode, item.band)
         rows.setdefault(key, {})[item.model] = item
     lines = []
-    for (corner, netlist, mode, band), models in rows.items():
+    for (corner, kind, mode, band), models in rows.items():
         paper, extended = models["eq. (4)"], models["extended"]
         misses = [name for name, item in models.items() if item.miss]
-        lines.append([corner, netlist, mode, band.upper(), f"{paper.simulated:.2f}", f"{paper.predicted:.2f}",
+        lines.append([corner, kind, mode, band.upper(), f"{paper.simulated:.2f}", f"{paper.predicted:.2f}",
                       f"{paper.difference:+.2f}", f"{extended.predicted:.2f}", f"{extended.difference:+.2f}",
                       ", ".join(misses) or "none"])
     header = ["corner", "netlist", "mode", "band", ".noise dB", "eq. (4) dB", "difference", "extended dB", "difference",

@@ -1,7 +1,6 @@
 import math
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
@@ -85,7 +84,7 @@ def test_missing_or_stale_patch_fails(tmp_path):
 def test_fault_of_an_unknown_row_fails():
     fault = faults.Fault("odd", ROOT / "tests" / "faults" / "wide_converter.patch", "spec:nokit_row")
     with pytest.raises(faults.FaultError, match="nokit_row"):
-        faults.shifts(fault, netlist.load_design(), faults.row_bounds(), {})
+        faults.shifts(fault, {}, faults.row_bounds(), {})
 
 
 @pytest.mark.parametrize("text, message", [("[[fault]\n", "not valid TOML"), ("[[fault]]\nfails = 'lvs'\n", "no patch"),

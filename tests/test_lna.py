@@ -1,11 +1,10 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from harness import CASES, ROOT
-from ocobleed import devices, lna, netlist, spice
+from harness import CASES
+from ocobleed import lna, netlist, spice
 
 PASSIVES = {"RD1": ("rppd", 0.5, 12.18, 2), "R1": ("rppd", 2.0, 6.6, 0), "RC2": ("rppd", 0.5, 15.74, 7),
             "CD": ("cap_cmim", 58.0, 58.0, 0), "CC6": ("cap_cmim", 26.0, 26.0, 0)}
