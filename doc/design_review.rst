@@ -1,7 +1,7 @@
 Review findings
 ===============
 
-This table holds the findings of the two reviews of the LNA plan, each with its failing case, its severity, the fix taken in the plan or in the first cut, and the test or run that covers it. Findings R1 to R10 come from the review held before design work. Findings S1 and S2 come from a second reading of the plan and the specification. Finding L1 comes from the first signoff run with wire resistance extracted. Where a covering test is named, it is in ``tests/`` and runs with ``make test``. Where a run is named, it is ``signoff run signoff/lna.toml`` in CI, ``python -m ocobleed size lna`` (``make run``) or ``python -m ocobleed run --corner NAME``.
+This table holds the findings of the two reviews of the LNA plan, each with its failing case, its severity, the fix taken in the plan or in the first cut, and the test or run that covers it. Findings R1 to R10 come from the review held before design work. Findings S1 and S2 come from a second reading of the plan and the specification. Finding L1 comes from the first signoff run with wire resistance extracted, and L2 from the layout work that followed it. Where a covering test is named, it is in ``tests/`` and runs with ``make test``. Where a run is named, it is ``signoff run signoff/lna.toml`` in CI, ``python -m ocobleed size lna`` (``make run``) or ``python -m ocobleed run --corner NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -45,13 +45,13 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - R7
      - The planted quarter-width bleed fault and a 20% wide pair transistor cannot move their rows far enough to be caught.
      - high
-     - Every fault is a ``[[fault]]`` entry of ``signoff/lna.toml`` with a patch under ``tests/faults/``. ``python -m ocobleed faults`` prints each design fault's predicted shift at tt, slow and fast against the design's margin, and ``doc/faults.rst`` holds it against schematic runs of the patched copies. The bleed fault keeps an entry for the noise figure, which catches it (5.67 dB at slow), and one for the gain, a listed miss at 18.61 dB. The converter fault is planted on the load RL6 and is caught at -1.09 dB. The pair transistor case stays as a listed miss at 0.216 dB, because it moves the imbalance towards zero. The margin was not trimmed.
+     - Every fault is a ``[[fault]]`` entry of ``signoff/lna.toml`` with a patch under ``tests/faults/``. ``python -m ocobleed faults`` prints each design fault's predicted shift at tt, slow and fast against the design's margin, and ``doc/faults.rst`` holds it against schematic runs of the patched copies. The bleed fault keeps an entry for the noise figure and one for the gain. The converter fault is planted on the load RL6. The pair transistor case in M6 moves the imbalance towards zero, and the same fault in M7, which moves it away from zero, is an entry of its own. In the faults check of a whole ``signoff run`` the noise figure catches the bleed fault at 5.50 dB at slow, the gain misses it at 19.12 dB, the converter fault is caught at -1.13 dB, M6 is missed at 0.188 dB and M7 is caught at 0.555 dB (the results table of ``doc/faults.rst``). The margin was not trimmed.
      - The faults check of ``signoff run``. ``tests/test_faults.py`` applies every patch to a fresh copy and holds the prediction code at its margin. The two misses are listed as ``lna:faults:quarter_bleed_gain`` and ``lna:faults:wide_pair_device``, and the guard ring fault is open as ``ocobleed:faults:no_guard_ring``.
    * - R8
      - A bleed PMOS of 80 um by 0.3 um leaves the slow corner in triode, stage gain falls, the follower's current falls with its gate on VDD, and S11 spreads to -9.65 dB at the slow corner.
      - medium
      - The first cut's bleed PMOS is 320 um by 0.5 um in 64 fingers. The follower is biased by the mirror sink M5.
-     - The devices bench prints VDS minus VDSAT of every transistor, and ``python -m ocobleed run --corner slow`` names the least. S11 at slow and fast is a row of ``signoff run`` on the extracted netlist. The crossings ran once on the RC netlist with ``signoff/crossings.toml``, and their table is in ``doc/lna.rst``. Every binding row is met at every crossing, with the noise figure at L1 at 4.87 dB at ss with bcs passives.
+     - The devices bench prints VDS minus VDSAT of every transistor, and ``python -m ocobleed run --corner slow`` names the least. S11 at slow and fast is a row of ``signoff run`` on the extracted netlist. The crossings ran once on the RC netlist with ``signoff/crossings.toml``, and their table is in ``doc/lna.rst``. Every binding row is met at every crossing, with the noise figure at L1 at 4.73 dB at ss with bcs passives.
    * - R9
      - At the fast corner the low-power current nears 4 mA, because the load current and a resistor-biased follower rise with VDD and with low rppd.
      - medium
@@ -66,7 +66,7 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
      - With RFIN open, the loop through the self-bias low-pass and the loop through the follower's high-pass can oscillate together at a few megahertz. Windows of some 20 ns, natural for gigahertz ringing, see a decaying response and pass.
      - high
      - The stability bench runs 6 us per case. Its gigahertz windows are 5 ns long and its megahertz windows 0.9 us long, each measured after a quadratic fit is taken out, so that a response that only settles gives a ratio below one. The sizing tool finds the poles of the whole small-signal network with RFIN open and on 50 ohm, in both modes at every corner and crossing, and requires a damping ratio of at least 0.3. The design's least damped pole has 0.425, at 3.49 MHz.
-     - ``tests/test_slow_loop.py`` runs the stability bench on the reviewer's component values and finds the largest ringing in a megahertz window. ``tests/test_lna.py`` reports the same values unstable in the loop check (a damping ratio of 0.032 at 3.80 MHz), passes the design, and holds the model's pole within 20% of the peak of the input impedance that ngspice gives (3.90 MHz).
+     - ``tests/test_slow_loop.py`` runs the stability bench on the reviewer's component values, finds the largest ringing in a megahertz window and holds its ring ratio above the stability row's 0.5 (0.946 with the bench's 3 ns steps). ``tests/test_lna.py`` reports the same values unstable in the loop check (a damping ratio of 0.032 at 3.80 MHz), passes the design, and holds the model's pole within 20% of the peak of the input impedance that ngspice gives (3.90 MHz).
    * - S2
      - The plan's low-power budget lowers the converter's tail, which only IBIAS can set, while the ports say that IBLEED alone selects the mode. A user who lowers only IBLEED exceeds 4 mA at the fast corner.
      - high
@@ -75,6 +75,12 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - L1
      - The first layout was judged on a netlist extracted for capacitance only. With wire resistance extracted, it missed the gain, noise figure and S11 rows at every corner (7.55 dB and 14.4 dB at tt, 8.90 dB and 11.7 dB at ss with bcs passives at 85 C and 1.08 V), because RFIN reached M1's gates through about 34 ohm, VSS its sources through about 10 ohm and FB its devices through about 100 ohm.
      - high
-     - ``signoff/lna.toml`` extracts with ``parasitics = "rc"``. The layout draws M1, M4 and CB4 as one block between a VSS and a VDD bus, with M1's sources on most of each finger, and M6, M7 and MTC as one block on a single T plate, with the ports labelled at the devices that carry their current. CC6 and CC7 grew from 18 um to 26 um, so that wiring capacitance on G6 and G7 takes less of the converter's input, CB4 became 56 um by 12 um to lie over M4, and CG2 has X on its top plate. IBLEED in the low-noise mode rose from 160 uA to 180 uA for margin on the noise figure at the hot corners. The layout's allowance of 0.3 dB of noise figure and 1 dB of gain against the schematic is not yet held (0.44 dB and 1.58 dB at slow with the sized design), mostly because of the wiring capacitance on X.
-     - Every row in ``signoff run`` on the RC netlist, and the wire resistance table and the comparison with the schematic in ``doc/lna.rst``.
+     - ``signoff/lna.toml`` extracts with ``parasitics = "rc"``. The devices on X and G6, the converter and its loads are one amplifier block, so that X, G6, G7, OUTP, OUTN and T never enter a routing channel. M1's gates are strapped on every finger, its sources reach a VSS bus on Metal4 and Metal5, and the ports are labelled at the devices that carry their current. CG2 and CC6 share one bottom plate on X. The converter's loads stand over the drain bands, the gate straps below the fingers, and the coupling capacitors' top plates reach the gate straps on TopMetal1. IBLEED in the low-noise mode is 180 uA, for margin on the noise figure at the hot corners. Against the schematic, the noise figure allowance of 0.3 dB is held at tt, slow and fast (0.298 dB at L1 at slow). The gain allowance of 1 dB is not held (1.35 dB at L1 at tt and slow), and ``doc/lna.rst`` shows that the devices' own capacitance leaves it out of reach with this circuit.
+     - Every row in ``signoff run`` on the RC netlist, the crossings on the RC netlist with ``signoff/crossings.toml``, and the wire resistance table and the comparison with the schematic in ``doc/lna.rst``.
+   * - L2
+     - The IBIAS pin was labelled at the left end of its track in the first channel, while the mirror diode MB stood in the second. The reference current's drop along about 36 ohm of track put the gates of MT and M5 above MB's, the op bench at tt read V(IBIAS) 8 mV above the schematic's, and the tail current ran about 6% high. On an intermediate layout this flattered the gain at L1 by 0.33 dB against the schematic.
+     - medium
+     - IBIAS is labelled on its track above MB, and MB stands beside MT, so that the two sources share one stretch of the VSS track and no reference current flows between MB's gate and the mirrored gates. V(IBIAS) still reads 4.7 mV above the schematic's at tt, because MB's source sits that far up the VSS track, as MT's does.
+     - The op bench's V(IBIAS) and output level on the RC netlist in ``signoff run``, against ``signoff sim signoff/lna.toml op --schematic``. At tt the output level is within 3 mV of the schematic's.
+
 One finding of the first review was not taken. It held that the balance rows judge the mean and the spread apart. signoff's 3sigma statistic holds both the mean minus and the mean plus three sigma against both bounds, so no fix was needed.

@@ -30,6 +30,10 @@ Each planted fault is a deliberate test bug kept as a patch under ``tests/faults
      - M6 with 19 fingers where M7 has 16, 19% wide, the whole number of fingers nearest to 20% (``wide_pair_device.patch``)
      - netlist and layout
      - imbalance_l1
+   * - wide_pair_device_m7
+     - M7 with 19 fingers where M6 has 16, the same fault in the other device of the pair (``wide_pair_device_m7.patch``)
+     - netlist and layout
+     - imbalance_l1
    * - shorted_feedback
      - a Metal2 plate over both contacts of RD1, in the layout only (``shorted_feedback.patch``)
      - layout
@@ -41,7 +45,7 @@ Each planted fault is a deliberate test bug kept as a patch under ``tests/faults
 
 The deleted guard ring, the specification's sixth fault, waits for the guard ring and its rule script.
 
-The layout generator draws the faulted designs too. Where M4 is narrower than M1, the lanes of M4's gate and of VDD are kept clear of M1's input lane and of the X lane, and CB4 moves right, clear of the gate's landing. Where the pair is drawn unlike, M7 gets a half of its own. Neither changes the layout of the design itself. KLayout's LayoutDiff found the design's GDS from the changed generator equal in geometry to the one from the generator before.
+The layout generator draws the faulted designs too. Where M4 is narrower than M1, X leaves the core at M1's right end by a Metal3 piece from M4's drain band, and CB4 moves right, clear of the gate's landing. Where the pair, its loads or its gate bias resistors are drawn unlike, M7's half of the converter is drawn on its own. ``signoff run signoff/lna.toml --only drc,lvs`` passed on a copy of the project with each of the four design patches applied and built with its entry's build command.
 
 Predictions
 -----------
@@ -50,39 +54,43 @@ Predictions
 
 The simulated shifts are ``signoff sim signoff/lna.toml noise ac --schematic --corner tt,slow,fast --samples 0`` of a copy with the patch applied and the netlist written again, less the same run of the design, both at the commit that last changed the table.
 
-================== ============ ====== ================ ================ ========== =================
-entry              row          corner predicted shift  simulated shift  margin     predicted
-================== ============ ====== ================ ================ ========== =================
-quarter_bleed_nf   nf_l1        tt     +0.81 dB         +0.79 dB         1.42 dB    missed
-quarter_bleed_nf   nf_l1        slow   +0.85 dB         +0.87 dB         0.32 dB    caught
-quarter_bleed_nf   nf_l1        fast   +0.54 dB         +0.55 dB         2.29 dB    missed
-quarter_bleed_gain gain_l1      tt     -1.45 dB         -1.49 dB         9.11 dB    missed
-quarter_bleed_gain gain_l1      slow   -0.75 dB         -0.72 dB         7.08 dB    missed
-quarter_bleed_gain gain_l1      fast   -1.22 dB         -1.29 dB         10.34 dB   missed
-wide_converter     imbalance_l1 tt     -1.26 dB         -1.28 dB         0.38 dB    caught
-wide_converter     imbalance_l1 slow   -1.21 dB         -1.23 dB         0.32 dB    caught
-wide_converter     imbalance_l1 fast   -1.31 dB         -1.33 dB         0.40 dB    caught
-wide_pair_device   imbalance_l1 tt     -0.17 dB         -0.14 dB         0.38 dB    missed
-wide_pair_device   imbalance_l1 slow   -0.19 dB         -0.17 dB         0.32 dB    missed
-wide_pair_device   imbalance_l1 fast   -0.14 dB         -0.12 dB         0.40 dB    missed
-================== ============ ====== ================ ================ ========== =================
+=================== ============ ====== ================ ================ ========== =================
+entry               row          corner predicted shift  simulated shift  margin     predicted
+=================== ============ ====== ================ ================ ========== =================
+quarter_bleed_nf    nf_l1        tt     +0.81 dB         +0.79 dB         1.42 dB    missed
+quarter_bleed_nf    nf_l1        slow   +0.85 dB         +0.87 dB         0.32 dB    caught
+quarter_bleed_nf    nf_l1        fast   +0.54 dB         +0.55 dB         2.29 dB    missed
+quarter_bleed_gain  gain_l1      tt     -1.45 dB         -1.49 dB         9.11 dB    missed
+quarter_bleed_gain  gain_l1      slow   -0.75 dB         -0.72 dB         7.08 dB    missed
+quarter_bleed_gain  gain_l1      fast   -1.22 dB         -1.29 dB         10.34 dB   missed
+wide_converter      imbalance_l1 tt     -1.26 dB         -1.28 dB         0.38 dB    caught
+wide_converter      imbalance_l1 slow   -1.21 dB         -1.23 dB         0.32 dB    caught
+wide_converter      imbalance_l1 fast   -1.31 dB         -1.33 dB         0.40 dB    caught
+wide_pair_device    imbalance_l1 tt     -0.17 dB         -0.14 dB         0.38 dB    missed
+wide_pair_device    imbalance_l1 slow   -0.19 dB         -0.17 dB         0.32 dB    missed
+wide_pair_device    imbalance_l1 fast   -0.14 dB         -0.12 dB         0.40 dB    missed
+wide_pair_device_m7 imbalance_l1 tt     +0.12 dB         +0.12 dB         0.38 dB    missed
+wide_pair_device_m7 imbalance_l1 slow   +0.14 dB         +0.14 dB         0.32 dB    missed
+wide_pair_device_m7 imbalance_l1 fast   +0.10 dB         +0.10 dB         0.40 dB    missed
+=================== ============ ====== ================ ================ ========== =================
 
-The predicted shifts agree with the schematic within 0.07 dB. A row needs only one corner to fail, so the quarter-width bleed PMOS is caught by the noise figure at slow, where the schematic reads 5.16 dB with the fault. Its gain rows move by 0.7 dB to 1.5 dB against 7 dB of margin, because a smaller M4 also raises the output resistance at X, and that entry is a listed miss. The wide converter load puts the nominal imbalance at -1.0 dB to -1.2 dB, well past 0.5 dB. The wide pair transistor moves the imbalance by 0.12 dB to 0.17 dB towards zero, because the design's nominal imbalance is positive, so it cannot be caught, and it stays a listed miss.
+The predicted shifts agree with the schematic within 0.07 dB. A row needs only one corner to fail, so the quarter-width bleed PMOS is caught by the noise figure at slow, where the schematic reads 5.16 dB with the fault. Its gain rows move by 0.7 dB to 1.5 dB against 7 dB of margin, because a smaller M4 also raises the output resistance at X, and that entry is a listed miss. The wide converter load puts the nominal imbalance at -1.0 dB to -1.2 dB, well past 0.5 dB. The wide pair transistor moves the imbalance by 0.12 dB to 0.17 dB towards zero, because the design's nominal imbalance is positive, so it cannot be caught, and it stays a listed miss. The same fault in M7 moves it by 0.10 dB to 0.14 dB away from zero. The model predicts it missed, because it sees only the nominal imbalance. The row holds the mean plus three sigma, which at slow on the RC netlist reads 0.378 dB without the fault, so the shift at slow is enough to carry it past 0.5 dB.
 
 Results
 -------
 
-The faults check of ``signoff run signoff/lna.toml`` plants each entry in a copy of the project and runs the named check on the RC netlist of the copy's own layout. The figures below come from that check, run with ``--only faults`` on the commit that last changed the table.
+The faults check of ``signoff run signoff/lna.toml`` plants each entry in a copy of the project and runs the named check on the RC netlist of the copy's own layout. The figures below come from that check in a whole ``signoff run`` on the commit that last changed the table.
 
-================== ============ ========================================================= ==========
-entry              check        result                                                    state
-================== ============ ========================================================= ==========
-quarter_bleed_nf   nf_l1        5.67 dB at slow, against at most 5 dB                     caught
-quarter_bleed_gain gain_l1      18.61 dB at slow, against at least 14 dB                  missed
-wide_converter     imbalance_l1 -1.09 dB at fast, mean minus 3 sigma of 40 samples         caught
-wide_pair_device   imbalance_l1 0.216 dB at slow, mean plus 3 sigma of 40 samples          missed
-shorted_feedback   lvs          RD1 missing from the layout, X and D one net               caught
-cut_spacing        drc          one Metal1 spacing violation (M1.b) next to RD1            caught
-================== ============ ========================================================= ==========
+=================== ============ ========================================================= ==========
+entry               check        result                                                    state
+=================== ============ ========================================================= ==========
+quarter_bleed_nf    nf_l1        5.50 dB at slow, against at most 5 dB                     caught
+quarter_bleed_gain  gain_l1      19.12 dB at slow, against at least 14 dB                  missed
+wide_converter      imbalance_l1 -1.13 dB at fast, mean minus 3 sigma of 40 samples         caught
+wide_pair_device    imbalance_l1 0.188 dB at slow, mean plus 3 sigma of 40 samples          missed
+wide_pair_device_m7 imbalance_l1 0.555 dB at slow, mean plus 3 sigma of 40 samples          caught
+shorted_feedback    lvs          RD1 missing from the layout, X and D one net               caught
+cut_spacing         drc          one Metal1 spacing violation (M1.b) next to RD1            caught
+=================== ============ ========================================================= ==========
 
 The two misses are listed in ``signoff/pending`` as ``lna:faults:quarter_bleed_gain`` and ``lna:faults:wide_pair_device`` with their figures. Neither is a weakness that the design can mend without losing what it is for. A gain row that a quarter-width M4 could fail would need a stage gain within 1.5 dB of the limit, and a pair transistor could only move the balance past its bound if the tail impedance were far lower than the converter needs. The design is not changed so that either gets caught.

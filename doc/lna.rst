@@ -71,7 +71,7 @@ Every bench is a plain ngspice deck that instantiates the cell by name, feeds it
      - operating point in both modes and noise at L1, on the schematic only
      - bleed current over N times IBLEED, VDS minus VDSAT of every transistor, each device's share of F - 1
    * - ac
-     - one frequency at a time at 100 MHz, L2 and L1, in both modes
+     - one point at 100 MHz and a three-point sweep with L2 first and L1 in the middle, in both modes
      - gain in both modes, imbalance and phase error in the low-noise mode
    * - sp
      - S-parameters with port 1 behind the DC block and port 2 of 100 ohm across the outputs
@@ -85,84 +85,132 @@ Every bench is a plain ngspice deck that instantiates the cell by name, feeds it
 
 The devices bench is apart from the op bench because signoff renumbers the devices of an extracted netlist, so a device's operating-point values can only be read on the schematic. signoff runs the other benches on the extracted netlist.
 
-The stability bench runs each case twice. A 60 ns run with 5 ps steps has windows of 5 ns for the RF loop, and a 6 us run with 1 ns steps has windows of 0.9 us for the loop through the self-bias network. Early and late windows have equal lengths. In each window the value at its start and then the least-squares quadratic over the window are taken out before the peak-to-peak value is read. A response that only settles therefore gives a ratio below one, and a growing one a ratio above one. Ringing below a thousandth of the signal's whole swing counts as none, because a window with no ringing at all would otherwise give a ratio near one.
+The stability bench runs each case twice. A 45 ns run with 20 ps steps has windows of 5 ns for the RF loop, and a 6 us run with 3 ns steps has windows of 0.9 us for the loop through the self-bias network. The fine run is sized from the RF loop's pole near 2 GHz, which the sizing tool finds in the low-power mode with RFIN open, so that its steps are a twenty-fifth of that period and its windows ten periods. The coarse run's windows are three periods of the self-bias loop's least damped pole, 3.49 MHz at fast. Its steps are not sized from that period, because the trapezoidal rule leaves an error of alternating sign on stiff nodes that grows with the step and reads as ringing. The bench written with each step and run on the settled stand-in of ``tests/test_bench_measurements.py``, a shunt that settles within a nanosecond, gave a ring ratio of 0.007 at 1 ns to 3 ns, 0.031 at 5 ns and 0.42 at 10 ns. Early and late windows have equal lengths. In each window the value at its start and then the least-squares quadratic over the window are taken out before the peak-to-peak value is read. A response that only settles therefore gives a ratio below one, and a growing one a ratio above one. Ringing below a thousandth of the signal's whole swing counts as none, because a window with no ringing at all would otherwise give a ratio near one.
+
+Every ``ac`` command of ngspice solves the operating point again, and that solution takes most of an ac run on the RC netlist. The ac bench therefore reads L2 and L1 from one sweep of three points, from 1227.6 MHz to 1923.24 MHz, whose middle point is L1. A sweep of two points gave a single point in ngspice 45. The first Newton attempt of an operating point fails on the RC netlist, so every bench sets ``.option noopiter`` and starts with gmin stepping. Three runs of the ac bench at slow on the RC netlist, in one ngspice thread, took about 4.0 s each with one sweep per frequency, 3.0 s with the shared sweep and 2.1 s with the option as well. The bench with one sweep per frequency and the shared sweep gave equal figures on the RC netlist at slow and fast. ``signoff sim signoff/lna.toml op ac sp noise yfactor stability --corner tt,slow,fast --samples 0`` on the RC netlist gave the same figures with and without the option, within 1e-9 dB and 2e-6 of a ring ratio. The stand-in tests of ``tests/test_bench_measurements.py`` hold each band's figures at its own frequency.
 
 Layout
 ------
 
 The layout is drawn by ``layout/lna.py``, a KLayout script with the SG13_dev PCells, into ``build/gds/lna.gds`` (``make layout``). signoff extracts it with Magic with wire resistance (``parasitics = "rc"`` in ``signoff/lna.toml``), so every row of the specification is judged on a netlist in which each wire is a resistor network.
 
+The kit's PCell library writes each preprocessed PCell module to a fixed file name in the temporary folder, imports it and deletes it, so two KLayout runs that share the folder can delete each other's files. ``make layout`` and the layout tests therefore give every KLayout run a temporary folder of its own. Where SG13_dev is not registered when the script starts, the script runs the kit's loader once more and stops with the loader's error, or, where that second attempt loads the library, with a message that points at a shared temporary folder.
+
 Floorplan
 ~~~~~~~~~
 
-The devices stand in rows on either side of horizontal routing channels on Metal3. A row above a channel reaches its tracks on Metal2 and a row below on Metal4. The first channel holds the input stage and the converter, with the capacitors CF, CG2, CC6 and CC7 above it. The second channel holds the mirror diodes MB and M4R, the bias resistors RB4, RC1 and RC2, and the large decoupling capacitors CD, CNC and CNB. Nets that carry signal or current have their own stub and track widths, from 8 um for the VSS track down to 1 um for G2. Two blocks are drawn whole rather than from single devices.
+Most devices stand in rows on either side of horizontal routing channels on Metal3. A row above a channel reaches its tracks on Metal2 and a row below on Metal4. The nets that set the gain and the noise figure stay out of the channels. The devices on X and G6, the converter and its loads are drawn as one amplifier block below the first channel, and only its terminals for RFIN, VDD, VSS, the bias nets GB4, NC and TM, G2 and D reach the channel. Above the amplifier stand CF over the RFIN terminal and M2 and RG2 over the G2 terminal. Beside its converter end stand the tail mirror MT, the bias diode MB, the follower sink M5 and the bias decoupling CNB. The second channel holds the bleed diode M4R, the bias resistors RB4, RC1 and RC2, and the decoupling capacitors CD and CNC.
 
-Input core
-~~~~~~~~~~
+MB stands beside MT so that the two sources see the same stretch of the VSS track, and the IBIAS pin is labelled on its track above MB, where the reference current enters the diode. A pin labelled away from MB puts the reference current's drop along the track between MB's gate and the mirrored gates. In the landed RC layout the pin sat on the first channel's track, about 36 ohm of wire from MB in the second channel, and the pin read 8 mV above the schematic's V(IBIAS) in the op bench at tt. Moving the pin to MB lowered the gain at L1 at tt by 0.33 dB on an intermediate layout, so a part of the landed layout's gain came from a tail current that was about 6% too high. With MB beside MT the op bench's output level at tt is within 3 mV of the schematic's, which puts the tail current within 1.5%.
 
-M1, M4 and CB4 form one block. M1 sits between a VSS bus and the X plate, and M4 between the X plate and a VDD bus. Each finger's metal strip rises through Via1 and Via2 only in its own part of the finger, the sources in one part and the drains in the other, and the parts are joined on Metal3 and Metal4 bands that lie over the device. A drain strip therefore has no Metal2 beside a source strip, which keeps the capacitance from X to the supplies low. M4's fingers are split in halves. M1's sources take nearly three quarters of each finger, because wire resistance in M1's source degenerates it, while resistance in its drain only adds to a load of several hundred ohm. M1's source band reaches the VSS bus on Metal4 and Metal5 across the gate strap, and M4's source band reaches the VDD bus on Metal3 and Metal4. The buses lie over the substrate and well taps. M1's gates are contacted twice on every finger along a poly bar and strapped on Metal1, Metal2 and Metal3, fed from RFIN at one end. The pair and the cascode of the converter have the same gate straps. CB4 lies over M4's sources and the VDD bus, with its bottom plate on VDD and its top plate strapped on TopMetal1 to M4's gate strap, so that M4's gate is held to its source by a few ohm.
+Amplifier block
+~~~~~~~~~~~~~~~
 
-Converter
-~~~~~~~~~
+The block holds, from left to right, the core of M1, M4 and CB4, the resistors R1 and RD1, the follower coupling CG2, and the converter with CC6, CC7, RB6, RB7, RL6 and RL7.
 
-M6, M7 and the cascode MTC form one block, mirrored about the floorplan's axis. The pair's sources are joined on one Metal3 and Metal4 plate, and MTC stands under the pair with its drains on the same plate, so that T is one piece of metal. The drains leave on Metal4 lanes outside the pair, and the gates on Metal2 lanes outside those. RL6 and RL7, CC6 and CC7, and RB6 and RB7 are mirrored pairs on either side of the block.
+In the core, M1 sits between a VSS bus and M4, and M4 between M1 and a VDD bus. Each finger's metal strip rises through Via1 and Via2 only in its own part of the finger, the sources in one part and the drains in the other, and the parts are joined on bands that lie over the device. M1's sources take nearly three quarters of each finger, because wire resistance in M1's source degenerates it. The source bands are on Metal3 and Metal4 and reach their buses on Metal4 and Metal5 for M1 and on Metal3 and Metal4 for M4. The drain bands of M1 and M4 are on Metal3 alone and are joined by 2 um straps across the gap between the devices, because a plate over the gap only added capacitance to X. M1's gates are contacted twice on every finger along a poly bar and strapped on Metal1, Metal2 and Metal3, fed from RFIN at one end. CB4 lies over M4's sources and the VDD bus, with its bottom plate on VDD and its top plate strapped on TopMetal1 to M4's gate strap.
+
+X leaves the core at the right end of M4's drain band on a 2 um Metal3 band. R1 and RD1 stand beside the core with their upper contacts on this band, and the band ends in a via stack under the left edge of CG2's bottom plate. CG2 and CC6 both have X on the bottom plate, so their Metal5 plates are drawn abutting as one plate, and X reaches CC6 through it. The netlist has CG2's terminals in that order for this reason.
+
+The converter's pair M6 and M7 is mirrored about the converter's own axis on one source plate. The gate straps are below the fingers, and the loads RL6 and RL7 stand over the drain bands and join them through a via stack, so that no drain metal crosses a gate strap. The coupling capacitors stand outside the pair, and each top plate is strapped on TopMetal1 to a via stack at the outer end of its gate strap. RB6 and RB7 rise from the same place to a supply rail above the loads. The cascode MTC stands below the gate straps, and T rises from its drains to the pair's source plate between the two straps. CC7's bottom plate reaches the VSS track by a Metal5 tab. VDD reaches the converter's rail from the core's VDD bus on a Metal2 run above the capacitors, because under their shared bottom plate it would load X, and from the channel by a lane beside CC7.
 
 Ports
 ~~~~~
 
-Each port is labelled where its current enters. VSS is labelled on the VSS bus under M1, VDD on the VDD bus over M4, and RFIN on M1's gate strap. OUTP and OUTN are labelled on their tracks above the drain lanes of M6 and M7. IBIAS and IBLEED are labelled at the left end of their tracks.
+Each port is labelled where its current enters. VSS is labelled on the VSS bus under M1, VDD on the VDD bus over M4, and RFIN on M1's gate strap. OUTP and OUTN are labelled on the drain bands of M6 and M7. IBIAS is labelled on its track above MB, and IBLEED at the left end of its track.
 
 Wire resistance
 ~~~~~~~~~~~~~~~
 
-``python -m ocobleed wiring`` reads the netlist that ``signoff extract signoff/lna.toml lna`` writes to ``build/extracted/lna.spice`` and prints the resistance of the wires from a pin, or from a device's terminals where the net has no pin, to every terminal of one device, with the terminals of each end joined. Resistors of the kit's rppd devices are not counted. The table below is its output for the layout of the commit that last changed the table.
+``python -m ocobleed wiring`` reads the netlist that ``signoff extract signoff/lna.toml lna`` writes to ``build/extracted/lna.spice`` and prints the resistance of the wires from a pin, or from a device's terminals where the net has no pin, to every terminal of one device, with the terminals of each end joined. Resistors of the kit's rppd devices are not counted. Each terminal of the narrow resistors RD1 and RD2 joins the metal through an extracted wire segment of 40 ohm to 60 ohm next to the terminal, so those rows read tens of ohm. The table below is its output for the layout of the commit that last changed the table.
 
-==== ============= ================ ==============
-net  from          to               resistance ohm
-==== ============= ================ ==============
-RFIN pin RFIN      M1 gates         0.47
-RFIN pin RFIN      CF top plate     3.68
-RFIN pin RFIN      RD2 end 2        40.07
-VSS  pin VSS       M1 sources       0.23
-VSS  pin VSS       M5 sources       2.88
-VSS  pin VSS       MT sources       1.53
-VDD  pin VDD       M4 sources       0.21
-VDD  pin VDD       R1 end 1         8.71
-VDD  pin VDD       M2 drains        12.06
-VDD  pin VDD       RL6 end 1        6.01
-VDD  pin VDD       RL7 end 1        6.99
-X    M1 drains     M4 drains        0.62
-X    M1 drains     R1 end 2         11.86
-X    M1 drains     CG2 top plate    7.30
-X    M1 drains     CC6 bottom plate 7.95
-X    M1 drains     RD1 end 1        41.29
-FB   M2 sources    CF bottom plate  11.53
-FB   M2 sources    M5 drains        14.16
-OUTP pin OUTP      M6 drains        3.29
-OUTP pin OUTP      RL6 end 2        6.62
-OUTN pin OUTN      M7 drains        3.29
-OUTN pin OUTN      RL7 end 2        6.62
-T    M6 sources    M7 sources       1.46
-T    M6 sources    MTC drains       1.73
-G6   CC6 top plate M6 gates         9.34
-G7   CC7 top plate M7 gates         9.18
-GB4  CB4 top plate M4 gates         3.02
-==== ============= ================ ==============
+===== ============= ================ ==============
+net   from          to               resistance ohm
+===== ============= ================ ==============
+RFIN  pin RFIN      M1 gates         0.47
+RFIN  pin RFIN      CF top plate     3.57
+RFIN  pin RFIN      RD2 end 2        38.84
+VSS   pin VSS       M1 sources       0.23
+VSS   pin VSS       M5 sources       4.62
+VSS   pin VSS       MT sources       2.71
+VDD   pin VDD       M4 sources       0.21
+VDD   pin VDD       R1 end 1         10.23
+VDD   pin VDD       M2 drains        10.19
+VDD   pin VDD       RL6 end 1        4.90
+VDD   pin VDD       RL7 end 1        4.78
+X     M1 drains     M4 drains        0.68
+X     M1 drains     R1 end 2         8.55
+X     M1 drains     CG2 bottom plate 3.00
+X     M1 drains     CC6 bottom plate 3.09
+X     M1 drains     RD1 end 1        34.68
+FB    M2 sources    CF bottom plate  10.82
+FB    M2 sources    M5 drains        17.49
+OUTP  pin OUTP      M6 drains        0.77
+OUTP  pin OUTP      RL6 end 2        2.57
+OUTN  pin OUTN      M7 drains        0.77
+OUTN  pin OUTN      RL7 end 2        2.57
+T     M6 sources    M7 sources       1.54
+T     M6 sources    MTC drains       1.89
+G6    CC6 top plate M6 gates         2.35
+G7    CC7 top plate M7 gates         2.35
+G2    CG2 top plate M2 gates         27.22
+GB4   CB4 top plate M4 gates         3.13
+IBIAS pin IBIAS     MT gates         13.59
+IBIAS pin IBIAS     M5 gates         11.30
+===== ============= ================ ==============
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The layout does not yet hold it. The table compares ``signoff sim signoff/lna.toml noise ac --corner CORNER --schematic`` with the figures of ``signoff run signoff/lna.toml`` on the RC netlist, both at the commit that last changed the table.
+The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The noise figure allowance is held at the three corners, closest at L1 at slow, where the RC netlist reads 0.298 dB above the schematic. The gain allowance is not held. It is missed at L1 at every corner, by 0.28 dB to 0.35 dB, and at L2 by 0.07 dB at most and by less than 0.01 dB at fast. The table compares ``signoff sim signoff/lna.toml noise ac --corner CORNER --schematic`` with the figures of ``signoff run signoff/lna.toml`` on the RC netlist, both at the commit that last changed the table.
 
-====== ============== ============= ========== ================= ================ ==========
-corner nf_l1 schematic nf_l1 RC      difference gain_l1 schematic gain_l1 RC       difference
-====== ============== ============= ========== ================= ================ ==========
-tt     3.46 dB        3.82 dB       0.35 dB    23.92 dB          22.37 dB         -1.56 dB
-slow   4.29 dB        4.73 dB       0.44 dB    21.82 dB          20.24 dB         -1.58 dB
-fast   2.74 dB        3.04 dB       0.30 dB    25.23 dB          23.81 dB         -1.43 dB
-====== ============== ============= ========== ================= ================ ==========
+====== ======= ========= ========== ==========
+corner row     schematic RC netlist difference
+====== ======= ========= ========== ==========
+tt     nf_l1   3.46 dB   3.67 dB    +0.21 dB
+tt     nf_l2   3.38 dB   3.52 dB    +0.15 dB
+tt     gain_l1 23.92 dB  22.57 dB   -1.35 dB
+tt     gain_l2 24.71 dB  23.64 dB   -1.06 dB
+slow   nf_l1   4.29 dB   4.59 dB    +0.30 dB
+slow   nf_l2   4.17 dB   4.38 dB    +0.21 dB
+slow   gain_l1 21.82 dB  20.47 dB   -1.35 dB
+slow   gain_l2 22.64 dB  21.57 dB   -1.07 dB
+fast   nf_l1   2.74 dB   2.89 dB    +0.14 dB
+fast   nf_l2   2.68 dB   2.78 dB    +0.10 dB
+fast   gain_l1 25.23 dB  23.96 dB   -1.28 dB
+fast   gain_l2 25.95 dB  24.95 dB   -1.00 dB
+====== ======= ========= ========== ==========
 
-The first cut, whose follower sink had six fingers, read 3.97 dB and 22.38 dB at tt on the RC netlist. Setting every wire resistor of its RC netlist to a milliohm gave 3.78 dB and 22.32 dB. The wire resistance therefore cost 0.20 dB of noise figure and almost no gain, and the wiring capacitance the rest. Of the wiring capacitance, the 124 fF on X weighs most. Removing it as well gave 3.69 dB and 23.13 dB. These two runs used ``signoff sim`` with ``extracted`` pointed at edited copies of the RC netlist, which are not kept. Part of X's capacitance comes with the kit's PCells. A one-off Magic extraction of M1's and of M4's PCell alone, flattened and without any wiring of the project's, gave 27.8 fF and 47.6 fF between the PCells' own finger strips and gates, which the transistor models leave out. Even with no wiring capacitance on X at all, the first cut's gain at tt stayed 0.80 dB below its schematic's.
+The loss was taken apart on copies of the RC netlist, in which every wire resistor was set to 1 milliohm or the wiring capacitance of one net was removed, run with the ac and noise decks that signoff wrote for tt. The copies were run with ngspice directly and are not kept. The gain at L1 at tt falls from the schematic's 23.92 dB as follows.
+
+=========================================================================== ============= ========
+netlist                                                                     gain_l1 at tt change
+=========================================================================== ============= ========
+schematic                                                                   23.92 dB
+extracted devices, every wire resistor at 1 milliohm, no wiring capacitance 23.78 dB      -0.14 dB
+the same with the wire resistance                                           23.54 dB      -0.24 dB
+the same with the wiring capacitance, the RC netlist                        22.57 dB      -0.97 dB
+=========================================================================== ============= ========
+
+The first step is the kit's own. Magic writes each finger as a device of its own, with the kit's post-layout parameter ``pre_layout=0``, which shortens the model's gate overlap. Copies of the schematic run with the same ac deck show both parts. With its devices split into single fingers the schematic reads 1.5 dB lower at L1 at tt, and with the post-layout parameter on its own devices 1.4 dB higher.
+
+Removing the wiring capacitance of one net at a time from the RC netlist recovers the gain below. The wiring capacitance is the sum of Magic's capacitors on the net, which include the PCells' own. The landed layout is that of the first RC extraction, before the amplifier block.
+
+============= ================ ============== ===============================
+net           landed layout fF this layout fF gain_l1 recovered without it dB
+============= ================ ============== ===============================
+X             124.1            92.5           0.64
+G6 and G7     29.5 and 28.7    15.8 and 14.7  0.17
+OUTP and OUTN 21.7 each        14.0 each      0.14
+G2            34.5             21.9           0.11
+T             34.7             36.3           0.09
+FB            48.7             60.8           0.02
+RFIN          65.0             65.6           0.02
+============= ================ ============== ===============================
+
+The capacitance on X, G6, the outputs and T is largely the devices' own. A Magic extraction of M1's and M4's PCells alone, with no wiring of the project's, gives 26 fF from X to VSS, 23 fF from X to VDD and 6 fF from X to GB4 between the finger strips and the gates, and the bottom plates of CG2 and CC6 add 17 fF to the substrate. The pair's strips give 10.5 fF from each output to T. A copy of the RC netlist with the capacitance of X, G2, G6, G7, the outputs, T and TM cut to these estimates, and with the resistance of every other wire kept, still reads 1.08 dB, 1.10 dB and 1.01 dB below the schematic at tt, slow and fast. With the VSS wires' resistance also cut to 30% and that of the other signal nets to half, it reads 0.93 dB, 0.94 dB and 0.85 dB. The gain allowance at L1 is therefore out of reach with these devices and this circuit. Even with the wiring capacitance cut to the devices' own, the allowance needs the wire resistance cut as well. The ac bench at tt was run on the RC netlist of each step of this layout. The landed layout lost 1.56 dB at L1. The converter with its capacitors, resistors and loads drawn inside it lost 1.47 dB, with G6 at 15 fF, and the amplifier block with X on its own metal lost 1.19 dB, with X at 94 fF. All three carried the bias error above. With the IBIAS pin at MB the loss was 1.49 dB, and after MB moved beside MT and the last supply run left the capacitors' underside it was 1.35 dB.
+
+The low-power gain at L1 loses more, 2.27 dB at tt, because M1 then carries little more than the load current and the impedance at X is higher. It has no allowance of its own and keeps 2.9 dB of margin at slow.
 
 Crossings
 ~~~~~~~~~
@@ -173,12 +221,12 @@ The crossings of the specification's ranges that ``ocobleed/crossings.toml`` def
 crossing   nf_l1   nf_l2   gain_l1 gain_l2 s11     idd_ln  idd_lp  gain_lp_l1 imbalance phase   ring
            dB      dB      dB      dB      dB      mA      mA      dB         l1 dB     l1 deg  ratio
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
-slow_cold  3.12    2.99    23.37   24.60   -16.79  8.03    2.61    15.16      0.29      -1.09   0.0023
-fast_hot   4.69    4.49    19.68   20.71   -13.64  8.77    3.23    12.50      0.31      -2.74   0.0093
-ss_bcs     4.87    4.64    18.94   20.00   -11.43  8.25    2.89    11.96      0.36      -1.44   0.0077
-ff_wcs     4.60    4.41    20.62   21.77   -14.34  8.63    3.06    12.52      0.28      -3.19   0.0094
-sf_wcs     4.67    4.46    20.48   21.67   -12.67  8.29    2.83    12.42      0.34      -1.89   0.0089
-fs_bcs     4.72    4.51    19.50   20.55   -13.16  8.62    3.14    12.27      0.33      -2.41   0.0090
+slow_cold  2.99    2.86    23.51   24.63   -15.70  7.87    2.49    15.58      0.27      -0.89   0.0028
+fast_hot   4.53    4.34    19.93   20.86   -13.13  8.62    3.12    13.02      0.29      -2.41   0.0107
+ss_bcs     4.73    4.51    19.11   20.07   -11.20  8.12    2.79    12.42      0.34      -1.14   0.0090
+ff_wcs     4.44    4.25    21.04   22.09   -13.85  8.48    2.95    13.22      0.26      -2.74   0.0091
+sf_wcs     4.53    4.33    20.73   21.82   -12.42  8.16    2.72    12.96      0.31      -1.59   0.0086
+fs_bcs     4.57    4.37    19.71   20.66   -12.74  8.48    3.03    12.76      0.30      -2.11   0.0104
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
 
-The table leaves out gain_lp_l2, whose least value is 13.90 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.87 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB. The first cut, whose follower sink had six fingers, read 5.009 dB there and missed the row. The nominal phase error at ff with wcs passives, -3.19 degrees, leaves 0.81 degrees for mismatch, which was not run there.
+The table leaves out gain_lp_l2, whose least value is 14.28 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.73 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and S11 is -11.20 dB there. The nominal phase error at ff with wcs passives, -2.74 degrees, leaves 1.26 degrees for mismatch, which was not run there.

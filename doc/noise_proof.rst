@@ -41,60 +41,60 @@ Prediction table
 
 ``python -m ocobleed proof`` reads the noise bench's figures from the run logs that signoff leaves, predicts the same figures with the sizing tool, and prints the table below. The schematic figures come from ``signoff sim signoff/lna.toml noise yfactor --schematic --corner tt,slow,fast --samples 0 --out build/signoff/schematic`` and ``signoff sim signoff/crossings.toml noise --schematic --corner slow_cold,fast_hot,ss_bcs,ff_wcs,sf_wcs,fs_bcs --samples 0 --out build/signoff/crossings_schematic``, and the extracted ones from ``signoff run signoff/lna.toml``, all at the commit that last changed the table. The model knows the schematic only, so the extracted rows hold the same predictions against the RC netlist. The target is 1 dB.
 
-========= ========= ==== ==== ========= ========== ========== =========== ==========
-corner    netlist   mode band .noise dB eq. (4) dB difference extended dB difference
-========= ========= ==== ==== ========= ========== ========== =========== ==========
-tt        schematic ln   L1   3.46      2.53       -0.93      3.58        +0.12
-tt        schematic ln   L2   3.38      2.48       -0.90      3.41        +0.03
-tt        schematic lp   L1   5.68      5.51       -0.16      6.28        +0.60
-tt        schematic lp   L2   5.44      5.23       -0.21      5.86        +0.42
-slow      schematic ln   L1   4.29      3.45       -0.84      4.68        +0.39
-slow      schematic ln   L2   4.17      3.38       -0.79      4.43        +0.26
-slow      schematic lp   L1   7.16      7.38       +0.22      8.12        +0.96
-slow      schematic lp   L2   6.82      7.00       +0.19      7.57        +0.75
-fast      schematic ln   L1   2.74      1.77       -0.97      2.71        -0.03
-fast      schematic ln   L2   2.68      1.74       -0.95      2.59        -0.09
-fast      schematic lp   L1   4.21      3.71       -0.50      4.48        +0.27
-fast      schematic lp   L2   4.06      3.52       -0.54      4.19        +0.14
-slow_cold schematic ln   L1   2.80      2.03       -0.77      2.95        +0.15
-slow_cold schematic ln   L2   2.73      1.98       -0.75      2.79        +0.06
-slow_cold schematic lp   L1   5.10      5.18       +0.07      5.79        +0.68
-slow_cold schematic lp   L2   4.87      4.88       +0.01      5.37        +0.50
-fast_hot  schematic ln   L1   4.28      3.25       -1.03      4.56        +0.28
-fast_hot  schematic ln   L2   4.16      3.19       -0.98      4.33        +0.17
-fast_hot  schematic lp   L1   6.66      6.46       -0.21      7.41        +0.75
-fast_hot  schematic lp   L2   6.38      6.15       -0.23      6.92        +0.55
-ss_bcs    schematic ln   L1   4.42      3.44       -0.98      4.80        +0.38
-ss_bcs    schematic ln   L2   4.30      3.37       -0.93      4.54        +0.25
-ss_bcs    schematic lp   L1   6.95      6.82       -0.13      7.74        +0.79
-ss_bcs    schematic lp   L2   6.63      6.49       -0.14      7.23        +0.60
-ff_wcs    schematic ln   L1   4.18      3.27       -0.91      4.49        +0.30
-ff_wcs    schematic ln   L2   4.08      3.20       -0.87      4.26        +0.19
-ff_wcs    schematic lp   L1   6.91      7.03       +0.12      7.83        +0.92
-ff_wcs    schematic lp   L2   6.60      6.67       +0.07      7.30        +0.70
-sf_wcs    schematic ln   L1   4.25      3.41       -0.84      4.62        +0.37
-sf_wcs    schematic ln   L2   4.13      3.33       -0.80      4.38        +0.24
-sf_wcs    schematic lp   L1   7.11      7.33       +0.23      8.09        +0.98
-sf_wcs    schematic lp   L2   6.78      6.96       +0.18      7.54        +0.76
-fs_bcs    schematic ln   L1   4.30      3.28       -1.02      4.59        +0.29
-fs_bcs    schematic ln   L2   4.18      3.22       -0.97      4.36        +0.18
-fs_bcs    schematic lp   L1   6.76      6.56       -0.20      7.50        +0.74
-fs_bcs    schematic lp   L2   6.46      6.25       -0.21      7.01        +0.55
-tt        extracted ln   L1   3.82      2.53       -1.28      3.58        -0.23
-tt        extracted ln   L2   3.66      2.48       -1.18      3.41        -0.25
-tt        extracted lp   L1   6.45      5.51       -0.94      6.28        -0.17
-tt        extracted lp   L2   6.00      5.23       -0.77      5.86        -0.14
-slow      extracted ln   L1   4.73      3.45       -1.28      4.68        -0.05
-slow      extracted ln   L2   4.51      3.38       -1.13      4.43        -0.08
-slow      extracted lp   L1   8.17      7.38       -0.79      8.12        -0.05
-slow      extracted lp   L2   7.55      7.00       -0.55      7.57        +0.02
-fast      extracted ln   L1   3.04      1.77       -1.27      2.71        -0.33
-fast      extracted ln   L2   2.93      1.74       -1.20      2.59        -0.34
-fast      extracted lp   L1   4.77      3.71       -1.06      4.48        -0.29
-fast      extracted lp   L2   4.48      3.52       -0.96      4.19        -0.28
-========= ========= ==== ==== ========= ========== ========== =========== ==========
+========= ========= ==== ==== ========= ========== ========== =========== ========== =========
+corner    netlist   mode band .noise dB eq. (4) dB difference extended dB difference past 1 dB
+========= ========= ==== ==== ========= ========== ========== =========== ========== =========
+tt        schematic ln   L1   3.46      2.53       -0.93      3.58        +0.12      none
+tt        schematic ln   L2   3.38      2.48       -0.90      3.41        +0.03      none
+tt        schematic lp   L1   5.68      5.51       -0.16      6.28        +0.60      none
+tt        schematic lp   L2   5.44      5.23       -0.21      5.86        +0.42      none
+slow      schematic ln   L1   4.29      3.45       -0.84      4.68        +0.39      none
+slow      schematic ln   L2   4.17      3.38       -0.79      4.43        +0.26      none
+slow      schematic lp   L1   7.16      7.38       +0.22      8.12        +0.96      none
+slow      schematic lp   L2   6.82      7.00       +0.19      7.57        +0.75      none
+fast      schematic ln   L1   2.74      1.77       -0.97      2.71        -0.03      none
+fast      schematic ln   L2   2.68      1.74       -0.95      2.59        -0.09      none
+fast      schematic lp   L1   4.21      3.71       -0.50      4.48        +0.27      none
+fast      schematic lp   L2   4.06      3.52       -0.54      4.19        +0.14      none
+slow_cold schematic ln   L1   2.80      2.03       -0.77      2.95        +0.15      none
+slow_cold schematic ln   L2   2.73      1.98       -0.75      2.79        +0.06      none
+slow_cold schematic lp   L1   5.10      5.18       +0.07      5.79        +0.68      none
+slow_cold schematic lp   L2   4.87      4.88       +0.01      5.37        +0.50      none
+fast_hot  schematic ln   L1   4.28      3.25       -1.03      4.56        +0.28      eq. (4)
+fast_hot  schematic ln   L2   4.16      3.19       -0.98      4.33        +0.17      none
+fast_hot  schematic lp   L1   6.66      6.46       -0.21      7.41        +0.75      none
+fast_hot  schematic lp   L2   6.38      6.15       -0.23      6.92        +0.55      none
+ss_bcs    schematic ln   L1   4.42      3.44       -0.98      4.80        +0.38      none
+ss_bcs    schematic ln   L2   4.30      3.37       -0.93      4.54        +0.25      none
+ss_bcs    schematic lp   L1   6.95      6.82       -0.13      7.74        +0.79      none
+ss_bcs    schematic lp   L2   6.63      6.49       -0.14      7.23        +0.60      none
+ff_wcs    schematic ln   L1   4.18      3.27       -0.91      4.49        +0.30      none
+ff_wcs    schematic ln   L2   4.08      3.20       -0.87      4.26        +0.19      none
+ff_wcs    schematic lp   L1   6.91      7.03       +0.12      7.83        +0.92      none
+ff_wcs    schematic lp   L2   6.60      6.67       +0.07      7.30        +0.70      none
+sf_wcs    schematic ln   L1   4.25      3.41       -0.84      4.62        +0.37      none
+sf_wcs    schematic ln   L2   4.13      3.33       -0.80      4.38        +0.24      none
+sf_wcs    schematic lp   L1   7.11      7.33       +0.23      8.09        +0.98      none
+sf_wcs    schematic lp   L2   6.78      6.96       +0.18      7.54        +0.76      none
+fs_bcs    schematic ln   L1   4.30      3.28       -1.02      4.59        +0.29      eq. (4)
+fs_bcs    schematic ln   L2   4.18      3.22       -0.97      4.36        +0.18      none
+fs_bcs    schematic lp   L1   6.76      6.56       -0.20      7.50        +0.74      none
+fs_bcs    schematic lp   L2   6.46      6.25       -0.21      7.01        +0.55      none
+tt        extracted ln   L1   3.67      2.53       -1.14      3.58        -0.09      eq. (4)
+tt        extracted ln   L2   3.52      2.48       -1.04      3.41        -0.11      eq. (4)
+tt        extracted lp   L1   6.20      5.51       -0.69      6.28        +0.07      none
+tt        extracted lp   L2   5.80      5.23       -0.57      5.86        +0.07      none
+slow      extracted ln   L1   4.59      3.45       -1.13      4.68        +0.09      eq. (4)
+slow      extracted ln   L2   4.38      3.38       -1.01      4.43        +0.05      eq. (4)
+slow      extracted lp   L1   7.89      7.38       -0.51      8.12        +0.23      none
+slow      extracted lp   L2   7.33      7.00       -0.32      7.57        +0.25      none
+fast      extracted ln   L1   2.89      1.77       -1.11      2.71        -0.17      eq. (4)
+fast      extracted ln   L2   2.78      1.74       -1.04      2.59        -0.19      eq. (4)
+fast      extracted lp   L1   4.56      3.71       -0.84      4.48        -0.07      none
+fast      extracted lp   L2   4.29      3.52       -0.77      4.19        -0.09      none
+========= ========= ==== ==== ========= ========== ========== =========== ========== =========
 
-The extended model lies within 1 dB of .noise at every corner, crossing and mode, on the schematic and on the RC netlist. Its largest difference is +0.98 dB at sf with wcs passives in the low-power mode at L1. Eq. (4) alone misses the target nine times, all by being low. On the schematic it misses at fast and hot at low supply (1.03 dB) and at fs with bcs passives (1.02 dB) in the low-noise mode at L1. On the RC netlist it misses in the low-noise mode at both bands at tt, slow and fast (1.13 dB to 1.28 dB) and in the low-power mode at L1 at fast (1.06 dB). These misses stay listed under ``ocobleed:proof:prediction``. Eq. (4) leaves out the converter, the follower's sink and the bias devices, whose noise shares in the devices bench add up to 0.49 of F - 1 at tt, 0.69 at slow and 0.78 at ss with bcs passives in the low-noise mode, so it is low by design. The extended model reads high in the low-power mode, where the stage gain is lower, so the converter's term weighs more.
+The extended model lies within 1 dB of .noise at every corner, crossing and mode, on the schematic and on the RC netlist. Its largest difference is +0.98 dB at sf with wcs passives in the low-power mode at L1. Eq. (4) alone misses the target eight times, all by being low. On the schematic it misses at fast and hot at low supply (1.03 dB) and at fs with bcs passives (1.02 dB) in the low-noise mode at L1. On the RC netlist it misses in the low-noise mode at both bands at tt, slow and fast (1.01 dB to 1.14 dB). These misses stay listed under ``ocobleed:proof:prediction``. Eq. (4) leaves out the converter, the follower's sink and the bias devices, whose noise shares in the devices bench add up to 0.49 of F - 1 at tt, 0.69 at slow and 0.78 at ss with bcs passives in the low-noise mode, so it is low by design. The extended model reads high in the low-power mode, where the stage gain is lower, so the converter's term weighs more.
 
 Dominant terms
 ~~~~~~~~~~~~~~
@@ -125,16 +125,16 @@ Y-factor table
 
 The figures are those of the yfactor bench in ``signoff run signoff/lna.toml`` on the RC netlist, at the commit that last changed the table.
 
-====== ==== ========= ======= ============= ================
-corner band direct dB Y dB    Y-factor NF dB difference dB
-====== ==== ========= ======= ============= ================
-tt     L1   3.8161    8.8012  3.8161        -0.000001
-tt     L2   3.6604    8.9367  3.6604        +0.000019
-slow   L1   4.7285    8.0206  4.7285        -0.000003
-slow   L2   4.5126    8.2032  4.5126        -0.000003
-fast   L1   3.0435    9.4795  3.0435        -0.000002
-fast   L2   2.9327    9.5780  2.9327        +0.000009
-====== ==== ========= ======= ============= ================
+====== ==== ========= ====== ============== =============
+corner band direct dB Y dB   Y-factor NF dB difference dB
+====== ==== ========= ====== ============== =============
+tt     L1   3.6723    8.9264 3.6723         -0.000000
+tt     L2   3.5241    9.0559 3.5241         +0.000020
+slow   L1   4.5874    8.1398 4.5874         -0.000001
+slow   L2   4.3842    8.3124 4.3842         +0.000007
+fast   L1   2.8871    9.6186 2.8871         -0.000004
+fast   L2   2.7804    9.7138 2.7804         -0.000014
+====== ==== ========= ====== ============== =============
 
 Tests
 -----

@@ -1,4 +1,6 @@
+import importlib
 import os
+import traceback
 
 import klayout.db as db
 
@@ -22,6 +24,7 @@ WIDTHS = {
     "G6": (2000, 2000),
     "G7": (2000, 2000),
     "G2": (1000, 1000),
+    "IBIAS": (1500, 1500),
 }
 
 # X is the gain node and the input stage multiplies its coupling to RFIN, so both keep wider
@@ -74,7 +77,6 @@ LANE_GAP = 300
 
 # placement gaps
 BLOCK_GAP = 1000
-AXIS_GAP = 2000
 ROW_GAP = 2500
 RISER_GAP = 2000
 
@@ -110,7 +112,6 @@ BUS_OVERHANG = 500
 TAP_STRIP = 780
 LANE_CLEAR = 1500
 RF_LANE = 4000
-X_LANE = 3000
 SUPPLY_LANE = 3000
 BIAS_LANE = 1000
 CORE_GAP = 2000
@@ -125,6 +126,15 @@ BUS_CLEAR = 1000
 CAP_TAB = 2200
 CAP_PAD_GAP = 800
 CAP_PAD = 3600
+X_STRAP = 2000
+PAD_METAL = 500
+X_BAND = 2000
+X_STRAP_PITCH = 8000
+COUPLING_GAP = 1000
+GATE_COLUMN = 3000
+RESISTOR_GAP = 600
+RAIL_GAP = 600
+RAIL = 2000
 
 
 class Device:
@@ -151,14 +161,12 @@ class Block:
         self.cell = cell
         self.bottom = bottom
         self.terminals = []
-        self.mirrored = False
         self.facing_down = True
         self.x = 0
         self.edge = 0
         self.pins = {}
         self.trans = None
-        self.centred = False
-        self.pairs = []
+        self.anchors = {}
 
     def box(self):
         box = self.cell.bbox()
@@ -172,8 +180,6 @@ class Block:
 
     def world_x(self, x1, x2):
         box = self.box()
-        if self.mirrored:
-            return self.x + box.right - x2, self.x + box.right - x1
         return self.x + x1 - box.left, self.x + x2 - box.left
 
 
@@ -441,10 +447,11 @@ def mos_block(device):
 
 # strapped transistors
 
-def strap_fingers(cell, mos, x, y, source_low, source_share=0.5):
+def strap_fingers(cell, mos, x, y, source_low, source_share=0.5, drain_top=4):
     """Strap every finger of a transistor placed at (x, y) to Metal2, and join the sources in
-    one part of the fingers' height and the drains in the other on Metal3 and Metal4. Returns
-    the bands as (source, drain) boxes and the gates."""
+    one part of the fingers' height and the drains in the other, on Metal3 and the metals up
+    to Metal4 for the sources and to drain_top for the drains. Returns the bands as (source,
+    drain) boxes and the gates."""
     place(cell, mos, x, y)
     activ = shapes_of(mos, "Activ").bbox().moved(x, y)
     strips = sorted({(b.left + x, b.right + x) for b in (p.bbox() for p in shapes_of(mos, "Metal1").each())
@@ -474,8 +481,8 @@ def strap_fingers(cell, mos, x, y, source_low, source_share=0.5):
             for y1, y2 in spans(band.bottom, band.top, *VIAS[level][1:]):
                 rect(cell, VIAS[level][0], centre - via // 2, y1, centre + via // 2, y2)
 
-    for band in (source_band, drain_band):
-        stack(cell, band.left, band.bottom, band.right, band.top, 3, 4)
+    stack(cell, source_band.left, source_band.bottom, source_band.right, source_band.top, 3, 4)
+    stack(cell, drain_band.left, drain_band.bottom, drain_band.right, drain_band.top, 3, drain_top)
     return source_band, drain_band, gates
 
 
@@ -514,9 +521,10 @@ def gate_strap(cell, gates, y, below, left, right):
 
 
 def core_block(m1, m4, decoupling):
-    """M1 over a VSS bus and under M4, their drains joined on one X plate between them, and M4
-    under a VDD bus. M4's gate decoupling capacitor lies over M4 and its bus. RFIN, X, VDD and
-    M4's gate leave by lanes beside the devices."""
+    """M1 over a VSS bus and under M4, their drain bands joined by straps across the gap between
+    them, and M4 under a VDD bus. M4's gate decoupling capacitor lies over M4 and its bus.
+    RFIN, VDD and M4's gate leave by lanes left of the devices. X leaves at the right end of
+    M4's drain band, where the anchor x starts, for the block around this one to take on."""
     if (m1.nets["S"], m1.nets["B"], m4.nets["S"], m4.nets["B"]) != ("VSS", "VSS", "VDD", "VDD"):
         raise ValueError("the core needs M1's source on VSS and M4's on VDD")
     if m1.nets["D"] != m4.nets["D"]:
@@ -534,8 +542,10 @@ def core_block(m1, m4, decoupling):
     # M1 and its gate strap
     m1x, m1y = 0, 0
     # M1's sources take most of each finger, because their wires degenerate M1 and its drain
-    # wires only add to the load.
-    source1, drain1, gates1 = strap_fingers(cell, nmos, m1x, m1y, source_low=True, source_share=INPUT_SOURCE_SHARE)
+    # wires only add to the load. The drains are joined on Metal3 alone, to keep X's
+    # capacitance low.
+    source1, drain1, gates1 = strap_fingers(cell, nmos, m1x, m1y, source_low=True, source_share=INPUT_SOURCE_SHARE,
+                                            drain_top=3)
     lane_right = m1x - BUS_OVERHANG - LANE_CLEAR
     lane_left = lane_right - RF_LANE
     strap2 = gate_strap(cell, gates1, gates1[0].bottom, True, lane_left, m1x + width1)
@@ -557,25 +567,31 @@ def core_block(m1, m4, decoupling):
     # M4 above M1
     m4y = m1y + height + CORE_GAP
     m4x = m1x + (width1 - width4) // 2
-    source4, drain4, gates4 = strap_fingers(cell, pmos, m4x, m4y, source_low=False)
-    # The gate's lane keeps left of M1's input lane, and the VDD lane right of the X lane, where M4 is narrower than M1.
-    gate_left = min(m4x - 2 * LANE_CLEAR - LANDING, lane_left - LANE_CLEAR - BIAS_LANE)
+    source4, drain4, gates4 = strap_fingers(cell, pmos, m4x, m4y, source_low=False, drain_top=3)
+    # The supply lane runs left of M4, and the gate's lane and landing left of that and of M1's input lane.
+    supply_right = min(m4x, lane_left) - LANE_CLEAR
+    supply_left = supply_right - SUPPLY_LANE
+    gate_left = min(supply_left - LANE_CLEAR - LANDING, lane_left - LANE_CLEAR - BIAS_LANE)
     strap4 = gate_strap(cell, gates4, gates4[0].top, False, gate_left, m4x + width4)
 
-    # X plate from M1's drains to M4's, and out to its lane
-    x_left = m1x + width1 + LANE_CLEAR
-    x_right = x_left + X_LANE
-    metal(cell, m1x, drain1.bottom, x_right, drain4.top, 3, 4)
+    # X leaves past the end of M4's drain band, because M4's source band lies right above it.
+    x_right = max(m1x + width1, m4x + width4)
+    rect(cell, "Metal3", drain4.right - STRAP, drain4.bottom, x_right + BAND_GAP, drain4.top)
+
+    # straps between the drain bands
+    joined = db.Box(max(drain1.left, drain4.left), drain1.top, min(drain1.right, drain4.right), drain4.bottom)
+    count = max(2, round(joined.width() / X_STRAP_PITCH))
+    for index in range(count):
+        centre = snap(joined.left + (joined.width() - X_STRAP) * index // (count - 1)) + X_STRAP // 2
+        rect(cell, "Metal3", centre - X_STRAP // 2, joined.bottom, centre + X_STRAP // 2, joined.top)
 
     # VDD bus with the well tap under it
     vdd_bottom = strap4.top + 2 * STRAP_CLEAR
     vdd_top = vdd_bottom + BUS
     vdd_left, vdd_right = m4x - BUS_OVERHANG, m4x + width4 + BUS_OVERHANG
-    vdd_lane_left = max(vdd_right, x_right) + LANE_CLEAR
-    vdd_lane_right = vdd_lane_left + SUPPLY_LANE
     well_activ, _ = tap(cell, "pmos", vdd_left, vdd_bottom + (BUS - TAP_STRIP) // 2, vdd_right - vdd_left)
     stack(cell, vdd_left, vdd_bottom, vdd_right, vdd_top, 1, 4)
-    metal(cell, vdd_right, vdd_bottom, vdd_lane_right, vdd_top, 2, 4)
+    metal(cell, supply_left, vdd_bottom, vdd_left, vdd_top, 3, 4)
     rect(cell, "Metal3", source4.left, source4.top, source4.right, vdd_bottom)
     rect(cell, "Metal4", source4.left, source4.top, source4.right, vdd_bottom)
     well = shapes_of(pmos, "NWell").bbox().moved(m4x, m4y) + well_activ
@@ -587,7 +603,7 @@ def core_block(m1, m4, decoupling):
     plate = shapes_of(cap, "Metal5").bbox()
     cap_x = m4x + (width4 - plate.width()) // 2 - plate.left
     cap_y = source4.bottom - plate.bottom
-    # A capacitor wider than M4 moves right, clear of the gate's landing, over the X and VDD lanes.
+    # A capacitor wider than M4 moves right, clear of the gate's landing.
     cap_x += max(0, gate_left + LANDING + LANE_CLEAR - (cap_x + plate.left))
     place(cell, cap, cap_x, cap_y)
     plate = plate.moved(cap_x, cap_y)
@@ -601,16 +617,14 @@ def core_block(m1, m4, decoupling):
     bottom = bus_bottom - TERMINAL_HEIGHT - VIA_CLEAR
     block = Block(cell, bottom)
     lane(cell, lane_left, bottom, lane_right, strap2.top, 2, 3, via_top=strap2.bottom - VIA_CLEAR)
-    lane(cell, x_left, bottom, x_right, drain1.top, 2, 4)
     metal(cell, bus_left, bottom, bus_right, bus_top, 2, 4)
-    lane(cell, vdd_lane_left, bottom, vdd_lane_right, vdd_top, 2, 4)
+    lane(cell, supply_left, bottom, supply_right, vdd_top, 3, 4)
     rect(cell, "Metal2", gate_left, bottom, gate_left + BIAS_LANE, strap4.top)
     block.terminals += [
         Terminal(bleed, gate_left, gate_left + BIAS_LANE, 2),
+        Terminal("VDD", supply_left, supply_right, 3),
         Terminal(gate, lane_left, lane_right, 2),
         Terminal("VSS", bus_left, bus_right, 2),
-        Terminal(drain, x_left, x_right, 2),
-        Terminal("VDD", vdd_lane_left, vdd_lane_right, 2),
     ]
 
     # pins where the current enters the devices
@@ -620,68 +634,142 @@ def core_block(m1, m4, decoupling):
         gate: db.Box(lane_left, strap2.bottom, lane_right, strap2.top),
         "VDD": db.Box(m4x + width4 // 2 - PIN // 2, vdd_bottom, m4x + width4 // 2 + PIN // 2, vdd_top),
     }
+    block.anchors = {
+        "x": db.Box(x_right + BAND_GAP, drain4.bottom, x_right + BAND_GAP, drain4.bottom + X_BAND),
+        "vdd": db.Box(vdd_left, vdd_bottom, vdd_right, vdd_top),
+        "right": max(cell.bbox().right, x_right),
+    }
     return block
 
 
 # converter pair
 
-def pair_half(device, name):
-    """One transistor of the pair left of the axis, with its gate strap on top, its drain
-    lane outside and its source band reaching the axis."""
+def resistor_pads(cell, device, x, y, high_top=None):
+    """Place a resistor with its lower left corner at (x, y), or with its upper contact's top
+    at high_top; returns its contacts, lower first, each with a Via1 and Metal2 over it."""
+    resistor = pcell("rppd", **device.params)
+    body = resistor.bbox()
+    pads = sorted((p.bbox() for p in shapes_of(resistor, "Metal1").each()), key=lambda b: (b.bottom, b.left))
+    if len(pads) != 2:
+        raise ValueError(f"{device.name}: expected two resistor contacts")
+    dx = x - body.left
+    dy = y - body.bottom if high_top is None else high_top - pads[1].top
+    place(cell, resistor, dx, dy)
+    pads = [pad.moved(dx, dy) for pad in pads]
+    # A narrow resistor's contact is too small for Metal2 alone, so its Metal2 is drawn taller.
+    for pad in pads:
+        vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top)
+        grow = max(0, PAD_METAL - pad.height()) // 2
+        rect(cell, "Metal2", pad.left, pad.bottom - grow, pad.right, pad.top + grow)
+    return pads
+
+
+def pair_half(device, coupling, bias, load, name, plate_bottom):
+    """One transistor of the pair left of the axis, with its gate strap below and its source
+    band reaching the axis. The load stands over the drain band, so that the drain never
+    crosses the gate. The coupling capacitor stands outside with its top plate on the
+    strap's outer end, and the gate's bias resistor rises from there to the supply rail."""
     cell = layout.create_cell(name)
     mos = pcell("nmos", **device.params)
-    width = shapes_of(mos, "Activ").bbox().width()
+    activ = shapes_of(mos, "Activ").bbox()
+    width = activ.width()
     x = -PAIR_GAP // 2 - width
     source, drain, gates = strap_fingers(cell, mos, x, 0, source_low=True)
     rect(cell, "Metal3", source.right, source.bottom, 0, source.top)
     rect(cell, "Metal4", source.right, source.bottom, 0, source.top)
 
-    drain_right = x - LANE_CLEAR
-    drain_left = drain_right - stub_width(device.nets["D"])
-    gate_right = drain_left - LANE_CLEAR
-    gate_left = gate_right - stub_width(device.nets["G"])
-    strap = gate_strap(cell, gates, gates[0].top, False, gate_left, x + width)
-    metal(cell, drain_left, drain.bottom, drain.left, drain.top, 3, 4)
-    return cell, source, strap, (gate_left, gate_right), (drain_left, drain_right), drain.top
+    # gate strap and landing
+    gate_right = x - LANE_CLEAR
+    gate_left = gate_right - GATE_COLUMN
+    strap = gate_strap(cell, gates, gates[0].bottom, True, gate_left, x + width)
+    middle = strap.center().y
+    landing = db.Box(gate_left, middle - LANDING // 2, gate_right, middle + LANDING // 2)
+    stack(cell, landing.left, landing.bottom, landing.right, landing.top, 2, 6)
+
+    # load over the drain band
+    pads = resistor_pads(cell, load, x, activ.top + RESISTOR_GAP)
+    low = pads[0]
+    stack(cell, low.left, low.bottom, low.right, low.top, 2, 3)
+    metal(cell, drain.left, drain.top, drain.right, low.top, 3, 4)
+    load_top = pads[1]
+
+    # gate bias resistor
+    pads = resistor_pads(cell, bias, gate_left, strap.top + RESISTOR_GAP)
+    rect(cell, "Metal2", pads[0].left, strap.top - STRAP_CLEAR, pads[0].right, pads[0].top)
+    bias_top = pads[1]
+    rail = db.Box(gate_left - COUPLING_GAP, max(bias_top.top, load_top.top) + RAIL_GAP, 0,
+                  max(bias_top.top, load_top.top) + RAIL_GAP + RAIL)
+    for pad in (bias_top, load_top):
+        rect(cell, "Metal2", pad.left, pad.bottom, pad.right, rail.top)
+    stack(cell, rail.left, rail.bottom, rail.right, rail.top, 1, 2)
+
+    # coupling capacitor
+    cap = pcell("cmim", **coupling.params)
+    plate = shapes_of(cap, "Metal5").bbox()
+    top_plate = shapes_of(cap, "TopMetal1").bbox()
+    cx = gate_left - COUPLING_GAP - plate.right
+    cy = plate_bottom - plate.bottom
+    place(cell, cap, cx, cy)
+    plate, top_plate = plate.moved(cx, cy), top_plate.moved(cx, cy)
+    if not (top_plate.bottom <= landing.bottom and landing.top <= top_plate.top):
+        raise ValueError(f"{coupling.name}: the top plate does not reach the gate strap")
+    rect(cell, "TopMetal1", top_plate.right - LANDING, landing.bottom, gate_right, landing.top)
+    return {"cell": cell, "source": source, "strap": strap, "plate": plate, "rail": rail, "drain": drain,
+            "outer": gate_left}
 
 
-def converter_block(m6, m7, tail):
+def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
     """The pair M6 and M7 mirrored about the axis on one source plate, with the cascode MTC
-    under it, so that T is drawn as one piece of metal."""
+    under it, so that T is drawn as one piece of metal. The coupling capacitors, the gate
+    bias resistors and the loads stand around the pair, so that G6, G7, OUTP and OUTN stay
+    inside the block. A capacitor's bottom plate on a net in joined gets no terminal and
+    no supply lane beside it, because the block around this one reaches the plate itself."""
     if m6.nets["S"] != m7.nets["S"] or tail.nets["D"] != m6.nets["S"]:
         raise ValueError("the cascode must feed both sources of the pair")
+    for device, cap, resistor, load in ((m6, cc6, rb6, rl6), (m7, cc7, rb7, rl7)):
+        if cap.nets["PLUS"] != device.nets["G"] or resistor.nets["2"] != device.nets["G"]:
+            raise ValueError(f"{cap.name} and {resistor.name} must hold the gate of {device.name}")
+        if load.nets["2"] != device.nets["D"] or load.nets["1"] != resistor.nets["1"]:
+            raise ValueError(f"{load.name} must feed the drain of {device.name} from the gate bias supply")
     cell = layout.create_cell("converter")
-    half, source, strap, gate_lane, drain_lane, drain_top = pair_half(m6, "pair")
-    lanes = {m6.name: (gate_lane, drain_lane), m7.name: (gate_lane, drain_lane)}
-    mirrored = half
-    # A pair drawn unlike, as a planted fault makes it, gets a half of its own for M7.
-    if m7.params != m6.params:
-        mirrored, _, _, other_gate, other_drain, _ = pair_half(m7, "pair_m7")
-        lanes[m7.name] = (other_gate, other_drain)
-    cell.insert(db.CellInstArray(half.cell_index(), db.Trans.R0))
-    cell.insert(db.CellInstArray(mirrored.cell_index(), db.Trans.M90))
 
-    # cascode under the pair, its drains on the pair's source plate
+    # cascode under the gate straps
     mos = pcell("nmos", **tail.params)
     width = shapes_of(mos, "Activ").bbox().width()
     height = shapes_of(mos, "Activ").bbox().height()
-    x, y = -(width // 2), source.bottom - CORE_GAP - height
+    pair = pcell("nmos", **m6.params)
+    strap_bottom = shapes_of(pair, "GatPoly").bbox().bottom - STRAPPED_POLY_BAR - GATE_STRAP
+    x, y = -(width // 2), strap_bottom - CORE_GAP // 2 - height
     tail_source, tail_drain, gates = strap_fingers(cell, mos, x, y, source_low=True)
-    metal(cell, tail_drain.left, tail_drain.bottom, tail_drain.right, source.top, 3, 4)
     bias_right = x - LANE_CLEAR
     bias_left = bias_right - stub_width(tail.nets["G"])
     tail_strap = gate_strap(cell, gates, gates[0].bottom, True, bias_left, x + width)
-
-    # substrate tap bus under everything
     bus_top = tail_strap.bottom - 2 * STRAP_CLEAR
     bus_bottom = bus_top - TAP_BUS
-    outer_left, outer_right = lanes[m6.name][0][0], -lanes[m7.name][0][0]
-    tap(cell, "nmos", outer_left, bus_bottom + (TAP_BUS - TAP_STRIP) // 2, outer_right - outer_left)
-    rect(cell, "Metal1", outer_left, bus_bottom, outer_right, bus_top)
     bottom = bus_bottom - BUS_CLEAR - TERMINAL_HEIGHT
+    plate_bottom = bottom + TERMINAL_HEIGHT + CAP_PAD_GAP + CAP_PAD
+
+    halves = {}
+    for device, cap, resistor, load, name in ((m6, cc6, rb6, rl6, "pair"), (m7, cc7, rb7, rl7, "pair_m7")):
+        key = repr((device.params, cap.params, resistor.params, load.params))
+        # A pair drawn unlike, as a planted fault makes it, gets a half of its own for M7.
+        if key not in halves:
+            halves[key] = pair_half(device, cap, resistor, load, name, plate_bottom)
+        halves[device.name] = halves[key]
+    left, right = halves[m6.name], halves[m7.name]
+    if left["strap"].bottom < y + height + STRAP_CLEAR:
+        raise ValueError("the cascode reaches the pair's gate straps")
+    cell.insert(db.CellInstArray(left["cell"].cell_index(), db.Trans.R0))
+    cell.insert(db.CellInstArray(right["cell"].cell_index(), db.Trans.M90))
+    metal(cell, -PAIR_GAP // 2, tail_drain.bottom, PAIR_GAP // 2, left["source"].top, 3, 4)
+
+    # substrate tap bus under the transistors
+    outer = -min(left["outer"], right["outer"])
+    tap(cell, "nmos", -outer, bus_bottom + (TAP_BUS - TAP_STRIP) // 2, 2 * outer)
+    rect(cell, "Metal1", -outer, bus_bottom, outer, bus_top)
     block = Block(cell, bottom)
-    block.centred = True
-    block.pairs = [(m6.nets["G"], m7.nets["G"]), (m6.nets["D"], m7.nets["D"])]
+    rail = left["rail"]
+    block.anchors["rail"] = db.Box(-rail.right, rail.bottom, rail.right, rail.top)
 
     # lanes down to the terminals, mirrored for M7
     tail_lane = stub_width(tail.nets["S"]) // 2
@@ -691,19 +779,104 @@ def converter_block(m6, m7, tail):
     vss_right = min(vss_left + stub_width("VSS"), -tail_lane - BUS_CLEAR)
     rect(cell, "Metal2", vss_left, bottom, vss_right, bus_top)
     vias(cell, 1, vss_left, bus_bottom, vss_right, bus_top)
-    for sign, device in ((1, m6), (-1, m7)):
-        gates, drains = lanes[device.name]
-        ends = ((gates, "Metal2", device.nets["G"], 2, strap.top),
-                (drains, "Metal4", device.nets["D"], 4, drain_top))
-        for (left, right), layer, net, level, top in ends:
-            left, right = sorted((sign * left, sign * right))
-            rect(cell, layer, left, bottom, right, top)
-            block.terminals.append(Terminal(net, left, right, level))
+    for sign, device, cap, resistor in ((1, m6, cc6, rb6), (-1, m7, cc7, rb7)):
+        half = halves[device.name]
+        plate, rail, drain = half["plate"], half["rail"], half["drain"]
+        minus = cap.nets["MINUS"]
+        x1, x2 = sorted((sign * drain.left, sign * drain.right))
+        block.pins[device.nets["D"]] = db.Box(x1, drain.bottom, x2, drain.top)
+        x1, x2 = sorted((sign * plate.left, sign * plate.right))
+        block.anchors[cap.name] = db.Box(x1, plate.bottom, x2, plate.top)
+        if minus in joined:
+            continue
+        tab = (plate.left, plate.left + max(CAP_TAB, stub_width(minus)))
+        supply = (plate.left - COUPLING_GAP - stub_width("VDD"), plate.left - COUPLING_GAP)
+        metal(cell, sign * supply[0], rail.bottom, sign * rail.left, rail.top, 1, 2)
+        ends = ((tab, "Metal5", minus, 5, plate.bottom + CAP_TAB),
+                (supply, "Metal2", resistor.nets["1"], 2, rail.top))
+        for (x1, x2), layer, net, level, top in ends:
+            x1, x2 = sorted((sign * x1, sign * x2))
+            rect(cell, layer, x1, bottom, x2, top)
+            block.terminals.append(Terminal(net, x1, x2, level))
     block.terminals += [
         Terminal(tail.nets["G"], bias_left, bias_right, 2),
         Terminal("VSS", vss_left, vss_right, 2),
         Terminal(tail.nets["S"], -tail_lane, tail_lane, 4),
     ]
+    return block
+
+
+def amplifier_block(m1, m4, decoupling, follower_coupling, load, feedback, m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7):
+    """The core, the resistors and the follower's coupling capacitor on X, and the converter,
+    drawn as one block so that X runs on metal of its own from M1's drains to the coupling
+    capacitors. The follower's and the converter's coupling capacitors have X on their
+    bottom plates, drawn as one Metal5 plate."""
+    x_net = m1.nets["D"]
+    for device, pin in ((follower_coupling, "MINUS"), (cc6, "MINUS"), (load, "2"), (feedback, "1")):
+        if device.nets[pin] != x_net:
+            raise ValueError(f"{device.name} must reach {x_net} by its {pin}")
+    cell = layout.create_cell("amplifier")
+    core = core_block(m1, m4, decoupling)
+    converter = converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined={x_net})
+    cell.insert(db.CellInstArray(core.cell.cell_index(), db.Trans.R0))
+    band = core.anchors["x"]
+    bottom = core.bottom
+
+    # resistors on X
+    x = core.anchors["right"] + LANE_CLEAR
+    terminals = []
+    for device, net in ((load, load.nets["1"]), (feedback, feedback.nets["2"])):
+        low, high = resistor_pads(cell, device, x, 0, high_top=band.top - STRAP_CLEAR)
+        stack(cell, high.left, high.bottom, high.right, high.top, 2, 3)
+        width = min(stub_width(net), low.width())
+        rect(cell, "Metal2", low.left, bottom, low.left + width, low.top)
+        terminals.append(Terminal(net, low.left, low.left + width, 2))
+        x = max(high.right, low.right) + LANE_CLEAR
+
+    # coupling capacitors and converter
+    cap = pcell("cmim", **follower_coupling.params)
+    plate = shapes_of(cap, "Metal5").bbox()
+    top_plate = shapes_of(cap, "TopMetal1").bbox()
+    coupling = converter.anchors[cc6.name]
+    dy = bottom - converter.bottom
+    cx = x + COUPLING_GAP - plate.left
+    cy = coupling.bottom + dy - plate.bottom
+    place(cell, cap, cx, cy)
+    plate, top_plate = plate.moved(cx, cy), top_plate.moved(cx, cy)
+    dx = plate.right - coupling.left
+    cell.insert(db.CellInstArray(converter.cell.cell_index(), db.Trans(dx, dy)))
+
+    # X band to the shared plate
+    metal(cell, band.left, band.bottom, plate.left + CAP_TAB, band.top, 3, 3)
+    stack(cell, plate.left, band.bottom, plate.left + CAP_TAB, band.top, 3, 5)
+
+    # G2 pad below the plate
+    follower = follower_coupling.nets["PLUS"]
+    pad_left = plate.left + CAP_TAB + CAP_PAD_GAP
+    pad_right = pad_left + max(CAP_TAB, stub_width(follower))
+    rect(cell, "TopMetal1", pad_left, bottom, pad_right, top_plate.bottom + CAP_TAB)
+    rect(cell, "Metal5", pad_left, bottom, pad_right, bottom + CAP_PAD)
+    vias(cell, 5, pad_left, bottom + TERMINAL_HEIGHT, pad_right, bottom + CAP_PAD)
+    terminals.append(Terminal(follower, pad_left, pad_right, 5))
+
+    # supply run to the converter
+    rail = converter.anchors["rail"].moved(dx, dy)
+    vdd = core.anchors["vdd"]
+    # The run passes above the capacitors, because under their shared plate it would load X.
+    riser = (core.anchors["right"] - SUPPLY_LANE, core.anchors["right"])
+    run_bottom = max(plate.top, coupling.top + dy, rail.top) + LANE_CLEAR
+    run_top = run_bottom + RAIL
+    rect(cell, "Metal2", vdd.right - STRAP, vdd.bottom, riser[1], vdd.top)
+    rect(cell, "Metal2", riser[0], vdd.bottom, riser[1], run_top)
+    rect(cell, "Metal2", riser[0], run_bottom, rail.left + RAIL, run_top)
+    rect(cell, "Metal2", rail.left, rail.bottom, rail.left + RAIL, run_top)
+
+    block = Block(cell, bottom)
+    block.terminals = core.terminals + terminals
+    for terminal in converter.terminals:
+        block.terminals.append(Terminal(terminal.net, terminal.x1 + dx, terminal.x2 + dx, terminal.level))
+    block.pins = dict(core.pins)
+    block.pins.update({net: box.moved(dx, dy) for net, box in converter.pins.items()})
     return block
 
 
@@ -778,7 +951,8 @@ def cap_block(device):
 
 
 # Devices drawn together in one block, which stands in the floorplan under the first name.
-GROUPS = {("XM1", "XM4", "XCB4"): core_block, ("XM6", "XM7", "XMTC"): converter_block}
+GROUPS = {("XM1", "XM4", "XCB4", "XCG2", "XR1", "XRD1", "XM6", "XM7", "XMTC", "XCC6", "XCC7", "XRB6", "XRB7", "XRL6",
+           "XRL7"): amplifier_block}
 
 
 def build_blocks(devices):
@@ -808,32 +982,26 @@ def build_block(device):
 
 # floorplan
 
-AXIS = "axis"
-
 # Channels top down, each with the row above it and the row below it, blocks left to right.
-# A row's axis is its AXIS mark or its centred block, and rows are aligned on their axes.
-# The first channel holds the input stage around short X and RFIN tracks, and the converter
-# block on its right, centred on the axis with its loads mirrored about it.
+# The first channel holds the amplifier, with RFIN's and G2's devices above its terminals and
+# the tail and bias mirrors beside its converter end.
 FLOORPLAN = [
     (
-        ["XCF", "XCG2", "XCC6", "XRB6", AXIS, "XRB7", "XCC7"],
-        ["XM5", "XM2", "XRD2", "XM1", "XR1", "XRD1", "XRG2", "XMT", "XRL6", "XM6", "XRL7"],
+        ["XCF", "XM2", "XRG2"],
+        ["XRD2", "XM1", "XMT", "XMB", "XM5", "XCNB"],
     ),
     (
-        ["XM4R", "XRB4", "XMB", "XRC2", "XRC1"],
-        ["XCD", "XCNC", "XCNB"],
+        ["XM4R", "XRB4", "XRC2", "XRC1"],
+        ["XCD", "XCNC"],
     ),
 ]
 
-# The second block of each pair is drawn as the mirror image of the first about the axis.
-MIRROR_PAIRS = [("XCC6", "XCC7"), ("XRB6", "XRB7"), ("XRL6", "XRL7")]
-
 # ports labelled on their track above one block's terminal
-PIN_AT = {"OUTP": "XM6", "OUTN": "XM6"}
+PIN_AT = {"IBIAS": "XMB"}
 
-# Terminals lined up across a channel, both left of the axis: the block further right moves
-# left, with the blocks before it in its row.
-LINED_UP = [("XCF", "XM1", "RFIN")]
+# Terminals lined up across a channel: the block further left moves right, with the blocks
+# after it in its row.
+LINED_UP = [("XCF", "XM1", "RFIN"), ("XM2", "XM1", "G2")]
 
 
 class Channel:
@@ -846,20 +1014,12 @@ class Channel:
         self.slots = []
 
 
-def row_blocks(row):
-    return [entry for entry in row if entry is not AXIS]
-
-
 def all_blocks(channels):
-    return [b for channel in channels for row in (channel.upper, channel.lower) for b in row_blocks(row)]
-
-
-def axis_index(row):
-    return next((i for i, entry in enumerate(row) if entry is AXIS or getattr(entry, "centred", False)), None)
+    return [b for channel in channels for row in (channel.upper, channel.lower) for b in row]
 
 
 def row_height(row):
-    return max((b.height() for b in row_blocks(row)), default=0)
+    return max((b.height() for b in row), default=0)
 
 
 def floorplan_rows(blocks):
@@ -869,15 +1029,11 @@ def floorplan_rows(blocks):
     for upper, lower in FLOORPLAN:
         rows = []
         for row in (upper, lower):
-            entries = []
-            for entry in row:
-                if isinstance(entry, str) and entry != AXIS:
-                    if entry not in blocks:
-                        raise ValueError(f"floorplan names {entry}, which the netlist lacks")
-                    placed.append(entry)
-                    entry = blocks[entry]
-                entries.append(entry)
-            rows.append(entries)
+            for name in row:
+                if name not in blocks:
+                    raise ValueError(f"floorplan names {name}, which the netlist lacks")
+            placed += row
+            rows.append([blocks[name] for name in row])
         channels.append(Channel(*rows))
     missing = set(blocks) - set(placed)
     if missing:
@@ -887,63 +1043,23 @@ def floorplan_rows(blocks):
     return channels
 
 
-def orient(blocks):
-    for first, second in MIRROR_PAIRS:
-        blocks[second].mirrored = not blocks[first].mirrored
-
-
-def pack_row(row):
-    """Set each block's left edge, relative to the axis if the row has one. Returns whether it has."""
-    axis = axis_index(row)
-    if axis is None:
-        x = 0
-        for block in row:
-            block.x = x
-            x += block.width() + BLOCK_GAP
-        return False
-    if row[axis] is AXIS:
-        left_end, right_start = -AXIS_GAP // 2, AXIS_GAP // 2
-    else:
-        centre = row[axis]
-        centre.x = -(centre.width() // 2)
-        left_end, right_start = centre.x - BLOCK_GAP, centre.x + centre.width() + BLOCK_GAP
-    x = left_end
-    for block in reversed(row[:axis]):
-        block.x = x - block.width()
-        x = block.x - BLOCK_GAP
-    x = right_start
-    for block in row[axis + 1:]:
-        block.x = x
-        x += block.width() + BLOCK_GAP
-    return True
-
-
 def terminal_x(block, net):
     return min(block.world_x(t.x1, t.x2)[0] for t in block.terminals if t.net == net)
 
 
-def line_up(channels, blocks):
+def place_columns(channels, blocks):
     rows = [row for channel in channels for row in (channel.upper, channel.lower)]
+    for row in rows:
+        x = 0
+        for block in row:
+            block.x = x
+            x += block.width() + BLOCK_GAP
     for first, second, net in LINED_UP:
         shift = terminal_x(blocks[first], net) - terminal_x(blocks[second], net)
-        moving = blocks[first] if shift > 0 else blocks[second]
+        moving = blocks[second] if shift > 0 else blocks[first]
         row = next(row for row in rows if moving in row)
-        axis = axis_index(row)
-        if axis is None or row.index(moving) > axis:
-            raise ValueError(f"{moving.cell.name} lies right of the axis and cannot move left")
-        for block in row[:row.index(moving) + 1]:
-            block.x -= abs(shift)
-
-
-def place_columns(channels, blocks):
-    rows = [row for channel in channels for row in (channel.upper, channel.lower) if row]
-    aligned = [row for row in rows if pack_row(row)]
-    line_up(channels, blocks)
-    left = min((min(b.x for b in row_blocks(row)) for row in aligned), default=0)
-    for row in rows:
-        if row not in aligned:
-            for block in row:
-                block.x += left
+        for block in row[row.index(moving):]:
+            block.x += abs(shift)
 
 
 def nested_depth(lower, upper):
@@ -951,8 +1067,8 @@ def nested_depth(lower, upper):
     that do not stand above one another may reach past each other, so that a tall block
     fills the space beside a short one."""
     depth = max(row_height(lower), row_height(upper)) + ROW_GAP
-    for a in row_blocks(lower):
-        for b in row_blocks(upper):
+    for a in lower:
+        for b in upper:
             if a.x < b.x + b.width() + BLOCK_GAP and b.x < a.x + a.width() + BLOCK_GAP:
                 depth = max(depth, a.height() + ROW_GAP + b.height())
     return depth
@@ -966,10 +1082,10 @@ def stack_rows(channels):
             above = channels[index - 1]
             channel.upper_edge = above.lower_edge - nested_depth(above.lower, channel.upper)
         channel.lower_edge = channel.upper_edge - channel_height(channel)
-        for block in row_blocks(channel.upper):
+        for block in channel.upper:
             block.facing_down = True
             block.edge = channel.upper_edge
-        for block in row_blocks(channel.lower):
+        for block in channel.lower:
             block.facing_down = False
             block.edge = channel.lower_edge
 
@@ -978,13 +1094,9 @@ def insert_blocks(top, channels):
     for block in all_blocks(channels):
         box = block.box()
         if block.facing_down:
-            rotation = db.Trans.M90 if block.mirrored else db.Trans.R0
-            y = block.edge - block.bottom
+            block.trans = db.Trans(db.Trans.R0, block.x - box.left, block.edge - block.bottom)
         else:
-            rotation = db.Trans.R180 if block.mirrored else db.Trans.M0
-            y = block.edge + block.bottom
-        x = block.x + box.right if block.mirrored else block.x - box.left
-        block.trans = db.Trans(rotation, x, y)
+            block.trans = db.Trans(db.Trans.M0, block.x - box.left, block.edge + block.bottom)
         top.insert(db.CellInstArray(block.cell.cell_index(), block.trans))
 
 
@@ -998,7 +1110,7 @@ def world_terminals(block):
 
 def channel_terminals(channel):
     for row, from_above in ((channel.upper, True), (channel.lower, False)):
-        for block in row_blocks(row):
+        for block in row:
             for terminal, x1, x2, edge in world_terminals(block):
                 yield block, terminal.net, x1, x2, from_above
 
@@ -1021,79 +1133,28 @@ def far_risers(channels):
     return risers
 
 
-def mirror_names():
-    return {name for pair in MIRROR_PAIRS for name in pair}
-
-
-def symmetric(channel, tracks, pairs):
-    """Make every track that enters the mirrored part of the channel symmetric there, so that
-    the nets of a mirrored pair of blocks see the same neighbours."""
-    if axis_index(channel.upper) is None and axis_index(channel.lower) is None:
-        return
-    mirrored = mirror_names()
-    owners = {}
-    for block, net, x1, x2, _ in channel_terminals(channel):
-        inside = block.centred or block.cell.name in mirrored
-        owners.setdefault(net, []).append((inside, x1, x2))
-    spread = [max(abs(x1), abs(x2)) for terminals in owners.values()
-              if all(inside for inside, _, _ in terminals) for _, x1, x2 in terminals]
-    if not spread:
-        return
-    half = max(spread)
-    paired = {net for pair in pairs for net in pair}
-    for track in tracks.values():
-        if track.net in paired:
-            continue
-        low, high = max(track.x1, -half), min(track.x2, half)
-        if low < high:
-            track.x1 = min(track.x1, -high)
-            track.x2 = max(track.x2, -low)
-
-
-def mirror_nets(blocks):
-    """Pairs of nets that only the mirrored blocks and the centred blocks reach, in the same
-    places of both."""
-    mirrored = mirror_names()
-    outside = {t.net for name, block in blocks.items() if name not in mirrored and not block.centred
-               for t in block.terminals}
-    pairs = [pair for block in blocks.values() for pair in block.pairs if not set(pair) & outside]
-    for first, second in MIRROR_PAIRS:
-        for a, b in zip(blocks[first].terminals, blocks[second].terminals):
-            if a.net != b.net and not {a.net, b.net} & outside and (a.net, b.net) not in pairs:
-                pairs.append((a.net, b.net))
-    return pairs
-
-
 def clash(a, b):
     return a.x1 < b.x2 + end_gap(a.net, b.net) and b.x1 < a.x2 + end_gap(a.net, b.net)
 
 
-def plan_slots(tracks, reach, pairs):
-    """Share rows of tracks among nets that do not overlap, the mirrored pairs always together.
-    Nets reached mainly from above go high, and a net goes just below the lowest row holding
-    a net it overlaps, so that overlapping nets keep that order."""
-    units = []
-    paired = set()
-    for a, b in pairs:
-        if a in tracks and b in tracks and not clash(tracks[a], tracks[b]):
-            units.append((a, b))
-            paired.update((a, b))
-    units += [(net,) for net in tracks if net not in paired]
+def plan_slots(tracks, reach):
+    """Share rows of tracks among nets that do not overlap. Nets reached mainly from above go
+    high, and a net goes just below the lowest row holding a net it overlaps, so that
+    overlapping nets keep that order."""
 
-    def key(unit):
-        above = sum(reach[net][0] for net in unit)
-        total = sum(reach[net][1] for net in unit)
-        return -above / total, unit
+    def key(net):
+        above, total = reach[net]
+        return -above / total, net
 
     slots = []
-    for unit in sorted(units, key=key):
+    for net in sorted(tracks, key=key):
         floor = 0
         for index, slot in enumerate(slots):
-            if any(clash(tracks[a], tracks[b]) for a in unit for b in slot):
+            if any(clash(tracks[net], tracks[other]) for other in slot):
                 floor = index + 1
         if floor == len(slots):
             slots.append([])
-        slots[floor].extend(unit)
+        slots[floor].append(net)
     return slots
 
 
@@ -1106,7 +1167,7 @@ def slot_gap(tracks, upper, lower):
     return TRACK_GAP
 
 
-def plan_channel(channel, risers, pairs):
+def plan_channel(channel, risers):
     tracks = {}
     reach = {}
     for _, net, x1, x2, from_above in channel_terminals(channel):
@@ -1120,9 +1181,8 @@ def plan_channel(channel, risers, pairs):
     for net, (x1, _) in risers.items():
         if net in tracks:
             tracks[net].x1 = min(tracks[net].x1, x1)
-    symmetric(channel, tracks, pairs)
     channel.tracks = tracks
-    channel.slots = plan_slots(tracks, reach, pairs)
+    channel.slots = plan_slots(tracks, reach)
 
 
 def channel_height(channel):
@@ -1153,7 +1213,7 @@ def place_tracks(channel):
 def route_row(top, row, tracks):
     # Rows above a channel come down on Metal2 and rows below come up on Metal4, so stubs
     # from the two sides never meet whatever their x.
-    for block in row_blocks(row):
+    for block in row:
         for terminal, x1, x2, edge in world_terminals(block):
             track = tracks[terminal.net]
             if block.facing_down:
@@ -1189,7 +1249,10 @@ def label_ports(top, ports, channels, blocks):
     pins = {net: box.transformed(block.trans) for block in blocks.values() for net, box in block.pins.items()}
     for port in ports:
         track = next((c.tracks[port] for c in channels if port in c.tracks), None)
-        if track is None:
+        if port in PIN_AT:
+            block = blocks[PIN_AT[port]]
+            track = next(c.tracks[port] for c in channels if block in c.upper or block in c.lower)
+        if track is None and port not in pins:
             raise ValueError(f"port {port} has no device")
         if port in pins:
             box = pins[port]
@@ -1209,13 +1272,11 @@ def build(netlist_path):
 
     blocks = build_blocks(devices)
     channels = floorplan_rows(blocks)
-    orient(blocks)
     place_columns(channels, blocks)
 
     risers = far_risers(channels)
-    pairs = mirror_nets(blocks)
     for channel in channels:
-        plan_channel(channel, risers, pairs)
+        plan_channel(channel, risers)
     stack_rows(channels)
     insert_blocks(top, channels)
 
@@ -1232,11 +1293,32 @@ def build(netlist_path):
     return top
 
 
+def load_kit_library():
+    """Stops with the kit's own error where its start-up macro did not register SG13_dev."""
+    if db.Library.library_by_name("SG13_dev") is not None:
+        return
+    folder = os.environ.get("KLAYOUT_PATH")
+    where = f"KLAYOUT_PATH={folder}" if folder else "KLAYOUT_PATH is not set"
+
+    # The loader is run once more only to show its error. A second attempt that loads is refused as well, because
+    # the first one then failed on the temporary folder, which each KLayout run must have to itself.
+    try:
+        importlib.import_module("sg13g2_pycell_lib")
+    except SystemExit:
+        raise RuntimeError(f"the kit's PCell library SG13_dev failed to load ({where}): its loader printed the "
+                           "error above and stopped") from None
+    except Exception as error:
+        said = "".join(traceback.format_exception_only(error)).strip()
+        raise RuntimeError(f"the kit's PCell library SG13_dev failed to load ({where}): {said}") from None
+    raise RuntimeError(f"the kit's PCell library SG13_dev failed to load when KLayout started ({where}), with "
+                       "the loader's error printed above. It loaded on a second attempt, which points at a temporary "
+                       "folder shared with another KLayout run")
+
+
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
-if db.Library.library_by_name("SG13_dev") is None:
-    raise RuntimeError("SG13_dev not found: set KLAYOUT_PATH to the kit's klayout folder")
+load_kit_library()
 LAYER = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 top_cell = build(NETLIST)

@@ -67,11 +67,24 @@ def patched_design(fault, folder):
     target = Path(folder) / "ocobleed" / "designs"
     target.mkdir(parents=True, exist_ok=True)
     shutil.copy(lna.DESIGN, target / "lna.toml")
-    done = subprocess.run(["patch", "-p1", "--quiet", "-d", str(folder), "-i", str(fault.patch)],
-                          capture_output=True, text=True)
-    if done.returncode:
-        raise FaultError(f"{fault.patch} does not apply to the design file: {done.stdout}{done.stderr}")
+    apply_patch(fault.patch, folder)
     return netlist.load_design(target / "lna.toml")
+
+
+def apply_patch(patch, folder):
+    """Applies a patch of the project's files to the copies under folder, every hunk at the lines it names.
+
+    A hunk that lands at an offset or with fuzz is refused, because the stability deck repeats one block for each
+    run, and a hunk that slid to a neighbouring block would change the wrong run."""
+    if not Path(patch).is_file():
+        raise FaultError(f"the patch {patch} does not exist")
+    done = subprocess.run(["patch", "-p1", "-F0", "--batch", "--forward", "--no-backup-if-mismatch",
+                           "--reject-file=-", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
+    said = done.stdout + done.stderr
+    if done.returncode or any(word in said for word in ("offset", "fuzz", "FAILED", "malformed", "Only garbage")):
+        raise FaultError(f"{patch} does not apply to the files under {folder} as written: {said.strip()}")
+    if "patching file" not in said:
+        raise FaultError(f"{patch} holds no hunks: {said.strip()}")
 
 
 def shifts(fault, nominal, bounds, corners):

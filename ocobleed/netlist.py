@@ -196,14 +196,17 @@ YFACTOR = {"hot_k": 4890.0, "open_ohm": 1e12, "y_floor_db": 1.0}
 # so that a response that only settles gives a ratio below one. The value at a window's start is taken out first,
 # because the integrals are trapezoids and their error on a large DC level would read as ringing. Ringing under
 # floor times the whole swing counts as none, because a window with no ringing at all would otherwise give a ratio
-# near one. The coarse run spans microseconds for the loop through the self-bias network, the fine one the RF loop.
+# near one. The fine run is sized from the period of the RF loop's pole near 2 GHz, with steps of a twenty-fifth of
+# it and windows of ten periods. The coarse run's windows are three periods of the self-bias loop's least damped
+# pole at 3.49 MHz. Its steps are held to 3 ns, because the trapezoidal rule's alternating error on stiff nodes
+# grows with the step and reads as ringing: a shunt that settles in a nanosecond gave 0.031 at 5 ns and 0.42 at 10 ns.
 STABILITY = {
     "edge": 20e-12, "floor": 1e-3, "kick_a": 1e-3, "kick_width": 100e-12, "step_v": 0.02,
     "runs": [
-        {"name": "ghz", "step": 5e-12, "stop": 60e-9, "kick_at": 2e-9, "step_at": 30e-9,
+        {"name": "ghz", "step": 20e-12, "stop": 45e-9, "kick_at": 2e-9, "step_at": 25e-9,
          "kick_early": (2.3e-9, 7.3e-9), "kick_late": (17e-9, 22e-9),
-         "step_early": (30.3e-9, 35.3e-9), "step_late": (45e-9, 50e-9)},
-        {"name": "mhz", "step": 1e-9, "stop": 6e-6, "kick_at": 20e-9, "step_at": 3e-6,
+         "step_early": (25.3e-9, 30.3e-9), "step_late": (40e-9, 45e-9)},
+        {"name": "mhz", "step": 3e-9, "stop": 6e-6, "kick_at": 20e-9, "step_at": 3e-6,
          "kick_early": (50e-9, 950e-9), "kick_late": (2.0e-6, 2.9e-6),
          "step_early": (3.03e-6, 3.93e-6), "step_late": (5.0e-6, 5.9e-6)},
     ],

@@ -33,7 +33,7 @@ PATHS = [
     ("VDD", "VDD", "XRL7.1"),
     ("X", "XM1.d", "XM4.d"),
     ("X", "XM1.d", "XR1.2"),
-    ("X", "XM1.d", "XCG2.plus"),
+    ("X", "XM1.d", "XCG2.minus"),
     ("X", "XM1.d", "XCC6.minus"),
     ("X", "XM1.d", "XRD1.1"),
     ("FB", "XM2.s", "XCF.minus"),
@@ -46,7 +46,10 @@ PATHS = [
     ("T", "XM6.s", "XMTC.d"),
     ("G6", "XCC6.plus", "XM6.g"),
     ("G7", "XCC7.plus", "XM7.g"),
+    ("G2", "XCG2.plus", "XM2.g"),
     ("GB4", "XCB4.plus", "XM4.g"),
+    ("IBIAS", "IBIAS", "XMT.g"),
+    ("IBIAS", "IBIAS", "XM5.g"),
 ]
 
 SWAPPED = ({"d", "s"}, {"1", "2"})

@@ -2,6 +2,7 @@ import types
 
 import pytest
 
+from harness import CASES, patched_bench
 from ocobleed import netlist, spice
 
 
@@ -18,3 +19,15 @@ def written(tmp_path_factory):
     cell = netlist.write_cell(design, folder)
     benches = {path.stem: path for path in netlist.write_benches(design, folder)}
     return types.SimpleNamespace(design=design, cell=cell, benches=benches)
+
+
+@pytest.fixture(scope="session")
+def slow_loop_run(corners, tmp_path_factory):
+    """Figures of the stability bench at tt on the slow-loop case, and the raw files that stability_raw.patch adds
+    writes for, which change no figure."""
+    folder = tmp_path_factory.mktemp("slow_loop")
+    design = netlist.load_design(CASES / "slow_loop.toml")
+    cell = netlist.write_cell(design, folder)
+    [bench] = netlist.write_benches(design, folder, ["stability"])
+    deck = patched_bench(bench, "stability_raw.patch", folder / "deck")
+    return spice.run(deck, corners["tt"], folder / "run", cells=[cell]), folder / "run"

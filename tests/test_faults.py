@@ -1,6 +1,5 @@
 import math
 import shutil
-import subprocess
 
 import pytest
 
@@ -18,7 +17,7 @@ def test_every_fault_entry_has_its_patch():
     found = faults.entries()
     assert {fault.patch.name for fault in found} == {patch.name for patch in PATCHES}
     assert {fault.name for fault in found} == {"quarter_bleed_nf", "quarter_bleed_gain", "wide_converter",
-                                                "wide_pair_device", "shorted_feedback", "cut_spacing"}
+                                                "wide_pair_device", "wide_pair_device_m7", "shorted_feedback", "cut_spacing"}
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
@@ -33,11 +32,72 @@ def test_patch_applies_cleanly_to_a_fresh_copy(patch, tmp_path):
     for name in files:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
-    done = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout
+    faults.apply_patch(patch, tmp_path)
     for name in files:
         assert (tmp_path / name).read_text() != (ROOT / name).read_text()
+
+
+# patch application
+
+ORIGINAL = "".join(f"line {number}\n" for number in range(1, 21))
+CHANGE = """Deliberate test bug of a made-up file.
+--- a/plain.txt
++++ b/plain.txt
+@@ -9,5 +9,5 @@
+ line 9
+ line 10
+-line 11
++line eleven
+ line 12
+ line 13
+"""
+
+
+def copy_with(tmp_path, text):
+    (tmp_path / "plain.txt").write_text(text)
+    patch = tmp_path / "change.patch"
+    patch.write_text(CHANGE)
+    return patch
+
+
+def test_patch_at_its_own_lines_applies(tmp_path):
+    faults.apply_patch(copy_with(tmp_path, ORIGINAL), tmp_path)
+    assert "line eleven\nline 12\n" in (tmp_path / "plain.txt").read_text()
+
+
+def test_patch_that_would_land_at_an_offset_fails(tmp_path):
+    patch = copy_with(tmp_path, "line 0\n" * 3 + ORIGINAL)
+    with pytest.raises(faults.FaultError, match="offset"):
+        faults.apply_patch(patch, tmp_path)
+
+
+def test_stale_patch_fails(tmp_path):
+    patch = copy_with(tmp_path, ORIGINAL.replace("line 12\n", "line twelve\n"))
+    with pytest.raises(faults.FaultError, match="does not apply"):
+        faults.apply_patch(patch, tmp_path)
+    assert "line 11\n" in (tmp_path / "plain.txt").read_text()
+
+
+def test_patch_of_a_missing_file_fails(tmp_path):
+    patch = copy_with(tmp_path, ORIGINAL)
+    (tmp_path / "plain.txt").unlink()
+    with pytest.raises(faults.FaultError, match="does not apply"):
+        faults.apply_patch(patch, tmp_path)
+
+
+@pytest.mark.parametrize("text", ["Deliberate test bug with no hunks.\n", CHANGE.replace("@@ -9,5 +9,5 @@", "@@ nine @@")])
+def test_garbled_patch_fails(tmp_path, text):
+    (tmp_path / "plain.txt").write_text(ORIGINAL)
+    patch = tmp_path / "garbled.patch"
+    patch.write_text(text)
+    with pytest.raises(faults.FaultError):
+        faults.apply_patch(patch, tmp_path)
+    assert (tmp_path / "plain.txt").read_text() == ORIGINAL
+
+
+def test_missing_patch_fails(tmp_path):
+    with pytest.raises(faults.FaultError, match="does not exist"):
+        faults.apply_patch(tmp_path / "gone.patch", tmp_path)
 
 
 # prediction code

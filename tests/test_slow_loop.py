@@ -1,7 +1,7 @@
 import pytest
 
 from harness import CASES
-from ocobleed import netlist, spice
+from ocobleed import lna, netlist, spice
 
 CHANGED = {"RD1": 10e3, "RD2": 20e3, "RG2": 15e3, "CD": 10e-12, "CF": 2e-12, "CG2": 1e-12}
 
@@ -12,11 +12,8 @@ def design():
 
 
 @pytest.fixture(scope="module")
-def slow_loop(design, corners, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("slow_loop")
-    cell = netlist.write_cell(design, folder)
-    [bench] = netlist.write_benches(design, folder, ["stability"])
-    return spice.run(bench, corners["tt"], folder / "run", cells=[cell])
+def slow_loop(slow_loop_run):
+    return slow_loop_run[0]
 
 
 def test_slow_loop_case_is_the_design_but_for_six_devices(design):
@@ -57,3 +54,8 @@ def test_slow_loop_rings_longest_in_a_microsecond_window(slow_loop, record_prope
     print(measured)
     assert "_mhz_" in greatest, measured
     assert slow_loop["ring_ratio"] == rings[greatest], measured
+
+
+def test_slow_loop_fails_the_stability_row(slow_loop):
+    [row] = lna.limit_bounds(figures={"stability.ring_ratio"})
+    assert slow_loop["ring_ratio"] > row.high == 0.5, slow_loop["ring_ratio"]
