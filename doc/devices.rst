@@ -111,7 +111,7 @@ Making the tables
 
 ``python -m ocobleed devices`` sweeps every table again and writes the figures of this document between its two marker comments. Each length is one ngspice run in its own folder, with one thread a run, and ``--jobs`` sets how many run at once. ``make tables`` runs it with ``--stale``, which sweeps again only the tables whose fingerprint has changed. The fingerprint is a hash of the rendered decks, the condition, the kit's lv model files and the PSP model's compiled library, and the code that writes the rows. CI runs ``make tables`` and fails if a table or the report then differs from the committed one, so a change of the generator or of the kit must be committed with its tables.
 
-``make benchmark`` times one corner's sweep in a scratch folder and writes nothing. On an 8-core AMD EPYC machine of the project's kind, run on one core with one worker, it printed ``corner tt (tt, 27 C): 16 ngspice runs of 416 points each, 9.6 s with 1 worker``. On the same machine, ``python -m ocobleed devices`` with its default of four workers swept all fourteen tables in 20 s.
+``make benchmark`` times one corner's sweep in a scratch folder and writes nothing. On an 8-core AMD EPYC machine of the project's kind, with one worker, it printed ``corner tt (tt, 27 C): 16 ngspice runs of 416 points each, 9.6 s with 1 worker`` in an earlier run. Three later runs on the same machine printed 6.4 s, and 6.0 s and 4.6 s when pinned to one core with ``taskset -c 0``, so the figure can vary by a factor of two from run to run. On the same machine, ``python -m ocobleed devices`` with its default of four workers swept all fourteen tables in 20 s and, in a later run on a clean clone, in 17 s. That run rewrote every table and the figures of this document unchanged.
 
 Checks
 ------
