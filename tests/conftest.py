@@ -23,8 +23,8 @@ def written(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def slow_loop_run(corners, tmp_path_factory):
-    """Figures of the stability bench at tt on the slow-loop case, and the raw files that stability_raw.patch adds
-    writes for, which change no figure."""
+    """Figures of the stability bench at tt on the slow-loop case, and the folder of the raw files that
+    stability_raw.patch makes the bench write. The writes change no figure."""
     folder = tmp_path_factory.mktemp("slow_loop")
     design = netlist.load_design(CASES / "slow_loop.toml")
     cell = netlist.write_cell(design, folder)
