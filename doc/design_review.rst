@@ -20,8 +20,8 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - R2
      - A plain NMOS tail gives 0.7 dB to 2 dB and over 5 degrees of imbalance at L1 before mismatch, and a common-mode gate voltage taken from the tail's own diode puts the tail in triode.
      - high
-     - The first cut has a cascoded tail whose cascode gate comes from a resistor divider between VDD and the mirror diode, with a 2 pF capacitor to VSS. The pair's gates are biased from VDD through about 20 kohm, not from a replica. A replica of the pair stacked on the mirror diode puts V(IBIAS) two gate-source voltages above VSS, which leaves an IBIAS reference source no headroom at 1.08 V, and the cascode needs the tail node as high as VDD allows. The loads RL6 and RL7 are 6 um wide, because the rppd mismatch of narrower loads set most of the imbalance's spread over the mismatch samples. The sizing tool shares the divider so that MT and MTC keep the same margin at the slow corner, 0.044 V each in its prediction and 0.041 V and 0.043 V on the schematic, where the first cut had 0.031 V on MT. gm7 times the tail impedance at L1 is 15.4 at slow. Neither reaches the required 0.1 V or 40, and ``doc/sizing.rst`` shows why both are out of reach with this tail at 1.08 V.
-     - ``python -m ocobleed size lna`` prints VDS minus VDSAT of MT and MTC and gm7 times the tail impedance at every corner and crossing, and its margin check at slow misses both. ``tests/test_lna.py`` compares the predicted margins with the devices bench at tt, slow and fast within 20 mV, and the tail impedance with ngspice at slow within 20%. The ac bench prints imbalance and phase error at 100 MHz, L2 and L1, and the four balance rows run 40 samples at tt, slow and fast in ``signoff run``. The tail's margin and gm7 times the tail impedance stay open under ``ocobleed:sizing:lna``.
+     - The first cut has a cascoded tail whose cascode gate comes from a resistor divider between VDD and the mirror diode, with a 2 pF capacitor to VSS. The pair's gates are biased from VDD through about 20 kohm, not from a replica. A replica of the pair stacked on the mirror diode puts V(IBIAS) two gate-source voltages above VSS, which leaves an IBIAS reference source no headroom at 1.08 V, and the cascode needs the tail node as high as VDD allows. The loads RL6 and RL7 are 6 um wide, because the rppd mismatch of narrower loads set most of the imbalance's spread over the mismatch samples. The sizing tool shares the divider so that MT and MTC keep the same margin at the slow corner, 0.044 V each in its prediction and 0.041 V and 0.043 V on the schematic, where the first cut had 0.031 V on MT. gm7 times the tail impedance at L1 is 15.4 at slow. Neither reaches the required 0.1 V or 40, and ``doc/sizing.rst`` shows why both are out of reach with this tail at 1.08 V. A plain tail that keeps 0.1 V of margin reaches a gm7 |Zt| of 18.1 at best.
+     - ``python -m ocobleed size lna`` prints VDS minus VDSAT of MT and MTC and gm7 times the tail impedance at every corner and crossing, and its margin check at slow misses both. ``tests/test_lna.py`` compares the predicted margins with the devices bench at tt, slow and fast within 20 mV, and the tail impedance with ngspice at slow within 20%, for the cascoded tail and for the best plain one. The ac bench prints imbalance and phase error at 100 MHz, L2 and L1, and the four balance rows run 40 samples at tt, slow and fast in ``signoff run``. The tail's margin and gm7 times the tail impedance stay open under ``ocobleed:sizing:lna``.
    * - R3
      - The plan's noise budget counted the converter as 0.1, where outside the loop it refers to the source through Av/2 and gives about 0.3, and M4's term was under-counted.
      - high

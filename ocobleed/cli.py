@@ -156,6 +156,8 @@ def size_command(args):
     if args.tail_study:
         design = netlist.load_design(args.output)
         print(lna.tail_study_text(lna.tail_study(design, corners["slow"]), "slow"))
+        margin = choices["margin"]["tail_v"]
+        print("", lna.plain_tail_study_text(lna.plain_tail_study(design, corners["slow"], margin), "slow", margin), sep="\n")
         return 0
     design = lna.size(choices, corners)
     output = Path(args.output)

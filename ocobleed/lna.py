@@ -861,6 +861,40 @@ def tail_study(design, corner, cascodes=(6, 8, 12, 16, 24, 32), scales=(1, 2, 3)
     return rows
 
 
+def plain_tail_study(design, corner, margin, fingers=range(1, 65)):
+    """The single tail transistor without a cascode that gives the largest gm7 |Zt| at L1 at each table length,
+    carrying the design's tail current at the design's T and keeping VDS - VDSAT at the margin or above. A length
+    where no finger count keeps the margin has None."""
+    bias = solve(design, corner, "ln")
+    current, vt = bias.devices["MT"].point.id, bias.nodes["T"]
+    gm7 = bias.devices["M7"].point.gm
+    omega = 2j * math.pi * L1_HZ
+    rows = []
+    for length in _table(NMOS, corner).lengths:
+        best = None
+        for count in fingers:
+            try:
+                point, _ = at_current(NMOS, corner, float(length), count, current, vt)
+            except devices.DeviceError:
+                continue
+            if vt - point.vdsat < margin:
+                continue
+            product = gm7 * abs(1 / (point.gds + omega * (point.cgd + JUNCTION_F * count)))
+            if best is None or product > best[3]:
+                best = (float(length), count, float(vt - point.vdsat), float(product))
+        rows.append(best or (float(length), None, None, None))
+    return rows
+
+
+def plain_tail_study_text(rows, corner, margin):
+    lines = [f"plain tail at {corner}: one transistor at T with the tail current, VDS - VDSAT of at least {margin:g} V",
+             f"{'L um':>5} {'fingers':>7} {'margin V':>9} {'gm7 Zt':>7}"]
+    for length, count, spare, product in rows:
+        figures = "   no finger count keeps the margin" if count is None else f"{count:7} {spare:9.3f} {product:7.1f}"
+        lines.append(f"{length:5.2f} {figures}")
+    return "\n".join(lines)
+
+
 def tail_study_text(rows, corner):
     lines = [f"tail study at {corner}: MT, MB and M5 scaled together, the divider shared between MT and MTC",
              f"{'scale':>5} {'MTC':>4} {'least margin V':>15} {'gm7 Zt':>7}"]

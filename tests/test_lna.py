@@ -103,6 +103,47 @@ def test_tail_impedance_matches_ngspice(design, corners, tmp_path):
     assert abs(lna.tail_impedance(bias, lna.L1_HZ)) == pytest.approx(simulated, rel=0.2)
 
 
+@pytest.fixture(scope="module")
+def plain_tail(design, corners):
+    return {row[0]: row for row in lna.plain_tail_study(design, corners["slow"], 0.1)}
+
+
+def test_plain_tail_impedance_matches_ngspice(design, corners, plain_tail, tmp_path):
+    bias = lna.solve(design, corners["slow"], "ln")
+    length, count, _, product = plain_tail[0.5]
+    point, _ = lna.at_current(lna.NMOS, corners["slow"], length, count, bias.devices["MT"].point.id, bias.nodes["T"])
+    deck = tmp_path / "plain.sp"
+    deck.write_text("\n".join([
+        "* one tail transistor without a cascode, driven at T",
+        f"VT T 0 dc {bias.nodes['T']:.6f} ac 1",
+        f"VB B 0 dc {point.vgs:.6f}",
+        f"XMT T B 0 0 sg13_lv_nmos w={5 * count}u l={length}u ng={count}",
+        ".control", f"ac lin 1 {lna.L1_HZ} {lna.L1_HZ}", "let zt = mag(1 / i(vt))", "print zt", ".endc", ".end", ""]))
+    simulated = spice.run(deck, corners["slow"], tmp_path / "run")["zt"]
+    assert product / bias.devices["M7"].point.gm == pytest.approx(simulated, rel=0.2)
+
+
+def test_plain_tail_stays_short_of_the_margin(choices, plain_tail):
+    assert all(product < choices["margin"]["tail_gm_z"] for *_, product in plain_tail.values() if product is not None)
+
+
+def test_plain_tail_keeps_the_margin_and_refuses_just_past_it(design, corners, plain_tail):
+    assert all(spare >= 0.1 for _, count, spare, _ in plain_tail.values() if count is not None)
+    length, count, spare, _ = plain_tail[0.5]
+    [past] = [row for row in lna.plain_tail_study(design, corners["slow"], spare + 1e-4) if row[0] == 0.5]
+    assert past[1] != count
+    assert past[2] is None or past[2] >= spare + 1e-4
+
+
+def test_plain_tail_picks_the_greatest_in_both_orders(design, corners, plain_tail):
+    reversed_order = lna.plain_tail_study(design, corners["slow"], 0.1, fingers=range(64, 0, -1))
+    assert {row[0]: row for row in reversed_order} == plain_tail
+
+
+def test_plain_tail_without_a_finger_count_has_no_figure(design, corners):
+    assert all(row[1:] == (None, None, None) for row in lna.plain_tail_study(design, corners["slow"], 0.1, fingers=()))
+
+
 # checks
 
 def test_worst_corner_in_both_orders():
