@@ -256,7 +256,7 @@ scale  MTC   least margin V gm7 Zt
 
 Three changes were also run on the schematic at the nine corners, on copies of the first cut's design file that are not kept. MT at 48 fingers, MB at 6, M5 at 9 and MTC at 20 gave 0.077 V and 0.044 V at slow, raised the imbalance at L1 at slow from 0.23 dB to 0.34 dB, and raised the noise figure at ss with bcs passives to 4.57 dB. MT at 24 fingers (1.2 mA of tail current) with RL6 and RL7 at 10 um gave 0.055 V and 0.061 V, and the noise figure at ss with bcs passives rose to 4.72 dB. MT at 96 fingers, MB at 12, M5 at 18 and MTC at 16 gave 0.067 V and 0.068 V, with 0.34 dB of imbalance at slow and 4.66 dB at ss with bcs passives. The pair at 24 and 32 fingers lowered the noise figure but took the phase error at tt to -3.9 and -6.0 degrees before mismatch. The committed design keeps the divider's equal share, 0.044 V on both devices at slow, where the first cut had 0.031 V on MT and 0.056 V on MTC.
 
-Without the cascode, one transistor has the whole headroom at T. The same command prints, for each length of the device tables, the single tail transistor that gives the largest gm7 |Zt| at L1 with the design's tail current of 1.39 mA at T = 0.487 V and at least 0.1 V of margin. The best is 18.1, at L = 0.5 um in 6 fingers, and no length reaches 19. A gm7 |Zt| of 40 needs 4.4 kohm at T, while a single device that carries this current with the margin has at most 3.1 kohm of output resistance in the tables, at L = 1 um, before its drain capacitance is counted. ``tests/test_lna.py`` drives that device alone in ngspice at slow, which gave 2.07 kohm at L1 against the model's 2.00 kohm. The plain tail would also bring back the imbalance of finding R2 in ``doc/design_review.rst``.
+Without the cascode, one transistor has the whole headroom at T. ``python -m ocobleed size lna --tail-study`` also prints, for each length of the device tables, the single tail transistor that gives the largest gm7 |Zt| at L1 with the design's tail current of 1.39 mA at T = 0.487 V and at least 0.1 V of margin. The best is 18.1, at L = 0.5 um in 6 fingers, and no length reaches 19. A gm7 |Zt| of 40 needs 4.4 kohm at T, while a single device that carries this current with the margin has at most 3.1 kohm of output resistance in the tables, at L = 1 um, before its drain capacitance is counted. ``tests/test_lna.py`` drives that device alone in ngspice at slow, which gave 2.07 kohm at L1 against the model's 2.00 kohm. The plain tail would also bring back the imbalance of finding R2 in ``doc/design_review.rst``.
 
 Against the first cut
 ~~~~~~~~~~~~~~~~~~~~~
