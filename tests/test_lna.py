@@ -87,19 +87,24 @@ def test_supply_current_and_margins_match_the_schematic(name, design, corners, s
         assert bias.margin(device) == pytest.approx(simulated[f"margin_{device.lower()}_ln"], abs=0.02), (name, device)
 
 
+def impedance_at_t(title, bias, lines, corner, folder):
+    """|Zt| at L1 in ngspice of the devices in lines, driven at T at the predicted bias."""
+    deck = folder / "tail.sp"
+    deck.write_text("\n".join([
+        f"* {title}, driven at T", f"VT T 0 dc {bias.nodes['T']:.6f} ac 1", *lines,
+        ".control", f"ac lin 1 {lna.L1_HZ} {lna.L1_HZ}", "let zt = mag(1 / i(vt))", "print zt", ".endc", ".end", ""]))
+    return spice.run(deck, corner, folder / "run")["zt"]
+
+
 def test_tail_impedance_matches_ngspice(design, corners, tmp_path):
     bias = lna.solve(design, corners["slow"], "ln")
     cascode, tail = design["device"]["MTC"], design["device"]["MT"]
-    deck = tmp_path / "tail.sp"
-    deck.write_text("\n".join([
-        "* the tail alone, at the predicted bias, driven at T",
-        f"VT T 0 dc {bias.nodes['T']:.6f} ac 1",
+    simulated = impedance_at_t("the tail alone, at the predicted bias", bias, [
         f"VNC NC 0 dc {bias.nodes['NC']:.6f}",
         f"VB B 0 dc {bias.nodes['IBIAS']:.6f}",
         f"XMTC T NC TM 0 sg13_lv_nmos w={5 * cascode['fingers']}u l={cascode['l_um']}u ng={cascode['fingers']}",
         f"XMT TM B 0 0 sg13_lv_nmos w={5 * tail['fingers']}u l={tail['l_um']}u ng={tail['fingers']}",
-        ".control", f"ac lin 1 {lna.L1_HZ} {lna.L1_HZ}", "let zt = mag(1 / i(vt))", "print zt", ".endc", ".end", ""]))
-    simulated = spice.run(deck, corners["slow"], tmp_path / "run")["zt"]
+    ], corners["slow"], tmp_path)
     assert abs(lna.tail_impedance(bias, lna.L1_HZ)) == pytest.approx(simulated, rel=0.2)
 
 
@@ -112,14 +117,10 @@ def test_plain_tail_impedance_matches_ngspice(design, corners, plain_tail, tmp_p
     bias = lna.solve(design, corners["slow"], "ln")
     length, count, _, product = plain_tail[0.5]
     point, _ = lna.at_current(lna.NMOS, corners["slow"], length, count, bias.devices["MT"].point.id, bias.nodes["T"])
-    deck = tmp_path / "plain.sp"
-    deck.write_text("\n".join([
-        "* one tail transistor without a cascode, driven at T",
-        f"VT T 0 dc {bias.nodes['T']:.6f} ac 1",
+    simulated = impedance_at_t("one tail transistor without a cascode", bias, [
         f"VB B 0 dc {point.vgs:.6f}",
         f"XMT T B 0 0 sg13_lv_nmos w={5 * count}u l={length}u ng={count}",
-        ".control", f"ac lin 1 {lna.L1_HZ} {lna.L1_HZ}", "let zt = mag(1 / i(vt))", "print zt", ".endc", ".end", ""]))
-    simulated = spice.run(deck, corners["slow"], tmp_path / "run")["zt"]
+    ], corners["slow"], tmp_path)
     assert product / bias.devices["M7"].point.gm == pytest.approx(simulated, rel=0.2)
 
 
