@@ -29,14 +29,18 @@ def sp(written, corners, tmp_path_factory):
 
 
 # The differential output's late ringing in the design's fine run is a few microvolts or less, where ngspice's
-# trapezoids and numpy's differ by more than 5% at 20 ps steps, so those two cases are listed misses.
-NOISE_LEVEL = pytest.mark.xfail(reason="late ringing at the simulator's resolution", strict=False)
+# trapezoids and numpy's differ by more than 5% at 20 ps steps. Both cases fail and are listed misses. They are
+# strict, so that a case that starts to pass fails until its row leaves signoff/pending.
+KICK_MISS = pytest.mark.xfail(reason="late ringing at the simulator's resolution, "
+                                     "listed as ocobleed:misses:ring_ratio_kick_differential", strict=True)
+STEP_MISS = pytest.mark.xfail(reason="late ringing at the simulator's resolution, "
+                                     "listed as ocobleed:misses:ring_ratio_step_differential", strict=True)
 
 
 # RFIN's ringing after the supply step lies below the floor, where the bench divides by the floor instead, so that
 # pair is left out.
-@pytest.mark.parametrize("event, signal", [pytest.param("kick", "differential", marks=NOISE_LEVEL),
-                                           pytest.param("step", "differential", marks=NOISE_LEVEL),
+@pytest.mark.parametrize("event, signal", [pytest.param("kick", "differential", marks=KICK_MISS),
+                                           pytest.param("step", "differential", marks=STEP_MISS),
                                            ("kick", "input")])
 def test_ring_ratio_agrees_with_the_raw_file(stability, event, signal):
     figures, raw = stability

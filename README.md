@@ -18,9 +18,9 @@ The package depends on numpy, scipy, sympy, jinja2, spicelib and scikit-rf. pyte
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/lna.toml` runs DRC, LVS, extraction with wire resistance and every row of the specification on the extracted netlist at the tt, slow and fast corners, with 40 mismatch samples for the balance rows, and the project's own rows that hold the Y-factor noise figure to the direct one, and plants each fault that the configuration lists in a copy of the project. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, which is the one list of what is not yet met or not yet built.
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/lna.toml` runs DRC, LVS, extraction with wire resistance and every row of the specification on the extracted netlist at the tt, slow and fast corners, with 40 mismatch samples for the balance rows, and the project's own rows that hold the Y-factor noise figure to the direct one, and plants each fault that the configuration lists in a copy of the project. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, which is the one list of what is not yet met or not yet built. A test case that fails stays in the tests as a strict xfail whose reason names its row `ocobleed:misses:NAME` in that list, and `tests/test_misses.py` fails where a skip or an xfail names no listed row or a listed row has no case.
 
-The specification is `signoff/lna.limits.toml`. The specifications of the polyphase filter and the modulator, `signoff/ppf.limits.toml` and `signoff/dsm.limits.toml`, are kept beside it, and no configuration includes them yet. They and the locked list of open rows are copies that the project must not change.
+The specification is `signoff/lna.limits.toml`. The specifications of the polyphase filter, the modulator, the image-reject mixer and the CML divider, `signoff/ppf.limits.toml`, `signoff/dsm.limits.toml`, `signoff/mixer.limits.toml` and `signoff/divider.limits.toml`, are kept beside it, and no configuration includes them yet. They and the locked list of open rows are copies that the project must not change.
 
 ## Files
 
