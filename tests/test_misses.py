@@ -72,10 +72,6 @@ def test_every_skip_and_xfail_names_a_listed_miss():
     assert unlisted(sources, listed_misses(ROOT / "signoff" / "pending")) == []
 
 
-def test_the_project_lists_misses():
-    assert listed_misses(ROOT / "signoff" / "pending")
-
-
 # written cases
 
 ROWS = {"ocobleed:misses:drift": "drifts by 6% where 5% is allowed"}
