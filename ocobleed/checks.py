@@ -1,7 +1,9 @@
 import math
 
+from .inputs import ToolError
 
-class CheckError(ValueError):
+
+class CheckError(ToolError, ValueError):
     pass
 
 

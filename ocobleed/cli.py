@@ -4,23 +4,20 @@ import os
 import sys
 import tempfile
 import time
-import tomllib
 from pathlib import Path
 
-from . import checks, devices, faults, lna, netlist, proof, spice, wiring
+from . import checks, devices, faults, inputs, lna, netlist, proof, spice, wiring
 
 ROOT = spice.ROOT
 ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
 
 
 def write(design):
-    cell = netlist.write_cell(design, ROOT / "cells")
-    benches = netlist.write_benches(design, ROOT / "benches")
-    return [cell, *benches]
+    return netlist.write(design, ROOT / "cells", ROOT / "benches")
 
 
 def rows(limits=spice.LIMITS):
-    return tomllib.loads(Path(limits).read_text()).get("spec", [])
+    return spice.limits(limits).get("spec", [])
 
 
 def run_benches(corner, folder, jobs, names=ORDER):
@@ -73,6 +70,15 @@ def own_checks(results, corner):
 
 
 def main(argv=None):
+    try:
+        return command(argv)
+    except inputs.ToolError as error:
+        # Errors of the tool's inputs and runs print on one line, and a fault in the code keeps its traceback.
+        print("error: " + " ".join(str(error).split()), file=sys.stderr)
+        return 2
+
+
+def command(argv):
     parser = argparse.ArgumentParser(prog="python -m ocobleed")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("write", help="write the cell netlist and the benches from their templates")
@@ -120,15 +126,15 @@ def main(argv=None):
         return 0
 
     design = netlist.load_design()
+    if args.command == "run":
+        corners = spice.corners()
+        if args.corner not in corners:
+            raise spice.SpiceError(f"limits file {spice.LIMITS} has no corner {args.corner!r}; it defines {', '.join(corners)}")
     for path in write(design):
         print(f"wrote {path.relative_to(ROOT)}")
     if args.command == "write":
         return 0
 
-    corners = spice.corners()
-    if args.corner not in corners:
-        print(f"no corner {args.corner!r}; the limits define {', '.join(corners)}", file=sys.stderr)
-        return 2
     results = run_benches(corners[args.corner], args.folder, max(1, args.jobs))
     print(table(results, corners[args.corner]))
     return 0
@@ -181,8 +187,7 @@ def tables_command(args):
     if args.benchmark:
         every = devices.corners()
         if args.benchmark not in every:
-            print(f"no corner {args.benchmark!r}; there are {', '.join(every)}", file=sys.stderr)
-            return 2
+            raise spice.SpiceError(f"no corner or crossing is named {args.benchmark!r}; there are {', '.join(every)}")
         condition = devices.condition_of(every[args.benchmark])
         with tempfile.TemporaryDirectory(prefix="ocobleed-benchmark-") as folder:
             started = time.perf_counter()

@@ -2,8 +2,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .inputs import ToolError
 
-class CrosscheckError(ValueError):
+
+class CrosscheckError(ToolError, ValueError):
     pass
 
 

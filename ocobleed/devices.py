@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import netlist, rst, spice
+from . import inputs, netlist, rst, spice
 
 TABLES = netlist.PACKAGE / "tables"
 CROSSINGS = netlist.PACKAGE / "crossings.toml"
@@ -34,7 +34,7 @@ MODEL_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/mo
                "libs.tech/ngspice/models/sg13g2_moslv_parm.lib", "libs.tech/ngspice/osdi/psp103.osdi")
 
 
-class DeviceError(ValueError):
+class DeviceError(inputs.ToolError, ValueError):
     pass
 
 
@@ -58,7 +58,7 @@ class Condition:
 
 def corners():
     """The specification's corners and the crossings, by name."""
-    return {**spice.corners(), **spice.corners(CROSSINGS)}
+    return {**spice.corners(), **spice.corners(CROSSINGS, "crossings")}
 
 
 def conditions():
@@ -351,25 +351,31 @@ def read_table(path, model, condition, kit=KIT):
     path = Path(path)
     if not path.is_file():
         raise DeviceError(f"device table {path} does not exist; `python -m ocobleed devices` writes it")
-    lines = path.read_text().splitlines()
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError:
+        raise DeviceError(f"device table {path} is not text") from None
     header = " ".join(line for line in lines if line.startswith("#"))
     wanted = f"kit {kit}, model {model}, process {condition.process}, temperature {condition.temp:g} C,"
     if wanted not in header:
         raise DeviceError(f"{path} is not the table of {wanted.rstrip(',')}")
-    body = [line for line in lines if line.strip() and not line.startswith("#")]
-    if not body or tuple(body[0].split(",")) != COLUMNS:
-        raise DeviceError(f"{path} has no column line {','.join(COLUMNS)}")
+    body = [(number, line) for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("#")]
+    if not body or tuple(body[0][1].split(",")) != COLUMNS:
+        raise DeviceError(f"device table {path} has no column line {','.join(COLUMNS)}")
     rows = []
-    for number, line in enumerate(body[1:], start=2):
+    for number, line in body[1:]:
         cells = line.split(",")
         if len(cells) != len(COLUMNS):
-            raise DeviceError(f"{path}: row {number} has {len(cells)} cells where {len(COLUMNS)} are needed")
-        try:
-            values = [float(cell) for cell in cells]
-        except ValueError:
-            raise DeviceError(f"{path}: row {number} has a cell that is not a number: {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DeviceError(f"{path}: row {number} has a value that is not finite")
+            raise DeviceError(f"device table {path}: line {number} has {len(cells)} cells where {len(COLUMNS)} are needed")
+        values = []
+        for column, cell in zip(COLUMNS, cells):
+            try:
+                value = float(cell)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise DeviceError(f"device table {path}: line {number}, column {column}: {cell!r} is not a finite number")
+            values.append(value)
         rows.append(values)
     array = np.array(rows)
     lengths, vds, vgs = (np.unique(array[:, index]) for index in range(3))

@@ -4,14 +4,14 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import lna, netlist, rst, spice
+from . import inputs, lna, netlist, rst, spice
 
 CONFIG = spice.ROOT / "signoff" / "lna.toml"
 CORNERS = ("tt", "slow", "fast")
 BALANCE = {"ac.imbalance_l1_db", "ac.imbalance_l2_db"}
 
 
-class FaultError(ValueError):
+class FaultError(inputs.ToolError, ValueError):
     pass
 
 
@@ -46,7 +46,8 @@ class Shift:
 
 def entries(config=CONFIG):
     """The [[fault]] entries of the sign-off configuration, in its order."""
-    path, table = lna.read_toml(config, "configuration")
+    path = Path(config)
+    table = inputs.read(path, "configuration", FaultError)
     found = []
     for entry in table.get("fault", []):
         if "patch" not in entry or "fails" not in entry:

@@ -1,14 +1,14 @@
 import copy
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import scipy.linalg
 import scipy.optimize
 
-from . import devices, netlist, noise, spice
+from . import devices, inputs, netlist, noise, spice
+from .inputs import BENDS, COUNT, FRACTION, NEGATIVE, NOT_NEGATIVE, POSITIVE
 
 CHOICES = netlist.DESIGNS / "lna.choices.toml"
 DESIGN = netlist.DESIGNS / "lna.toml"
@@ -20,7 +20,7 @@ L1_HZ, L2_HZ = netlist.BANDS["l1_hz"], netlist.BANDS["l2_hz"]
 S11_HZ = (1.1e9, 1.7e9)
 
 
-class SizingError(ValueError):
+class SizingError(inputs.ToolError, ValueError):
     pass
 
 
@@ -483,35 +483,20 @@ def _finite(where, key, value):
     return float(value)
 
 
-def read_toml(path, kind):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{kind} file {path} does not exist")
-    try:
-        return path, tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{kind} file {path} is not valid TOML: {error}") from None
-
-
 def limit_bounds(path=spice.LIMITS, figures=None):
     """The binding rows of the specification whose figure is one of figures, the ones that the tool predicts unless
     given, as bounds at every corner."""
     figures = PREDICTED if figures is None else figures
-    path, table = read_toml(path, "limits")
-    rows = table.get("spec")
-    if not isinstance(rows, list) or not rows:
+    rows = spice.limits(path).get("spec", [])
+    if not rows:
         raise SizingError(f"limits file {path} has no [[spec]] rows")
     found = []
     for row in rows:
-        if not isinstance(row, dict) or "name" not in row or "figure" not in row:
-            raise SizingError(f"limits file {path} has a row without a name or a figure")
         if row.get("stretch") or row["figure"] not in figures:
             continue
         if "min" not in row and "max" not in row:
-            raise SizingError(f"row {row['name']} of {path} has no bound")
-        found.append(Bound(row["name"], row["figure"],
-                           _finite(path, f"{row['name']}.min", row.get("min", -math.inf)) if "min" in row else -math.inf,
-                           _finite(path, f"{row['name']}.max", row.get("max", math.inf)) if "max" in row else math.inf))
+            raise SizingError(f"limits file {path}: [[spec]] {row['name']} has neither min nor max")
+        found.append(Bound(row["name"], row["figure"], float(row.get("min", -math.inf)), float(row.get("max", math.inf))))
     if not found:
         raise SizingError(f"limits file {path} has no row of {', '.join(sorted(figures))}")
     return found
@@ -590,11 +575,29 @@ def loop_check(design, corners):
 
 # sizing
 
+# The design table and the bias are those of the design file, and the given devices are the ones that no rule sizes.
+CHOICE_KEYS = {
+    "design": {key: value for key, value in netlist.DESIGN_KEYS.items() if key != "bias"},
+    "bias": netlist.DESIGN_KEYS["bias"],
+    "margin": {"nf_db": POSITIVE, "tail_v": NOT_NEGATIVE, "tail_gm_z": POSITIVE, "idd_lp_fast_ma": POSITIVE},
+    "stage": {"m1_l_um": POSITIVE, "m1_fingers_start": COUNT, "m4_margin_v": NOT_NEGATIVE, "r1_w_um": POSITIVE,
+              "r1_l_um_start": POSITIVE, "load_ua": POSITIVE, "m4_l_um": POSITIVE, "m4r_fingers": COUNT,
+              "bleed_ratio": COUNT, "m2_fingers": COUNT, "m2_l_um": POSITIVE, "m5_l_um": POSITIVE, "m5_fingers_start": COUNT,
+              "s11_db": NEGATIVE, "cf_reactance_ohm": POSITIVE, "bias_resistor_w_um": POSITIVE, "rd2_noise_share": FRACTION,
+              "rd2_cd_hz": POSITIVE, "rd1_cd_hz": POSITIVE, "rd1_bends": BENDS, "coupling_pf": POSITIVE,
+              "rg2_cg2_hz": POSITIVE, "rg2_bends": BENDS, "rb4_cb4_hz": POSITIVE, "rb4_bends": BENDS},
+    "converter": {"pair_fingers": COUNT, "pair_l_um": POSITIVE, "mirror_l_um": POSITIVE, "mb_fingers": COUNT,
+                  "tail_ratio": COUNT, "cascode_fingers": COUNT, "cascode_l_um": POSITIVE, "load_w_um": POSITIVE,
+                  "load_l_um_start": POSITIVE, "load_drop_v": POSITIVE, "divider_kohm": POSITIVE, "divider_w_um": POSITIVE,
+                  "rc1_bends": BENDS, "rc2_bends": BENDS, "rb6_cc6_hz": POSITIVE, "rb6_bends": BENDS},
+    "device": {name: netlist.DEVICE_KEYS[name[0]] for name in ("CB4", "CNB", "CNC")},
+}
+
+
 def load_choices(path=CHOICES):
-    path, choices = read_toml(path, "choices")
-    for key in ("design", "bias", "margin", "stage", "converter", "device"):
-        if key not in choices:
-            raise SizingError(f"choices file {path} has no [{key}]")
+    """The choices file, refused unless it holds every key that the sizing reads, and no other, each of its kind."""
+    path = Path(path)
+    choices = inputs.check(inputs.read(path, "choices", SizingError), CHOICE_KEYS, path, "choices", SizingError)
     choices["path"] = path
     return choices
 
@@ -607,8 +610,7 @@ def _mosfet(fingers, l_um):
     return {"fingers": int(fingers), "l_um": float(l_um)}
 
 
-ORDER = ("M1", "R1", "M4", "M4R", "RB4", "CB4", "M2", "CG2", "RG2", "M5", "CF", "RD1", "CD", "RD2", "CC6", "CC7", "RB6",
-         "RB7", "M6", "M7", "RL6", "RL7", "MTC", "MT", "MB", "CNB", "RC1", "RC2", "CNC")
+ORDER = netlist.CELL_DEVICES["lna"]
 
 
 def first_design(choices):

@@ -1,10 +1,12 @@
 import math
 import os
 import re
-import tomllib
 from pathlib import Path
 
 import jinja2
+
+from . import inputs
+from .inputs import BENDS, COUNT, NAMES, POSITIVE, TEXT
 
 PACKAGE = Path(__file__).resolve().parent
 TEMPLATES = PACKAGE / "templates"
@@ -20,7 +22,7 @@ PINS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
 FINGER_WIDTH_UM = {"sg13_lv_nmos": 5.0, "sg13_lv_pmos": 5.0}
 
 
-class NetlistError(ValueError):
+class NetlistError(inputs.ToolError, ValueError):
     pass
 
 
@@ -32,17 +34,30 @@ def check_kit(kit):
         raise NetlistError(f"kit {kit!r} is not installed under PDK_ROOT ({root or 'unset'})")
 
 
+# design file
+
+# devices of each cell, in the order that the sizing writes them
+CELL_DEVICES = {"lna": ("M1", "R1", "M4", "M4R", "RB4", "CB4", "M2", "CG2", "RG2", "M5", "CF", "RD1", "CD", "RD2", "CC6",
+                        "CC7", "RB6", "RB7", "M6", "M7", "RL6", "RL7", "MTC", "MT", "MB", "CNB", "RC1", "RC2", "CNC")}
+
+# A device's keys follow the first letter of its name, as in SPICE.
+DEVICE_KEYS = {"M": {"fingers": COUNT, "l_um": POSITIVE},
+               "R": {"w_um": POSITIVE, "l_um": POSITIVE, "bends": inputs.optional(BENDS)},
+               "C": {"w_um": POSITIVE, "l_um": POSITIVE}}
+
+DESIGN_KEYS = {"kit": TEXT, "cell": inputs.one_of(*CELL_DEVICES), "template": TEXT, "ports": NAMES,
+               "finger_width_um": {model: POSITIVE for model in MOS},
+               "bias": {"ibias_ua": POSITIVE, "ibleed_ln_ua": POSITIVE, "ibleed_lp_ua": POSITIVE}}
+
+
 def load_design(path=None):
+    """The design file, refused unless it holds every key that the netlist needs, and no other, each of its kind."""
     path = Path(path) if path else DESIGNS / "lna.toml"
-    if not path.is_file():
-        raise NetlistError(f"design file {path} does not exist")
-    try:
-        design = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise NetlistError(f"design file {path} is not valid TOML: {error}") from None
-    for key in ("kit", "cell", "template", "ports", "finger_width_um", "bias", "device"):
-        if key not in design:
-            raise NetlistError(f"design file {path} has no {key!r}")
+    design = inputs.read(path, "design", NetlistError)
+    cell = design.get("cell")
+    names = CELL_DEVICES.get(cell, ()) if isinstance(cell, str) else ()
+    devices = {name: DEVICE_KEYS[name[0]] for name in names}
+    inputs.check(design, {**DESIGN_KEYS, "device": devices}, path, "design", NetlistError)
     design["path"] = path
     return design
 
@@ -175,11 +190,15 @@ def check(text, design):
     return found
 
 
-def write_cell(design, folder):
+def cell_text(design):
     text = render(design)
     check(text, design)
+    return text
+
+
+def write_cell(design, folder):
     path = Path(folder) / f"{design['cell']}.spice"
-    path.write_text(text)
+    path.write_text(cell_text(design))
     return path
 
 
@@ -224,17 +243,29 @@ def noisy(text):
             if model in vectors]
 
 
-def write_benches(design, folder, names=BENCHES):
+def bench_texts(design, names=BENCHES):
     cell = render(design)
     mirror = {name.lower(): parameters for name, _, _, parameters in instances(cell) if name.lower() in ("xm4", "xm4r")}
     if len(mirror) != 2 or mirror["xm4"]["l"] != mirror["xm4r"]["l"]:
         raise NetlistError("the bleed mirror needs M4 and M4R of one length, so that N is their ratio of fingers")
     ratio = int(mirror["xm4"]["ng"]) / int(mirror["xm4r"]["ng"])
     extra = dict(BANDS, **STABILITY, **YFACTOR, mosfets=mosfets(cell), noisy=noisy(cell), bleed_ratio=ratio)
+    return {name: render(design, f"benches/{name}.sp.j2", **extra) for name in names}
+
+
+def write_benches(design, folder, names=BENCHES):
     paths = []
-    for name in names:
-        text = render(design, f"benches/{name}.sp.j2", **extra)
+    for name, text in bench_texts(design, names).items():
         path = Path(folder) / f"{name}.sp"
         path.write_text(text)
         paths.append(path)
     return paths
+
+
+def write(design, cells, benches):
+    """Writes the cell netlist and every bench, once all of them have rendered, so that a fault writes nothing."""
+    texts = {Path(cells) / f"{design['cell']}.spice": cell_text(design)}
+    texts.update({Path(benches) / f"{name}.sp": text for name, text in bench_texts(design).items()})
+    for path, text in texts.items():
+        path.write_text(text)
+    return list(texts)

@@ -3,6 +3,7 @@ import math
 import sympy
 
 from .devices import BOLTZMANN, T0
+from .inputs import ToolError
 
 
 # section II
@@ -66,7 +67,7 @@ UNITS = {
 }
 
 
-class NoiseError(ValueError):
+class NoiseError(ToolError, ValueError):
     pass
 
 

@@ -2,7 +2,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import devices, lna, netlist, rst, spice
+from . import devices, inputs, lna, netlist, rst, spice
 
 TARGET_DB = 1.0
 BANDS = ("l1", "l2")
@@ -10,7 +10,7 @@ MODES = ("ln", "lp")
 MODELS = {"eq. (4)": "nf_eq4_{marked}_db", "extended": "noise.nf_{marked}_db"}
 
 
-class ProofError(ValueError):
+class ProofError(inputs.ToolError, ValueError):
     pass
 
 
@@ -25,7 +25,8 @@ def simulated(folder, corners):
     for corner in corners:
         log = Path(folder) / "spec" / "noise" / corner / "run.log"
         if not log.is_file():
-            raise ProofError(f"no noise run at {corner}: {log} does not exist")
+            raise ProofError(f"no noise run at {corner}: {log} does not exist, and doc/noise_proof.rst names the signoff runs "
+                             f"that leave it")
         figures = spice.figures(log.read_text())
         wanted = [f"nf_{marked(mode, band)}_db" for mode in MODES for band in BANDS]
         missing = [name for name in wanted if name not in figures]
@@ -105,7 +106,8 @@ def run(schematic_folders, extracted_folder, design=None, corners=None):
         figures.update(simulated(folder, present))
     absent = [name for name in corners if name not in figures]
     if absent:
-        raise ProofError(f"no schematic noise run at {', '.join(absent)} in {', '.join(map(str, schematic_folders))}")
+        raise ProofError(f"no schematic noise run at {', '.join(absent)} in {', '.join(map(str, schematic_folders))}, and "
+                         f"doc/noise_proof.rst names the signoff runs that leave them")
     extracted = simulated(extracted_folder, list(spice.corners()))
     predictions = {name: lna.predict(design, corner) for name, corner in corners.items()}
     return compare(predictions, figures, "schematic") + compare(predictions, extracted, "extracted")

@@ -4,16 +4,17 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
+from . import inputs
+from .inputs import NAMES, NUMBER, POSITIVE, TEXT
 from .netlist import check_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 
 
-class SpiceError(RuntimeError):
+class SpiceError(inputs.ToolError, RuntimeError):
     pass
 
 
@@ -28,20 +29,48 @@ class Corner:
     params: tuple = ()
 
 
-def corners(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"limits file {path} does not exist")
-    table = tomllib.loads(path.read_text())
+# limits
+
+PASSIVES = inputs.one_of("typ", "bcs", "wcs")
+CORNER_KEYS = {"name": TEXT, "process": inputs.one_of("tt", "ss", "ff", "sf", "fs"), "vdd": POSITIVE, "temp": NUMBER,
+               "res": inputs.optional(PASSIVES), "cap": inputs.optional(PASSIVES), "hbt": inputs.optional(PASSIVES),
+               "params": inputs.optional(inputs.NUMBERS)}
+
+# The rest of a row, such as its statistic and its text, is signoff's and is not read here.
+SPEC_KEYS = {"name": TEXT, "figure": inputs.Kind("a bench and a figure joined by a dot", lambda value: TEXT.holds(value) and
+                                                  all(value.partition(".")[::2])),
+             "min": inputs.optional(NUMBER), "max": inputs.optional(NUMBER), "stretch": inputs.optional(inputs.SWITCH),
+             "corners": inputs.optional(NAMES), "unit": inputs.optional(inputs.Kind("a string", lambda value: isinstance(value, str))),
+             "samples": inputs.optional(inputs.COUNT)}
+
+
+def limits(path=LIMITS, kind="limits"):
+    """The corners and the rows of a limits file, or of a file of crossings, with the keys that the tool reads
+    checked."""
+    table = inputs.read(path, kind, SpiceError)
+    for key in ("corner", "spec"):
+        entries = table.get(key, [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise SpiceError(f"{kind} file {path}: {key} must be a list of tables, [[{key}]]")
+        keys, others = (CORNER_KEYS, False) if key == "corner" else (SPEC_KEYS, True)
+        for number, entry in enumerate(entries, start=1):
+            name = entry.get("name")
+            place = f"[[{key}]] {name}" if TEXT.holds(name) else f"[[{key}]] number {number}"
+            inputs.check(entry, keys, path, kind, SpiceError, place, others)
+        names = [entry["name"] for entry in entries]
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise SpiceError(f"{kind} file {path} has more than one [[{key}]] named {', '.join(twice)}")
+    return table
+
+
+def corners(path=LIMITS, kind="limits"):
     found = {}
-    for entry in table.get("corner", []):
-        try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                          entry.get("res", "typ"), entry.get("cap", "typ"), tuple(entry.get("params", {}).items()))
-        except KeyError as error:
-            raise SpiceError(f"a corner in {path} has no {error}") from None
+    for entry in limits(path, kind).get("corner", []):
+        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                      entry.get("res", "typ"), entry.get("cap", "typ"), tuple(entry.get("params", {}).items()))
     if not found:
-        raise SpiceError(f"{path} defines no corner")
+        raise SpiceError(f"{kind} file {path} defines no corner")
     return found
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rst
+from .inputs import ToolError
 from .spice import ROOT
 
 EXTRACTED = ROOT / "build" / "extracted" / "lna.spice"
@@ -55,6 +56,10 @@ PATHS = [
 SWAPPED = ({"d", "s"}, {"1", "2"})
 
 
+class WiringError(ToolError, ValueError):
+    pass
+
+
 class Device:
     def __init__(self, name, model, nodes, params):
         self.name = name
@@ -74,13 +79,13 @@ def read(path):
     """Devices and wire resistors of the one subcircuit in a netlist."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: no netlist")
+        raise WiringError(f"{path}: no netlist; `signoff extract signoff/lna.toml lna` writes it")
     lines = []
     for raw in path.read_text().splitlines():
         line = raw.strip()
         if line.startswith("+"):
             if not lines:
-                raise ValueError(f"{path}: continuation before any line")
+                raise WiringError(f"{path}: continuation before any line")
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
@@ -92,17 +97,17 @@ def read(path):
         keyword = tokens[0].lower()
         if keyword == ".subckt":
             if inside or ended:
-                raise ValueError(f"{path}: more than one subcircuit")
+                raise WiringError(f"{path}: more than one subcircuit")
             inside = True
         elif keyword == ".ends":
             inside, ended = False, True
         elif not inside:
-            raise ValueError(f"{path}: line outside the subcircuit: {line}")
+            raise WiringError(f"{path}: line outside the subcircuit: {line}")
         elif keyword.startswith("x"):
             words = [t for t in tokens if "=" not in t]
             model = words[-1]
             if model not in PINS or len(words) - 2 != len(PINS[model]):
-                raise ValueError(f"{path}: unreadable device: {line}")
+                raise WiringError(f"{path}: unreadable device: {line}")
             params = {}
             for token in tokens:
                 if "=" in token:
@@ -111,27 +116,27 @@ def read(path):
             devices.append(Device(words[0], model, words[1:-1], params))
         elif keyword.startswith("r"):
             if len(tokens) != 4:
-                raise ValueError(f"{path}: unreadable resistor: {line}")
+                raise WiringError(f"{path}: unreadable resistor: {line}")
             try:
                 value = float(tokens[3])
             except ValueError:
-                raise ValueError(f"{path}: unreadable resistor: {line}") from None
+                raise WiringError(f"{path}: unreadable resistor: {line}") from None
             if not value > 0:
-                raise ValueError(f"{path}: resistor of {value} ohm: {line}")
+                raise WiringError(f"{path}: resistor of {value} ohm: {line}")
             resistors.append((tokens[1], tokens[2], value))
         elif keyword.startswith("c"):
             continue
         else:
-            raise ValueError(f"{path}: unread line: {line}")
+            raise WiringError(f"{path}: unread line: {line}")
     if not ended:
-        raise ValueError(f"{path}: no complete subcircuit")
+        raise WiringError(f"{path}: no complete subcircuit")
     return devices, resistors
 
 
 def length_um(value):
     match = re.fullmatch(r"([0-9.eE+-]+)u?", value)
     if match is None:
-        raise ValueError(f"unreadable length {value}")
+        raise WiringError(f"unreadable length {value}")
     return float(match.group(1))
 
 
@@ -152,17 +157,17 @@ def match(schematic, extracted):
     for device in schematic:
         key = signature(device)
         if key in owners:
-            raise ValueError(f"{device.name} and {owners[key]} cannot be told apart")
+            raise WiringError(f"{device.name} and {owners[key]} cannot be told apart")
         owners[key] = device.name
     parts = {device.name: [] for device in schematic}
     for device in extracted:
         key = signature(device)
         if key not in owners:
-            raise ValueError(f"extracted {device.name} ({device.model} on {', '.join(device.nets())}) has no schematic device")
+            raise WiringError(f"extracted {device.name} ({device.model} on {', '.join(device.nets())}) has no schematic device")
         parts[owners[key]].append(device)
     missing = [name for name, found in parts.items() if not found]
     if missing:
-        raise ValueError(f"no extracted device for {', '.join(missing)}")
+        raise WiringError(f"no extracted device for {', '.join(missing)}")
     return parts
 
 
@@ -172,11 +177,11 @@ def terminal_nodes(parts, schematic, end):
         return {end}
     name, pin = end.split(".", 1)
     if name not in parts:
-        raise ValueError(f"no device {name}")
+        raise WiringError(f"no device {name}")
     device = next(d for d in schematic if d.name == name)
     pins = PINS[device.model]
     if pin not in pins:
-        raise ValueError(f"{device.model} has no pin {pin}")
+        raise WiringError(f"{device.model} has no pin {pin}")
     net = device.nets()[pins.index(pin)]
     nodes = set()
     for part in parts[name]:
@@ -214,7 +219,7 @@ def resistance(resistors, first, second):
     inner = np.arange(2, size)
     reached = reachable(edges, size)
     if not reached[1]:
-        raise ValueError("the two ends are not joined by wire")
+        raise WiringError("the two ends are not joined by wire")
     inner = inner[reached[inner]]
     voltage = np.zeros(size)
     voltage[0] = 1.0
@@ -249,7 +254,7 @@ def report(extracted=EXTRACTED, schematic=SCHEMATIC, paths=PATHS):
         first = terminal_nodes(parts, schematic_devices, start)
         second = terminal_nodes(parts, schematic_devices, end)
         if not first or not second:
-            raise ValueError(f"{net}: no terminal for {start if not first else end}")
+            raise WiringError(f"{net}: no terminal for {start if not first else end}")
         rows.append((net, start, end, resistance(resistors, first, second)))
     return rows
 

@@ -36,6 +36,8 @@ def test_own_checks_pass_on_good_figures(corners):
     assert not [line for line in found if "FAILS" in line]
 
 
-def test_wiring_without_a_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError, match="no netlist"):
-        cli.main(["wiring", "--netlist", str(tmp_path / "lna.spice")])
+def test_wiring_without_a_netlist_fails(tmp_path, capsys):
+    assert cli.main(["wiring", "--netlist", str(tmp_path / "lna.spice")]) == 2
+    said = capsys.readouterr()
+    assert said.err == f"error: {tmp_path / 'lna.spice'}: no netlist; `signoff extract signoff/lna.toml lna` writes it\n"
+    assert said.out == ""

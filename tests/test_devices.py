@@ -155,7 +155,7 @@ def test_table_with_a_cell_that_is_not_a_number_fails(tmp_path):
     cells[4] = "1.2.3e-3"
     lines[100] = ",".join(cells)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(devices.DeviceError, match="not a number"):
+    with pytest.raises(devices.DeviceError, match=f"device table {path}: line 101, column gm_s: '1.2.3e-3' is not a finite number"):
         devices.read_table(path, NMOS, condition)
 
 

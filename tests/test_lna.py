@@ -204,20 +204,21 @@ def test_limits_file_gives_the_predicted_rows():
 
 
 def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(lna.SizingError, match="does not exist"):
+    with pytest.raises(spice.SpiceError, match="does not exist"):
         lna.limit_bounds(tmp_path / "lna.limits.toml")
 
 
 @pytest.mark.parametrize("text, message", [
-    ("[[spec]\nname = 'gain_l1'", "not valid TOML"),
-    ("[[corner]]\nname = 'tt'\n", "no \\[\\[spec\\]\\] rows"),
-    ("[[spec]]\nname = 'gain_l1'\nfigure = 'ac.gain_ln_l1_db'\nmin = 'fourteen'\n", "not a finite number"),
-    ("[[spec]]\nname = 'gain_l1'\nfigure = 'ac.gain_ln_l1_db'\n", "no bound"),
-    ("[[spec]]\nfigure = 'ac.gain_ln_l1_db'\nmin = 14\n", "without a name")])
+    ("[[spec]\nname = 'gain_l1'", "is not valid TOML"),
+    ("kind = 'analog'\n", "has no \\[\\[spec\\]\\] rows"),
+    ("[[spec]]\nname = 'gain_l1'\nfigure = 'ac.gain_ln_l1_db'\nmin = 'fourteen'\n", 'gain_l1 min = "fourteen" must be a finite number'),
+    ("[[spec]]\nname = 'gain_l1'\nfigure = 'ac.gain_ln_l1_db'\n", "gain_l1 has neither min nor max"),
+    ("[[spec]]\nname = 'gain_l1'\nfigure = 'gain_ln_l1_db'\nmin = 14\n", "must be a bench and a figure joined by a dot"),
+    ("[[spec]]\nfigure = 'ac.gain_ln_l1_db'\nmin = 14\n", "number 1 has no key name")])
 def test_garbled_limits_file_fails(tmp_path, text, message):
     path = tmp_path / "lna.limits.toml"
     path.write_text(text)
-    with pytest.raises(lna.SizingError, match=message):
+    with pytest.raises((lna.SizingError, spice.SpiceError), match=f"limits file {path}.* {message}"):
         lna.limit_bounds(path)
 
 
@@ -229,7 +230,7 @@ def test_missing_or_garbled_choices_fail(tmp_path):
     with pytest.raises(lna.SizingError, match="not valid TOML"):
         lna.load_choices(path)
     path.write_text(lna.CHOICES.read_text().replace("[converter]", "[convertor]"))
-    with pytest.raises(lna.SizingError, match="no \\[converter\\]"):
+    with pytest.raises(lna.SizingError, match="unknown table \\[convertor\\] \\(the nearest known name is converter\\)"):
         lna.load_choices(path)
 
 

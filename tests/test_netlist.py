@@ -130,21 +130,22 @@ def test_missing_bias_value_fails(edited, tmp_path):
         netlist.write_benches(edited, tmp_path, ["op"])
 
 
-@pytest.mark.parametrize("key, pattern, replacement", [
-    ("kit", r"(?m)^kit = .*\n", ""),
-    ("cell", r"(?m)^cell = .*\n", ""),
-    ("template", r"(?m)^template = .*\n", ""),
-    ("ports", r"(?m)^ports = .*\n", ""),
-    ("finger_width_um", r"\[finger_width_um\]", "[finger_width]"),
-    ("bias", r"\[bias\]", "[currents]"),
-    ("device", r"\[device\.", "[part."),
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"(?m)^kit = .*\n", "", "has no key kit"),
+    (r"(?m)^cell = .*\n", "", "has no key cell"),
+    (r"(?m)^template = .*\n", "", "has no key template"),
+    (r"(?m)^ports = .*\n", "", "has no key ports"),
+    (r"\[finger_width_um\]", "[finger_width]", r"has an unknown table \[finger_width\] \(the nearest known name is finger_width_um\)"),
+    (r"\[bias\]", "[currents]", r"has an unknown table \[currents\]"),
+    (r"\[device\.", "[part.", r"has an unknown table \[part\]"),
+    (r"(?m)^\[device\.M6\]\n(.*\n){3}", "", r"\[device\] has no table \[device.M6\]"),
 ])
-def test_design_file_without_a_key_fails(tmp_path, key, pattern, replacement):
+def test_design_file_without_a_key_fails(tmp_path, pattern, replacement, message):
     text, count = re.subn(pattern, replacement, (netlist.DESIGNS / "lna.toml").read_text())
     assert count
     path = tmp_path / "lna.toml"
     path.write_text(text)
-    with pytest.raises(netlist.NetlistError, match=f"has no '{key}'"):
+    with pytest.raises(netlist.NetlistError, match=f"design file {re.escape(str(path))}:? {message}"):
         netlist.load_design(path)
 
 

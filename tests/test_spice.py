@@ -54,7 +54,7 @@ def test_corners_fail_on_a_missing_file(tmp_path):
 def test_corners_fail_on_a_corner_without_vdd(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
-    with pytest.raises(spice.SpiceError, match="has no 'vdd'"):
+    with pytest.raises(spice.SpiceError, match=r"\[\[corner\]\] tt has no key vdd, which must be a number above zero"):
         spice.corners(path)
 
 

@@ -46,7 +46,7 @@ def test_table_names_each_end():
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(wiring.WiringError, match="no netlist"):
         resistance(("IN", "IN", "XM1.g"), tmp_path / "absent.spice")
 
 

@@ -14,6 +14,8 @@ One command sets up the same environment and passes the tests:
 
 Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes.
 
+A missing or garbled input file, and an unknown, missing or out-of-range entry in the choices, the design file or the limits, is refused with one line on standard error that starts with `error:` and names the file and the key. The command then exits with status 2 and writes nothing. `doc/sizing.rst` says what is checked.
+
 The package depends on numpy, scipy, sympy, jinja2, spicelib and scikit-rf. pytest is needed for the tests.
 
 ## Sign-off
