@@ -122,7 +122,7 @@ The choices file, the design file, the limits and crossings files and the device
 
 The known keys are defined in ``ocobleed/lna.py``, ``ocobleed/netlist.py``, ``ocobleed/spice.py`` and ``ocobleed/devices.py``, beside the code that reads them. A ``[[corner]]`` of a limits file may hold only the keys that signoff defines for a corner. A ``[[spec]]`` row may hold keys that the tool does not read, such as ``about`` and ``statistic``, because the rest of the row is signoff's, and only the keys that the tool reads are checked there.
 
-``python -m ocobleed`` prints an error of its inputs or its runs as one line that starts with ``error:`` on standard error and exits with status 2, with no traceback. Such errors are a missing, unreadable or garbled file, a bad entry, an unknown corner, a failed ngspice run and a command that needs a signoff run that has not been made, such as ``proof`` before the runs that ``doc/noise_proof.rst`` names. A fault in the tool's own code keeps its traceback and exits with status 1. The ``write`` command renders the cell and every bench before it writes any of them, and ``run`` checks its corner before it writes, so a refused input leaves the committed files as they were. ``tests/test_inputs.py`` runs the command on a copy of the package in a temporary folder with each bad entry of ``tests/cases``, and holds it to one line, exit status 2 and no file written, in the copy or in the project.
+``python -m ocobleed`` prints an error of its inputs or its runs as one line that starts with ``error:`` on standard error and exits with status 2, with no traceback. Such errors are a missing, unreadable or garbled file, a bad entry, an unknown corner, an output file in a folder that does not exist, a failed ngspice run and a command that needs a signoff run that has not been made, such as ``proof`` before the runs that ``doc/noise_proof.rst`` names. A fault in the tool's own code keeps its traceback and exits with status 1. The ``write`` command renders the cell and every bench before it writes any of them, and ``run`` checks its corner before it writes, so a refused input leaves the committed files as they were. ``tests/test_inputs.py`` runs the command on a copy of the package in a temporary folder with each bad entry of ``tests/cases``, and holds it to one line, exit status 2 and no file written, in the copy or in the project.
 
 Checks
 ------

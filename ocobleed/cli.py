@@ -159,6 +159,8 @@ def faults_command():
 def size_command(args):
     choices = lna.load_choices(args.choices)
     corners = devices.corners()
+    if not Path(args.output).parent.is_dir() and not args.tail_study:
+        raise lna.SizingError(f"the folder {Path(args.output).parent} of the output file {args.output} does not exist")
     if args.tail_study:
         design = netlist.load_design(args.output)
         print(lna.tail_study_text(lna.tail_study(design, corners["slow"]), "slow"))

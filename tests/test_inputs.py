@@ -190,6 +190,11 @@ def test_proof_before_any_signoff_run_is_refused_in_one_line(copy):
     assert f"in {copy}/build/signoff/schematic" in said
 
 
+def test_output_in_a_missing_folder_is_refused_before_sizing(copy):
+    output = copy / "absent" / "lna.toml"
+    refused(copy, ["size", "lna", "--output", str(output)], f"the folder {output.parent} of the output file {output} does not exist")
+
+
 def test_unknown_corner_is_refused_before_anything_is_written(copy):
     refused(copy, ["run", "--corner", "nocorner"], f"limits file {copy}/{LIMITS} has no corner 'nocorner'")
 
