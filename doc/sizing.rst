@@ -98,7 +98,7 @@ The bias currents are 200 uA for IBIAS in both modes and 180 uA and 5 uA for IBL
 Input files
 -----------
 
-The choices file, the design file, the limits and crossings files and the device tables are checked when they are read, before anything is computed or written. A table or a key that the tool does not know, a key that is missing, and a value of the wrong type or outside its physical range are refused. Currents, lengths, widths, frequencies and resistances must be above zero, finger counts must be whole numbers above zero, and bend counts must be whole numbers of at least zero. A whole number must be written without a decimal point, so ``fingers = 16.0`` is refused. The message names the file, the table, the key and what was expected, and an unknown key is given with the nearest known names.
+The choices file, the design file, the limits and crossings files, the device tables and the planted faults of the sign-off configuration are checked when they are read, before anything is computed or written. A table or a key that the tool does not know, a key that is missing, and a value of the wrong type or outside its physical range are refused. Currents, lengths, widths, frequencies and resistances must be above zero, finger counts must be whole numbers above zero, and bend counts must be whole numbers of at least zero. A whole number must be written without a decimal point, so ``fingers = 16.0`` is refused. The message names the file, the table, the key and what was expected, and an unknown key is given with the nearest known names.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +119,11 @@ The choices file, the design file, the limits and crossings files and the device
    * - ``ocobleed/tables/*.csv``
      - the header and the columns of ``COLUMNS``
      - ``devices.read_table``
+   * - the ``[[fault]]`` entries of ``signoff/lna.toml``
+     - ``FAULT_KEYS``
+     - ``faults.entries``
 
-The known keys are defined in ``ocobleed/lna.py``, ``ocobleed/netlist.py``, ``ocobleed/spice.py`` and ``ocobleed/devices.py``, beside the code that reads them. A ``[[corner]]`` of a limits file may hold only the keys that signoff defines for a corner. A ``[[spec]]`` row may hold keys that the tool does not read, such as ``about`` and ``statistic``, because the rest of the row is signoff's, and only the keys that the tool reads are checked there.
+The known keys are defined in ``ocobleed/lna.py``, ``ocobleed/netlist.py``, ``ocobleed/spice.py``, ``ocobleed/devices.py`` and ``ocobleed/faults.py``, beside the code that reads them. A ``[[corner]]`` of a limits file may hold only the keys that signoff defines for a corner. A ``[[spec]]`` row and a ``[[fault]]`` entry may hold keys that the tool does not read, such as ``statistic`` and ``build``, because the rest of the entry is signoff's, and only the keys that the tool reads are checked there.
 
 ``python -m ocobleed`` prints an error of its inputs or its runs as one line that starts with ``error:`` on standard error and exits with status 2, with no traceback. Such errors are a missing, unreadable or garbled file, a bad entry, an unknown corner, an output file in a folder that does not exist, a failed ngspice run and a command that needs a signoff run that has not been made, such as ``proof`` before the runs that ``doc/noise_proof.rst`` names. A fault in the tool's own code keeps its traceback and exits with status 1. The ``write`` command renders the cell and every bench before it writes any of them, and ``run`` checks its corner before it writes, so a refused input leaves the committed files as they were. ``tests/test_inputs.py`` runs the command on a copy of the package in a temporary folder with each bad entry of ``tests/cases``, and holds it to one line, exit status 2 and no file written, in the copy or in the project.
 

@@ -44,14 +44,20 @@ class Shift:
         return not lna.Finding(self.bound, self.corner, self.faulted).met
 
 
+# The rest of an entry, such as its build command, is signoff's and is not read here.
+FAULT_KEYS = {"name": inputs.optional(inputs.TEXT), "patch": inputs.TEXT, "fails": inputs.TEXT}
+
+
 def entries(config=CONFIG):
     """The [[fault]] entries of the sign-off configuration, in its order."""
     path = Path(config)
     table = inputs.read(path, "configuration", FaultError)
+    entries = table.get("fault", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise FaultError(f"configuration file {path}: fault must be a list of tables, [[fault]]")
     found = []
-    for entry in table.get("fault", []):
-        if "patch" not in entry or "fails" not in entry:
-            raise FaultError(f"a [[fault]] of {path} has no patch or no fails")
+    for number, entry in enumerate(entries, start=1):
+        inputs.check(entry, FAULT_KEYS, path, "configuration", FaultError, f"[[fault]] number {number}", others=True)
         name = entry.get("name", Path(entry["patch"]).stem)
         found.append(Fault(name, spice.ROOT / entry["patch"], entry["fails"]))
     if not found:

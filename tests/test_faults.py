@@ -147,12 +147,16 @@ def test_fault_of_an_unknown_row_fails():
         faults.shifts(fault, {}, faults.row_bounds(), {})
 
 
-@pytest.mark.parametrize("text, message", [("[[fault]\n", "not valid TOML"), ("[[fault]]\nfails = 'lvs'\n", "no patch"),
-                                           ("include = 'x'\n", "no \\[\\[fault\\]\\]")])
+@pytest.mark.parametrize("text, message", [
+    ("[[fault]\n", "is not valid TOML"),
+    ("[[fault]]\nfails = 'lvs'\n", "\\[\\[fault\\]\\] number 1 has no key patch"),
+    ("[[fault]]\npatch = 'x.patch'\nfails = 3\n", "\\[\\[fault\\]\\] number 1 fails = 3 must be a string that is not empty"),
+    ("fault = 'x'\n", "fault must be a list of tables"),
+    ("include = 'x'\n", "has no \\[\\[fault\\]\\]")])
 def test_garbled_configuration_fails(tmp_path, text, message):
     path = tmp_path / "lna.toml"
     path.write_text(text)
-    with pytest.raises((faults.FaultError, lna.SizingError), match=message):
+    with pytest.raises(faults.FaultError, match=message):
         faults.entries(path)
 
 
