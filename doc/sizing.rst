@@ -98,7 +98,7 @@ The bias currents are 200 uA for IBIAS in both modes and 180 uA and 5 uA for IBL
 Input files
 -----------
 
-The choices file, the design file, the limits and crossings files, the device tables and the planted faults of the sign-off configuration are checked when they are read, before anything is computed or written. A table or a key that the tool does not know, a key that is missing, and a value of the wrong type or outside its physical range are refused. Currents, lengths, widths, frequencies and resistances must be above zero, finger counts must be whole numbers above zero, and bend counts must be whole numbers of at least zero. A whole number must be written without a decimal point, so ``fingers = 16.0`` is refused. The message names the file, the table, the key and what was expected, and an unknown key is given with the nearest known names.
+The choices file, the design file, the limits and crossings files, the device tables and the planted faults of the sign-off configuration are checked when they are read, before anything is computed or written. A table or a key that the tool does not know, a key that is missing, and a value of the wrong type or outside its physical range are refused. Currents, lengths, widths, frequencies and resistances must be above zero, finger counts must be whole numbers above zero, and bend counts must be whole numbers of at least zero. The S11 target must be below zero, RD2's share of the noise must lie between zero and one, and the voltage margins must not be negative. A whole number must be written without a decimal point, so ``fingers = 16.0`` is refused. The message names the file, the table, the key and what was expected, and an unknown key is given with the nearest known names.
 
 .. list-table::
    :header-rows: 1
