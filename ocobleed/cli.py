@@ -159,16 +159,16 @@ def faults_command():
 def size_command(args):
     choices = lna.load_choices(args.choices)
     corners = devices.corners()
-    if not Path(args.output).parent.is_dir() and not args.tail_study:
-        raise lna.SizingError(f"the folder {Path(args.output).parent} of the output file {args.output} does not exist")
     if args.tail_study:
         design = netlist.load_design(args.output)
         print(lna.tail_study_text(lna.tail_study(design, corners["slow"]), "slow"))
         margin = choices["margin"]["tail_v"]
         print("", lna.plain_tail_study_text(lna.plain_tail_study(design, corners["slow"], margin), "slow", margin), sep="\n")
         return 0
-    design = lna.size(choices, corners)
     output = Path(args.output)
+    if not output.parent.is_dir():
+        raise lna.SizingError(f"the folder {output.parent} of the output file {output} does not exist")
+    design = lna.size(choices, corners)
     output.write_text(lna.design_text(design, choices))
     print(f"wrote {output.resolve().relative_to(ROOT) if output.resolve().is_relative_to(ROOT) else output}")
     design = netlist.load_design(output)

@@ -52,12 +52,8 @@ def entries(config=CONFIG):
     """The [[fault]] entries of the sign-off configuration, in its order."""
     path = Path(config)
     table = inputs.read(path, "configuration", FaultError)
-    entries = table.get("fault", [])
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise FaultError(f"configuration file {path}: fault must be a list of tables, [[fault]]")
     found = []
-    for number, entry in enumerate(entries, start=1):
-        inputs.check(entry, FAULT_KEYS, path, "configuration", FaultError, f"[[fault]] number {number}", others=True)
+    for entry in inputs.entries(table, "fault", FAULT_KEYS, path, "configuration", FaultError, others=True):
         name = entry.get("name", Path(entry["patch"]).stem)
         found.append(Fault(name, spice.ROOT / entry["patch"], entry["fails"]))
     if not found:

@@ -80,6 +80,18 @@ def read(path, kind, error):
         raise error(f"{kind} file {path} cannot be read: {problem.strerror}") from None
 
 
+def entries(table, key, keys, path, kind, error, others=False):
+    """The [[key]] tables of a file, each checked against keys and named in a message by its name or number."""
+    found = table.get(key, [])
+    if not isinstance(found, list) or not all(isinstance(entry, dict) for entry in found):
+        raise error(f"{kind} file {path}: {key} must be a list of tables, [[{key}]]")
+    for number, entry in enumerate(found, start=1):
+        name = entry.get("name")
+        place = f"[[{key}]] {name}" if TEXT.holds(name) else f"[[{key}]] number {number}"
+        check(entry, keys, path, kind, error, place, others)
+    return found
+
+
 def check(table, keys, path, kind, error, place="", others=False):
     """Raises error unless table holds only the keys, if not others, and each key that it must hold, each of its
     kind. keys maps a key to a Kind or to the keys of a table under it. The message names the file, the table, the

@@ -478,7 +478,7 @@ class Finding:
 
 
 def _finite(where, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not inputs.NUMBER.holds(value):
         raise SizingError(f"{where}: {key} = {value!r} is not a finite number")
     return float(value)
 

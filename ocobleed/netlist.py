@@ -73,7 +73,7 @@ def _number(design, name, key):
     if key not in device:
         raise NetlistError(f"device {name} has no parameter {key!r}")
     value = device[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if not POSITIVE.holds(value):
         raise NetlistError(f"device {name}: {key} = {value!r} is not a positive number")
     return value
 
@@ -94,7 +94,7 @@ def _passive(design, name, model):
     text = f"{model} w={microns(_number(design, name, 'w_um'))} l={microns(_number(design, name, 'l_um'))}"
     bends = design["device"][name].get("bends", 0)
     if model == "rppd" and bends:
-        if isinstance(bends, bool) or not isinstance(bends, int) or bends < 0:
+        if not BENDS.holds(bends):
             raise NetlistError(f"device {name}: bends = {bends!r} is not a whole number")
         text += f" b={bends}"
     return text

@@ -48,16 +48,8 @@ def limits(path=LIMITS, kind="limits"):
     """The corners and the rows of a limits file, or of a file of crossings, with the keys that the tool reads
     checked."""
     table = inputs.read(path, kind, SpiceError)
-    for key in ("corner", "spec"):
-        entries = table.get(key, [])
-        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-            raise SpiceError(f"{kind} file {path}: {key} must be a list of tables, [[{key}]]")
-        keys, others = (CORNER_KEYS, False) if key == "corner" else (SPEC_KEYS, True)
-        for number, entry in enumerate(entries, start=1):
-            name = entry.get("name")
-            place = f"[[{key}]] {name}" if TEXT.holds(name) else f"[[{key}]] number {number}"
-            inputs.check(entry, keys, path, kind, SpiceError, place, others)
-        names = [entry["name"] for entry in entries]
+    for key, keys, others in (("corner", CORNER_KEYS, False), ("spec", SPEC_KEYS, True)):
+        names = [entry["name"] for entry in inputs.entries(table, key, keys, path, kind, SpiceError, others)]
         twice = sorted({name for name in names if names.count(name) > 1})
         if twice:
             raise SpiceError(f"{kind} file {path} has more than one [[{key}]] named {', '.join(twice)}")
