@@ -27,7 +27,7 @@ layout: build/gds/lna.gds
 
 # The kit's PCell library writes and deletes fixed file names in the temporary folder, so two
 # KLayout runs that share one remove each other's files. Each run gets a folder of its own.
-build/gds/lna.gds: layout/lna.py cells/lna.spice
+build/gds/lna.gds: $(wildcard layout/*.py) cells/lna.spice
 	mkdir -p build/gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py -rd netlist=cells/lna.spice -rd gds=$@; \
 	status=$$?; rm -rf $$tmp; exit $$status

@@ -4,7 +4,7 @@ Planted faults
 Design
 ------
 
-Each planted fault is a deliberate test bug kept as a patch under ``tests/faults/``, whose first lines say so, and a ``[[fault]]`` entry of ``signoff/lna.toml``. ``signoff run`` applies the patch to a copy of the project, runs the entry's build there and then the one check or row that the entry names, which must fail. A fault of the design file changes ``ocobleed/designs/lna.toml``, and its build writes the netlist and draws the layout from it, so that both follow. A fault of the layout changes ``layout/lna.py`` only, and its build draws the layout.
+Each planted fault is a deliberate test bug kept as a patch under ``tests/faults/``, whose first lines say so, and a ``[[fault]]`` entry of ``signoff/lna.toml``. ``signoff run`` applies the patch to a copy of the project, runs the entry's build there and then the one check or row that the entry names, which must fail. A fault of the design file changes ``ocobleed/designs/lna.toml``, and its build writes the netlist and draws the layout from it, so that both follow. A fault of the layout changes only the layout generator in ``layout/``, and its build draws the layout.
 
 .. list-table::
    :header-rows: 1

@@ -94,6 +94,24 @@ Layout
 
 The layout is drawn by ``layout/lna.py``, a KLayout script with the SG13_dev PCells, into ``build/gds/lna.gds`` (``make layout``). signoff extracts it with Magic with wire resistance (``parasitics = "rc"`` in ``signoff/lna.toml``), so every row of the specification is judged on a netlist in which each wire is a resistor network.
 
+The script keeps the LNA's own parts and imports the parts that the polyphase filter, the mixer and the divider will share from the modules beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - content
+   * - ``layout/lna.py``
+     - the LNA's net widths and quiet nets, the amplifier block with its core and converter, the groups, the floorplan, the ports labelled on their track above a block's terminal, the lined-up terminals, and the top cell
+   * - ``layout/kit.py``
+     - the layout and the check of the kit's PCell library, the layer and via tables, the grid, the net widths with their defaults, the drawing helpers for rectangles, vias, metal stacks, lanes and labels, PCell placement and substrate and well taps
+   * - ``layout/blocks.py``
+     - the netlist reader, the blocks of a single transistor, resistor or capacitor, the strapped fingers and gate straps of the larger transistors, the resistor contacts, and the blocks of a netlist with its groups
+   * - ``layout/router.py``
+     - the floorplan rows, the placement of the blocks in columns and rows, the channel router with its track planning, and the port labels
+
+A block's own tables, its net widths, quiet nets, groups, floorplan, port pins and lined-up terminals, are handed to the shared modules as arguments, so that no shared module reads a block's globals. All modules draw into one layout, which ``layout/kit.py`` makes when it is first imported. KLayout sets ``__file__`` for a script run with ``-r`` but does not put the script's folder on the module path, so ``layout/lna.py`` puts its own folder there first and can be run from any working folder. It writes no bytecode, so that a copy of the project with a patched module never runs a stale compiled one. The rule for ``build/gds/lna.gds`` depends on every module in ``layout/``.
+
 The kit's PCell library writes each preprocessed PCell module to a fixed file name in the temporary folder, imports it and deletes it, so two KLayout runs that share the folder can delete each other's files. ``make layout`` and the layout tests therefore give every KLayout run a temporary folder of its own. Where SG13_dev is not registered when the script starts, the script runs the kit's loader once more and stops with the loader's error, or, where that second attempt loads the library, with a message that points at a shared temporary folder.
 
 Floorplan

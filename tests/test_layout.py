@@ -8,7 +8,7 @@ from harness import ROOT
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 
 
-def build(tmp_path, klayout_path):
+def build(tmp_path, klayout_path, folder=None):
     # Each run has a temporary folder of its own, because the kit's PCell library writes and deletes fixed file
     # names there and two runs that share one remove each other's files.
     temporary = tmp_path / "tmp"
@@ -18,14 +18,22 @@ def build(tmp_path, klayout_path):
     if klayout_path:
         environment["KLAYOUT_PATH"] = klayout_path
     gds = tmp_path / "lna.gds"
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "lna.py"), "-rd",
+
+    # The script imports the modules beside it, so it is run from a folder of the test's own by
+    # its absolute path, and from the project's root by the relative path that make gives.
+    folder = folder or tmp_path
+    script = ROOT / "layout" / "lna.py"
+    if folder == ROOT:
+        script = script.relative_to(ROOT)
+    done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd",
                            f"netlist={ROOT / 'cells' / 'lna.spice'}", "-rd", f"gds={gds}"],
-                          capture_output=True, text=True, cwd=ROOT, env=environment, timeout=300)
+                          capture_output=True, text=True, cwd=folder, env=environment, timeout=300)
     return done, gds
 
 
-def test_layout_builds_with_the_kit(tmp_path):
-    done, gds = build(tmp_path, KIT)
+@pytest.mark.parametrize("folder", [None, ROOT], ids=["elsewhere", "root"])
+def test_layout_builds_with_the_kit(tmp_path, folder):
+    done, gds = build(tmp_path, KIT, folder)
     assert done.returncode == 0, done.stdout + done.stderr
     assert gds.stat().st_size > 0
     assert "um2 ->" in done.stdout

@@ -40,6 +40,9 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `ocobleed/templates/` | the cell template and the bench templates |
 | `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
 | `benches/*.sp` | the benches, written by the same command |
-| `layout/lna.py` | the layout generator |
+| `layout/lna.py` | the LNA's layout generator, with its amplifier block, floorplan and top cell |
+| `layout/kit.py` | the layout set-up, the kit's layer and via tables and the drawing helpers |
+| `layout/blocks.py` | the netlist reader and the blocks of single devices and strapped transistors |
+| `layout/router.py` | the floorplan rows and the channel router |
 | `signoff/lna.toml` | the sign-off configuration |
 | `doc/` | the LNA's design notes, the sizing tool, the device tables, the noise equations and their proof, the planted faults, and the table of review findings |
