@@ -6,7 +6,7 @@ VENV = build/venv
 PY = $(VENV)/bin/python
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: run test netlist tables benchmark layout signoff clean
+.PHONY: run test netlist tables benchmark layout rules signoff clean
 
 run: $(VENV)/ready
 	$(PY) -m ocobleed size lna
@@ -30,6 +30,12 @@ layout: build/gds/lna.gds
 build/gds/lna.gds: $(wildcard layout/*.py) cells/lna.spice
 	mkdir -p build/gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py -rd netlist=cells/lna.spice -rd gds=$@; \
+	status=$$?; rm -rf $$tmp; exit $$status
+
+# The rule script draws no PCells, but KLayout loads the kit's library where the environment names it, so this
+# run too gets a temporary folder of its own.
+rules: build/gds/lna.gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/rules.py -rd gds=build/gds/lna.gds; \
 	status=$$?; rm -rf $$tmp; exit $$status
 
 signoff: layout

@@ -1,0 +1,188 @@
+import os
+import re
+import subprocess
+import tempfile
+
+import pytest
+
+from harness import CASES, ROOT
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+RULES = ROOT / "layout" / "rules.py"
+CASE_NAMES = ["good", "good_shifted", "tap_gap", "metal_gap", "wrong_device", "ring_part", "floating_ring",
+              "uncontacted_ring", "pair_x_two", "pair_x_minus_two", "pair_x_one", "pair_y_two", "pair_y_minus_two",
+              "pair_y_one", "no_left_dummy", "no_right_dummy", "far_left_dummy", "floating_dummy"]
+BOX = r"\((-?[\d.]+), (-?[\d.]+)\)-\((-?[\d.]+), (-?[\d.]+)\) um"
+
+
+def klayout(script, scratch, kit=None, **values):
+    # Each run has a temporary folder of its own, because the kit's PCell library writes fixed file names there.
+    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
+    environment["TMPDIR"] = tempfile.mkdtemp(dir=scratch)
+    if kit:
+        environment["KLAYOUT_PATH"] = kit
+    command = ["klayout", "-zz", "-r", str(script)]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """Every case drawn in one KLayout run, because each run spends about two seconds starting."""
+    folder = tmp_path_factory.mktemp("rules_cases")
+    done = klayout(CASES / "rules_layout.py", folder, case=",".join(CASE_NAMES), folder=folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return lambda case: folder / f"{case}.gds"
+
+
+@pytest.fixture(scope="module")
+def checked(drawn, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rules_checked")
+    found = {}
+
+    def run(case):
+        if case not in found:
+            found[case] = check(drawn(case), folder)
+        return found[case]
+    return run
+
+
+@pytest.fixture(scope="module")
+def lna(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rules_lna")
+    gds = folder / "lna.gds"
+    done = klayout(ROOT / "layout" / "lna.py", folder, kit=KIT, netlist=ROOT / "cells" / "lna.spice", gds=gds)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return gds
+
+
+def check(gds, folder, **labels):
+    return klayout(RULES, folder, gds=gds, **labels)
+
+
+def failures(done):
+    return [line for line in done.stdout.splitlines() if ": pass, " not in line]
+
+
+def slot_across_ring(gds, passed, folder):
+    """The layout with a 5 nm slot cut through every layer across the left side of the ring that a passing
+    run reported."""
+    ring = [float(value) for value in re.search(r"ring at " + BOX, passed).groups()]
+    hole = [float(value) for value in re.search(r"inner edge at " + BOX, passed).groups()]
+    middle = round((hole[1] + hole[3]) / 2 / 0.005) * 0.005
+    cut = folder / f"slot_{gds.name}"
+    slot = f"{ring[0] - 0.1:.3f},{middle:.3f},{hole[0]:.3f},{middle + 0.005:.3f}"
+    done = klayout(CASES / "cut_slot.py", folder, gds=gds, out=cut, slot=slot)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return cut
+
+
+# drawn cases
+
+@pytest.mark.parametrize("case", ["good", "good_shifted", "pair_x_one", "pair_y_one"])
+def test_a_good_case_passes(checked, case):
+    done = checked(case)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert [line.split(":")[0] for line in done.stdout.splitlines()] == ["guard_ring", "centroid", "dummies"]
+    assert failures(done) == []
+
+
+@pytest.mark.parametrize("case, said", [
+    ("tap_gap", "guard_ring: no closed tap ring around the transistor on RFIN, gap in the tap at "
+                "(-2.100, 1.000)-(-1.500, 1.005) um"),
+    ("metal_gap", "guard_ring: the Metal1 over the tap ring is not closed around the transistor on RFIN, gap at "
+                  "(-2.050, 1.000)-(-1.550, 1.005) um"),
+    ("wrong_device", "guard_ring: the closed tap ring does not enclose the transistor on RFIN, ring at "
+                     "(-18.100, -1.800)-(-9.600, 4.400) um"),
+    ("ring_part", "guard_ring: the closed tap ring does not enclose the whole transistor on RFIN, ring at "
+                  "(-2.100, -1.800)-(6.400, 4.400) um"),
+    ("floating_ring", "guard_ring: the tap ring is not tied to VSS but to an unlabelled net, ring at "),
+    ("uncontacted_ring", "guard_ring: the tap ring carries no contacts, ring at "),
+    ("pair_x_two", "centroid: the gate centroids of OUTP and OUTN differ by 0.0100 um in x and 0.0000 um in y, "),
+    ("pair_x_minus_two", "centroid: the gate centroids of OUTP and OUTN differ by -0.0100 um in x and 0.0000 um in y"),
+    ("pair_y_two", "centroid: the gate centroids of OUTP and OUTN differ by 0.0000 um in x and 0.0100 um in y, "),
+    ("pair_y_minus_two", "centroid: the gate centroids of OUTP and OUTN differ by 0.0000 um in x and -0.0100 um in y"),
+    ("no_left_dummy", "dummies: no dummy at the left end of the pair, the nearest gate beyond it is 17.000 um "),
+    ("no_right_dummy", "dummies: no dummy at the right end of the pair, no gate lies beyond it in its row, "),
+    ("far_left_dummy", "dummies: no dummy at the left end of the pair, the nearest gate beyond it is 2.005 um "),
+    ("floating_dummy", "dummies: the gate at the left end is not a dummy, its poly is on an unlabelled net, "),
+])
+def test_a_faulty_case_fails_with_one_line(checked, case, said):
+    done = checked(case)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert len(failures(done)) == 1, done.stdout
+    assert failures(done)[0].startswith(said), done.stdout
+
+
+# hand calculation from the drawn coordinates: the input transistor's Activ spans (0, 0)-(4, 2) um, and the
+# ring's hole spans (-1.5, -1.2)-(5.8, 3.8) um, moved by (0.5, -0.5) um in good_shifted
+@pytest.mark.parametrize("case, least", [
+    ("good", min(0.0 - (-1.5), 5.8 - 4.0, 0.0 - (-1.2), 3.8 - 2.0)),
+    ("good_shifted", min(0.0 - (-1.5 + 0.5), 5.8 + 0.5 - 4.0, 0.0 - (-1.2 - 0.5), 3.8 - 0.5 - 2.0)),
+])
+def test_the_enclosure_is_the_least_distance_to_the_ring(checked, case, least):
+    done = checked(case)
+    enclosure = float(re.search(r"guard_ring: pass, enclosure ([\d.]+) um", done.stdout).group(1))
+    assert enclosure == pytest.approx(least, abs=0.0005)
+
+
+def test_a_slot_across_the_drawn_ring_fails(drawn, checked, tmp_path):
+    done = check(slot_across_ring(drawn("good"), checked("good").stdout, tmp_path), tmp_path)
+    assert done.returncode == 1
+    assert failures(done) == ["guard_ring: no closed tap ring around the transistor on RFIN, gap in the tap at "
+                              "(-2.100, 1.300)-(-1.500, 1.305) um"]
+
+
+# bad input
+
+def bad_input(kind, tmp_path, drawn):
+    path = tmp_path / f"{kind}.gds"
+    if kind == "garbled":
+        path.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream\n")
+    elif kind == "truncated":
+        whole = drawn("good").read_bytes()
+        path.write_bytes(whole[:len(whole) // 2])
+    return path
+
+
+@pytest.mark.parametrize("kind, said", [
+    ("missing", "no such file"),
+    ("garbled", "not a readable layout ("),
+    ("truncated", "not a readable layout ("),
+])
+def test_a_missing_or_garbled_gds_fails(drawn, tmp_path, kind, said):
+    gds = bad_input(kind, tmp_path, drawn)
+    done = check(gds, tmp_path)
+    assert done.returncode == 2
+    assert not any(line.startswith(("guard_ring", "centroid", "dummies")) for line in done.stdout.splitlines())
+    assert done.stderr.startswith(f"error: {gds}: {said}")
+    assert len(done.stderr.splitlines()) == 1
+
+
+@pytest.mark.parametrize("role", ["input", "ground", "first", "second"])
+def test_a_missing_label_fails(drawn, tmp_path, role):
+    gds = drawn("good")
+    done = check(gds, tmp_path, **{role: "NOPE"})
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr == f"error: {gds}: no label NOPE on a pin layer of the top cell\n"
+
+
+# the LNA
+
+@pytest.mark.xfail(strict=False, reason="the guard ring and common-centroid pair are not drawn yet")
+def test_the_lna_passes(lna, tmp_path):
+    done = check(lna, tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert failures(done) == []
+
+
+@pytest.mark.xfail(strict=False, reason="the guard ring and common-centroid pair are not drawn yet")
+def test_a_slot_across_the_lna_ring_fails(lna, tmp_path):
+    passed = check(lna, tmp_path)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    done = check(slot_across_ring(lna, passed.stdout, tmp_path), tmp_path)
+    assert done.returncode == 1
+    assert any(line.startswith("guard_ring: no closed tap ring around the transistor on RFIN")
+               for line in failures(done)), done.stdout
