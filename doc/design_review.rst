@@ -1,7 +1,7 @@
 Review findings
 ===============
 
-This table holds the findings of the two reviews of the LNA plan, each with its failing case, its severity, the fix taken in the plan or in the first cut, and the test or run that covers it. Findings R1 to R10 come from the review held before design work. Findings S1 and S2 come from a second reading of the plan and the specification. Finding L1 comes from the first signoff run with wire resistance extracted, and L2 from the layout work that followed it. Where a covering test is named, it is in ``tests/`` and runs with ``make test``. Where a run is named, it is ``signoff run signoff/lna.toml`` in CI, ``python -m ocobleed size lna`` (``make run``) or ``python -m ocobleed run --corner NAME``.
+This table holds the findings of the two reviews of the LNA plan, each with its failing case, its severity, the fix taken in the plan or in the first cut, and the test or run that covers it. Findings R1 to R10 come from the review held before design work. Findings S1 and S2 come from a second reading of the plan and the specification. Finding L1 comes from the first signoff run with wire resistance extracted, and L2 from the layout work that followed it. Findings V1 to V6 come from a review of the floorplan with the converter pair in common centroid and the guard ring around M1, by a reviewer who had only the specification and the plan of that layout and worked on its RC netlist at the worst corner. The reviewer's runs were ``signoff sim`` on the reviewed layout and ngspice runs of copies of its extracted netlist with one group of parasitics removed, which are not kept. Where a covering test is named, it is in ``tests/`` and runs with ``make test``. Where a run is named, it is ``signoff run signoff/lna.toml`` in CI, ``python -m ocobleed size lna`` (``make run``) or ``python -m ocobleed run --corner NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -82,5 +82,35 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
      - medium
      - IBIAS is labelled on its track above MB, and MB stands beside MT, so that the two sources share one stretch of the VSS track and no reference current flows between MB's gate and the mirrored gates. V(IBIAS) still reads 4.7 mV above the schematic's at tt, because MB's source sits that far up the VSS track, as MT's does.
      - The op bench's V(IBIAS) and output level on the RC netlist in ``signoff run``, against ``signoff sim signoff/lna.toml op --schematic``. At tt the output level is within 3 mV of the schematic's.
+   * - V1
+     - The layout took most of the imbalance row's margin at slow. On the reviewed layout, imbalance_l1 at slow read 0.429 dB as the mean plus three sigma of 40 samples, against 0.5 dB, where the schematic read 0.295 dB. Removing one group of parasitics at a time lowered the mean by 0.035 dB for the capacitance between the output bands and T, 0.027 dB for G7's capacitance, 0.023 dB for the 3.1 ohm of VDD rail that the tops of RL6 and RL7 share, and 0.016 dB for the VSS wiring.
+     - high
+     - The VDD rail over the loads is 3 um tall on Metal1 to Metal4, where it was 2 um on Metal1 and Metal2, and RL7 is drawn as RL6's mirror image (V6). The nominal imbalance at L1 at slow fell from 0.370 dB to 0.366 dB. The bands keep their 0.5 um gaps to T, because the fingers are 5 um tall. The systematic offset is modelled in ``doc/sizing.rst``.
+     - imbalance_l1 and imbalance_l2 with 40 samples at tt, slow and fast in ``signoff run``, with the figures before and after the floorplan in ``doc/lna.rst``.
+   * - V2
+     - M6 20% wide passes imbalance_l1. With every M6 finger widened by 20% in the RC netlist, imbalance_l1 fell to 0.209 dB, 0.139 dB and 0.120 dB at slow, tt and fast, while phase_l1 read -3.95 degrees at tt and -4.11 degrees at fast before mismatch.
+     - high
+     - The planted fault wide_pair_device stays a listed miss on imbalance_l1, and a second entry, wide_pair_device_phase, plants the same patch against phase_l1. On a copy with the patch (M6 with 19 fingers), ``signoff sim signoff/lna.toml ac --corner tt,fast --samples 40`` read phase_l1 at -4.57 degrees at tt and -4.71 degrees at fast as the mean minus three sigma, past -4 degrees at both.
+     - The faults check of ``signoff run``, with wide_pair_device_phase.
+   * - V3
+     - Only the ring's side under the VSS bus matters to any row. With the other three sides removed from the GDS, nf_l1 at slow read 4.5989 dB against 4.5987 dB, and S11 did not move. With the whole ring deleted, M1's bulk tie rose from 0.35 ohm to 475 ohm, and nf_l1 and S11 failed at slow only (5.081 dB and -9.89 dB).
+     - medium
+     - The ring is checked by the project's layout rule script, and the planted fault no_guard_ring deletes it. The script requires the tap and its Metal1 to be closed around M1, contacts on the ring and the ring on the VSS net. It does not require contacts on every side.
+     - ``make rules`` on every layout, ``tests/test_rules.py``, and the faults check of ``signoff run`` with no_guard_ring.
+   * - V4
+     - The layout costs 0.31 dB of noise figure at L1 at slow against the schematic (4.289 dB to 4.599 dB), past the 0.3 dB allowance. Removing X's 93 fF lowered it by 0.096 dB, shorting the VSS wiring by 0.062 dB, removing RFIN's 68 fF by 0.040 dB and removing G6's 20 fF by 0.040 dB.
+     - medium
+     - None in this floorplan beyond the attempts listed in ``doc/lna.rst``. The reviewer's proposal to put X on CC6's top plate was not tried, because the share of X's capacitance that the Metal5 plates carry was not measured.
+     - nf_l1 and nf_l2 in ``signoff run`` against ``signoff sim signoff/lna.toml noise --schematic``, in ``doc/lna.rst``.
+   * - V5
+     - Gate-to-output coupling is not symmetric. G6 couples 1.05 fF to OUTP and 0.93 fF to OUTN, and G7 1.60 fF to OUTN but 0.07 fF to OUTP. Removing the G6 to OUTP coupling moved phase_l1 at slow by +0.34 degrees and imbalance_l1 by +0.017 dB, and removing the G7 to OUTN coupling by -0.23 degrees and -0.023 dB.
+     - low
+     - None. The two effects have opposite signs, and the balance rows keep their margin.
+     - The balance rows with 40 samples in ``signoff run``.
+   * - V6
+     - The plan did not match the layout. The ring is 0.6 um from M1's Activ on three sides but 3.94 um on the side under the VSS bus, beyond M1's gate strap, and RL6 and RL7 were placed rotated by 90 and 270 degrees rather than mirrored, so that the floating pieces of both resistor bodies lay at their left ends.
+     - low
+     - RL7 is placed as the mirror image of RL6 about the axis, and ``doc/lna.rst`` gives the ring's distance on each side.
+     - ``make rules`` prints the ring's least enclosure, 0.6 um.
 
 One finding of the first review was not taken. It held that the balance rows judge the mean and the spread apart. signoff's 3sigma statistic holds both the mean minus and the mean plus three sigma against both bounds, so no fix was needed.

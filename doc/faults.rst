@@ -30,6 +30,10 @@ Each planted fault is a deliberate test bug kept as a patch under ``tests/faults
      - M6 with 19 fingers where M7 has 16, 19% wide, the whole number of fingers nearest to 20% (``wide_pair_device.patch``)
      - netlist and layout
      - imbalance_l1
+   * - wide_pair_device_phase
+     - the same patch as wide_pair_device
+     - netlist and layout
+     - phase_l1
    * - wide_pair_device_m7
      - M7 with 19 fingers where M6 has 16, the same fault in the other device of the pair (``wide_pair_device_m7.patch``)
      - netlist and layout
@@ -42,10 +46,14 @@ Each planted fault is a deliberate test bug kept as a patch under ``tests/faults
      - a Metal1 square 0.1 um from a contact of RD1, where the kit asks for 0.18 um (``cut_spacing.patch``)
      - layout
      - drc
+   * - no_guard_ring
+     - the guard ring around M1 not drawn, with M4 and the VSS bus in their places (``no_guard_ring.patch``)
+     - layout
+     - ``make rules``, which must print "no closed tap ring around the transistor on RFIN"
 
-The deleted guard ring, the specification's sixth fault, waits for the guard ring and its rule script.
+An entry names either a check or row of signoff's in ``fails``, or a command of the project's own in ``command`` with the words that it must print in ``says``. no_guard_ring is of the second kind, because extraction cannot see a ring, and the layout rule script of ``doc/layout_rules.rst`` is the check that fails. The review of the common-centroid floorplan found that the wide pair transistor M6, which cannot move the imbalance past its bound, moves the phase error past 4 degrees at tt and fast (``doc/design_review.rst``, V2), so the same patch is planted a second time against phase_l1.
 
-The layout generator draws the faulted designs too. Where M4 is narrower than M1, X leaves the core at M1's right end by a Metal3 piece from M4's drain band, and CB4 moves right, clear of the gate's landing. Where the pair, its loads or its gate bias resistors are drawn unlike, M7's half of the converter is drawn on its own. ``signoff run signoff/lna.toml --only drc,lvs`` passed on a copy of the project with each of the four design patches applied and built with its entry's build command.
+The layout generator draws the faulted designs too. Where M4 is narrower than M1, X leaves the core at M1's right end by a Metal3 piece from M4's drain band, and CB4 moves right, clear of the gate's landing. A pair device with an odd number of fingers is drawn in two parts that differ by one finger. ``signoff run signoff/lna.toml --only drc,lvs`` passed on a copy of the project with each of the four design patches applied and built with its entry's build command.
 
 Predictions
 -----------

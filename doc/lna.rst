@@ -126,16 +126,72 @@ Amplifier block
 
 The block holds, from left to right, the core of M1, M4 and CB4, the resistors R1 and RD1, the follower coupling CG2, and the converter with CC6, CC7, RB6, RB7, RL6 and RL7.
 
-In the core, M1 sits between a VSS bus and M4, and M4 between M1 and a VDD bus. Each finger's metal strip rises through Via1 and Via2 only in its own part of the finger, the sources in one part and the drains in the other, and the parts are joined on bands that lie over the device. M1's sources take nearly three quarters of each finger, because wire resistance in M1's source degenerates it. The source bands are on Metal3 and Metal4 and reach their buses on Metal4 and Metal5 for M1 and on Metal3 and Metal4 for M4. The drain bands of M1 and M4 are on Metal3 alone and are joined by 2 um straps across the gap between the devices, because a plate over the gap only added capacitance to X. M1's gates are contacted twice on every finger along a poly bar and strapped on Metal1, Metal2 and Metal3, fed from RFIN at one end. CB4 lies over M4's sources and the VDD bus, with its bottom plate on VDD and its top plate strapped on TopMetal1 to M4's gate strap.
+In the core, M1 sits inside its guard ring between a VSS bus and M4, and M4 between the ring and a VDD bus. Each finger's metal strip rises through Via1 and Via2 only in its own part of the finger, the sources in one part and the drains in the other, and the parts are joined on bands that lie over the device. M1's sources take nearly three quarters of each finger, because wire resistance in M1's source degenerates it. The source bands are on Metal3 and Metal4 and reach their buses on Metal4 and Metal5 for M1 and on Metal3 and Metal4 for M4. The drain bands of M1 and M4 are on Metal3 alone and are joined by 2 um straps across the gap between the devices, because a plate over the gap only added capacitance to X. M1's gates are contacted twice on every finger along a poly bar and strapped on Metal1, Metal2 and Metal3, fed from RFIN at one end. The strap's Metal1 ends inside the guard ring, and RFIN crosses the ring on a Metal2 and Metal3 plate as tall as M1. CB4 lies over M4's sources and the VDD bus, with its bottom plate on VDD and its top plate strapped on TopMetal1 to M4's gate strap.
 
 X leaves the core at the right end of M4's drain band on a 2 um Metal3 band. R1 and RD1 stand beside the core with their upper contacts on this band, and the band ends in a via stack under the left edge of CG2's bottom plate. CG2 and CC6 both have X on the bottom plate, so their Metal5 plates are drawn abutting as one plate, and X reaches CC6 through it. The netlist has CG2's terminals in that order for this reason.
 
-The converter's pair M6 and M7 is mirrored about the converter's own axis on one source plate. The gate straps are below the fingers, and the loads RL6 and RL7 stand over the drain bands and join them through a via stack, so that no drain metal crosses a gate strap. The coupling capacitors stand outside the pair, and each top plate is strapped on TopMetal1 to a via stack at the outer end of its gate strap. RB6 and RB7 rise from the same place to a supply rail above the loads. The cascode MTC stands below the gate straps, and T rises from its drains to the pair's source plate between the two straps. CC7's bottom plate reaches the VSS track by a Metal5 tab. VDD reaches the converter's rail from the core's VDD bus on a Metal2 run above the capacitors, because under their shared bottom plate it would load X, and from the channel by a lane beside CC7.
+The converter is described below. CC7's bottom plate reaches the VSS track by a Metal5 tab. VDD reaches the converter's rail from the core's VDD bus on a Metal2 run above the capacitors, because under their shared bottom plate it would load X, and from the channel by a lane beside CC7.
+
+Guard ring
+~~~~~~~~~~
+
+M1 is enclosed by a closed p+ substrate tap, so that substrate current from the converter and the bias is collected before it reaches M1's body. The ring is drawn by ``ring`` in ``layout/kit.py`` from Activ, pSD, a row of contacts along its middle and Metal1 over it, with no PCell, because the kit's tap PCell draws only straight strips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - property
+     - value
+   * - tap width
+     - 0.48 um of Activ, with 0.3 um of Metal1 over it
+   * - distance from M1's Activ
+     - 0.6 um on three sides, and 3.94 um on the side under the VSS bus, beyond M1's gate strap
+   * - lower side
+     - under M1's VSS bus (Metal1 to Metal5), where the VSS pin is labelled
+   * - crossings
+     - RFIN on Metal2 and Metal3, M1's sources on Metal4 and Metal5, X on Metal3
+   * - distance to M4's well
+     - 0.4 um, where the kit asks for 0.24 um
+
+The ring needs no wire of its own to VSS, because its lower side is the substrate tap under the bus that carries M1's source current to the pin. Every wire that leaves the ring crosses it on Metal2 or above, because a Metal1 crossing would short the wire to VSS or open the ring's Metal1. A first ring 0.78 um wide added 1.5 fF to X, most of it under the drain straps that cross its upper side, and the narrower ring adds 0.5 fF.
+
+Extraction cannot see the ring, so ``make rules`` checks it with the project's layout rule script, which is described in ``doc/layout_rules.rst``. The planted fault no_guard_ring deletes the ring, and the faults check of ``signoff run`` holds that the script then fails.
+
+Converter pair
+~~~~~~~~~~~~~~
+
+M6 and M7 each have 16 fingers of 5 um. Each is drawn as two PCells of 8 fingers, and the four stand in one row in common centroid about the converter's axis, M7, M6, M6, M7 from left to right, with 0.9 um of Activ spacing between them. A dummy of two fingers of the same size stands at each end, 1.24 um from the pair's active area, with its gate, drain, source and bulk on VSS and its metal tied to the substrate tap bus under the converter. LVS drops the dummies as shorted devices, and ``python -m ocobleed wiring`` passes over them for the same reason. A device with an odd finger count, as a planted fault makes it, is split into parts that differ by one finger.
+
+Three Metal3 bands lie along the row over the fingers, and each finger's strip rises to Metal2 only inside its own band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - height over the 5 um fingers
+     - net
+     - leaves
+   * - lower
+     - 0 um to 1.1 um
+     - OUTN, M7's drains
+     - to the right, to RL7
+   * - middle
+     - 1.6 um to 3.4 um, Metal3 and Metal4
+     - T, every source
+     - down to MTC by a Metal4 riser at the axis
+   * - upper
+     - 3.9 um to 5.0 um
+     - OUTP, M6's drains
+     - to the left, to RL6
+
+T is therefore one plate under the pair, and both outputs run beside it along the same length. OUTP and OUTN leave on their bands, on Metal3, by routes of equal length that are mirror images about the axis, to the loads RL6 and RL7. The loads lie with their bodies horizontal across the row's two ends, mirrored about the axis, and their outer contacts rise on Metal2 to the VDD rail above the row. The T riser crosses the lower band on Metal4, and a Metal4 stub of T of the same width lies over the upper band, so that both outputs see the same crossing.
+
+The gates are contacted twice on every finger along poly bars under the row. M6's pad is in the middle. G6 rises from it by two via stacks, one on each side of the T riser, to a TopMetal1 run that crosses to the landing of CC6 on the left, because G6's capacitance loads X through CC6 and TopMetal1 lies farthest from the substrate. M7's two pads at the row's ends are joined by a Metal2 and Metal3 line 1.5 um under the pads, which runs out to the landing of CC7 on the right. CC6 and CC7 stand outside the columns in which RB6 and RB7 rise from the landings to the VDD rail. The cascode MTC stands under the gate line.
 
 Ports
 ~~~~~
 
-Each port is labelled where its current enters. VSS is labelled on the VSS bus under M1, VDD on the VDD bus over M4, and RFIN on M1's gate strap. OUTP and OUTN are labelled on the drain bands of M6 and M7. IBIAS is labelled on its track above MB, and IBLEED at the left end of its track.
+Each port is labelled where its current enters. VSS is labelled on the VSS bus under M1, VDD on the VDD bus over M4, and RFIN on M1's gate strap. OUTP and OUTN are labelled on their bands, over the outer part of M7 on each side. IBIAS is labelled on its track above MB, and IBLEED at the left end of its track.
 
 Wire resistance
 ~~~~~~~~~~~~~~~
@@ -143,34 +199,32 @@ Wire resistance
 ``python -m ocobleed wiring`` reads the netlist that ``signoff extract signoff/lna.toml lna`` writes to ``build/extracted/lna.spice`` and prints the resistance of the wires from a pin, or from a device's terminals where the net has no pin, to every terminal of one device, with the terminals of each end joined. Resistors of the kit's rppd devices are not counted. Each terminal of the narrow resistors RD1 and RD2 joins the metal through an extracted wire segment of 40 ohm to 60 ohm next to the terminal, so those rows read tens of ohm. The table below is its output for the layout of the commit that last changed the table.
 
 ===== ============= ================ ==============
-net   from          to               resistance ohm
-===== ============= ================ ==============
 RFIN  pin RFIN      M1 gates         0.47
 RFIN  pin RFIN      CF top plate     3.57
-RFIN  pin RFIN      RD2 end 2        38.84
+RFIN  pin RFIN      RD2 end 2        38.81
 VSS   pin VSS       M1 sources       0.23
-VSS   pin VSS       M5 sources       4.62
-VSS   pin VSS       MT sources       2.71
+VSS   pin VSS       M5 sources       4.56
+VSS   pin VSS       MT sources       2.92
 VDD   pin VDD       M4 sources       0.21
-VDD   pin VDD       R1 end 1         10.23
-VDD   pin VDD       M2 drains        10.19
-VDD   pin VDD       RL6 end 1        4.90
-VDD   pin VDD       RL7 end 1        4.78
-X     M1 drains     M4 drains        0.68
-X     M1 drains     R1 end 2         8.55
+VDD   pin VDD       R1 end 1         10.24
+VDD   pin VDD       M2 drains        10.22
+VDD   pin VDD       RL6 end 1        5.93
+VDD   pin VDD       RL7 end 1        5.80
+X     M1 drains     M4 drains        0.67
+X     M1 drains     R1 end 2         8.54
 X     M1 drains     CG2 bottom plate 3.00
 X     M1 drains     CC6 bottom plate 3.09
 X     M1 drains     RD1 end 1        34.68
-FB    M2 sources    CF bottom plate  10.82
-FB    M2 sources    M5 drains        17.49
-OUTP  pin OUTP      M6 drains        0.77
-OUTP  pin OUTP      RL6 end 2        2.57
-OUTN  pin OUTN      M7 drains        0.77
-OUTN  pin OUTN      RL7 end 2        2.57
-T     M6 sources    M7 sources       1.54
-T     M6 sources    MTC drains       1.89
-G6    CC6 top plate M6 gates         2.35
-G7    CC7 top plate M7 gates         2.35
+FB    M2 sources    CF bottom plate  10.84
+FB    M2 sources    M5 drains        18.55
+OUTP  pin OUTP      M6 drains        1.84
+OUTP  pin OUTP      RL6 end 2        4.53
+OUTN  pin OUTN      M7 drains        1.63
+OUTN  pin OUTN      RL7 end 2        4.54
+T     M6 sources    M7 sources       1.23
+T     M6 sources    MTC drains       2.26
+G6    CC6 top plate M6 gates         2.45
+G7    CC7 top plate M7 gates         2.53
 G2    CG2 top plate M2 gates         27.22
 GB4   CB4 top plate M4 gates         3.13
 IBIAS pin IBIAS     MT gates         13.59
@@ -180,26 +234,26 @@ IBIAS pin IBIAS     M5 gates         11.30
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The noise figure allowance is held at the three corners, closest at L1 at slow, where the RC netlist reads 0.298 dB above the schematic. The gain allowance is not held. It is missed at L1 at every corner, by 0.28 dB to 0.35 dB, and at L2 by 0.07 dB at most and by less than 0.01 dB at fast. The table compares ``signoff sim signoff/lna.toml noise ac --corner CORNER --schematic`` with the figures of ``signoff run signoff/lna.toml`` on the RC netlist, both at the commit that last changed the table.
+The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The noise figure allowance is held at tt and fast and missed at L1 at slow, where the RC netlist reads 0.310 dB above the schematic. The layout before the guard ring and the common-centroid pair read 0.298 dB there, and the attempts to win that back are listed under the next heading. The gain allowance is not held. It is missed at L1 at every corner, by 0.29 dB to 0.38 dB, and at L2 by 0.09 dB at most. The table compares ``signoff sim signoff/lna.toml noise ac --corner tt,slow,fast --samples 0 --schematic`` with the figures of ``signoff run signoff/lna.toml --only spec`` on the RC netlist, both at the commit that last changed the table.
 
 ====== ======= ========= ========== ==========
 corner row     schematic RC netlist difference
 ====== ======= ========= ========== ==========
-tt     nf_l1   3.46 dB   3.67 dB    +0.21 dB
-tt     nf_l2   3.38 dB   3.52 dB    +0.15 dB
-tt     gain_l1 23.92 dB  22.57 dB   -1.35 dB
-tt     gain_l2 24.71 dB  23.64 dB   -1.06 dB
-slow   nf_l1   4.29 dB   4.59 dB    +0.30 dB
-slow   nf_l2   4.17 dB   4.38 dB    +0.21 dB
-slow   gain_l1 21.82 dB  20.47 dB   -1.35 dB
-slow   gain_l2 22.64 dB  21.57 dB   -1.07 dB
-fast   nf_l1   2.74 dB   2.89 dB    +0.14 dB
+tt     nf_l1   3.46 dB   3.68 dB    +0.22 dB
+tt     nf_l2   3.38 dB   3.53 dB    +0.15 dB
+tt     gain_l1 23.92 dB  22.55 dB   -1.38 dB
+tt     gain_l2 24.71 dB  23.64 dB   -1.07 dB
+slow   nf_l1   4.29 dB   4.60 dB    +0.31 dB
+slow   nf_l2   4.17 dB   4.39 dB    +0.22 dB
+slow   gain_l1 21.82 dB  20.44 dB   -1.38 dB
+slow   gain_l2 22.64 dB  21.55 dB   -1.09 dB
+fast   nf_l1   2.74 dB   2.89 dB    +0.15 dB
 fast   nf_l2   2.68 dB   2.78 dB    +0.10 dB
-fast   gain_l1 25.23 dB  23.96 dB   -1.28 dB
+fast   gain_l1 25.24 dB  23.95 dB   -1.29 dB
 fast   gain_l2 25.95 dB  24.95 dB   -1.00 dB
 ====== ======= ========= ========== ==========
 
-The loss was taken apart on copies of the RC netlist, in which every wire resistor was set to 1 milliohm or the wiring capacitance of one net was removed, run with the ac and noise decks that signoff wrote for tt. The copies were run with ngspice directly and are not kept. The gain at L1 at tt falls from the schematic's 23.92 dB as follows.
+The loss of the previous layout, before the guard ring and the common-centroid pair, was taken apart on copies of its RC netlist, in which every wire resistor was set to 1 milliohm or the wiring capacitance of one net was removed, run with the ac and noise decks that signoff wrote for tt. The copies were run with ngspice directly and are not kept. The gain at L1 at tt falls from the schematic's 23.92 dB as follows.
 
 =========================================================================== ============= ========
 netlist                                                                     gain_l1 at tt change
@@ -215,7 +269,7 @@ The first step is the kit's own. Magic writes each finger as a device of its own
 Removing the wiring capacitance of one net at a time from the RC netlist recovers the gain below. The wiring capacitance is the sum of Magic's capacitors on the net, which include the PCells' own. The landed layout is that of the first RC extraction, before the amplifier block.
 
 ============= ================ ============== ===============================
-net           landed layout fF this layout fF gain_l1 recovered without it dB
+net           landed layout fF previous fF     gain_l1 recovered without it dB
 ============= ================ ============== ===============================
 X             124.1            92.5           0.64
 G6 and G7     29.5 and 28.7    15.8 and 14.7  0.17
@@ -226,9 +280,63 @@ FB            48.7             60.8           0.02
 RFIN          65.0             65.6           0.02
 ============= ================ ============== ===============================
 
-The capacitance on X, G6, the outputs and T is largely the devices' own. A Magic extraction of M1's and M4's PCells alone, with no wiring of the project's, gives 26 fF from X to VSS, 23 fF from X to VDD and 6 fF from X to GB4 between the finger strips and the gates, and the bottom plates of CG2 and CC6 add 17 fF to the substrate. The pair's strips give 10.5 fF from each output to T. A copy of the RC netlist with the capacitance of X, G2, G6, G7, the outputs, T and TM cut to these estimates, and with the resistance of every other wire kept, still reads 1.08 dB, 1.10 dB and 1.01 dB below the schematic at tt, slow and fast. With the VSS wires' resistance also cut to 30% and that of the other signal nets to half, it reads 0.93 dB, 0.94 dB and 0.85 dB. The gain allowance at L1 is therefore out of reach with these devices and this circuit. Even with the wiring capacitance cut to the devices' own, the allowance needs the wire resistance cut as well. The ac bench at tt was run on the RC netlist of each step of this layout. The landed layout lost 1.56 dB at L1. The converter with its capacitors, resistors and loads drawn inside it lost 1.47 dB, with G6 at 15 fF, and the amplifier block with X on its own metal lost 1.19 dB, with X at 94 fF. All three carried the bias error above. With the IBIAS pin at MB the loss was 1.49 dB, and after MB moved beside MT and the last supply run left the capacitors' underside it was 1.35 dB.
+The capacitance on X, G6, the outputs and T is largely the devices' own. A Magic extraction of M1's and M4's PCells alone, with no wiring of the project's, gives 26 fF from X to VSS, 23 fF from X to VDD and 6 fF from X to GB4 between the finger strips and the gates, and the bottom plates of CG2 and CC6 add 17 fF to the substrate. The pair's strips give 10.5 fF from each output to T. A copy of the RC netlist with the capacitance of X, G2, G6, G7, the outputs, T and TM cut to these estimates, and with the resistance of every other wire kept, still reads 1.08 dB, 1.10 dB and 1.01 dB below the schematic at tt, slow and fast. With the VSS wires' resistance also cut to 30% and that of the other signal nets to half, it reads 0.93 dB, 0.94 dB and 0.85 dB. The gain allowance at L1 is therefore out of reach with these devices and this circuit. Even with the wiring capacitance cut to the devices' own, the allowance needs the wire resistance cut as well. The ac bench at tt was run on the RC netlist of each step of the previous layout. The landed layout lost 1.56 dB at L1. The converter with its capacitors, resistors and loads drawn inside it lost 1.47 dB, with G6 at 15 fF, and the amplifier block with X on its own metal lost 1.19 dB, with X at 94 fF. All three carried the bias error above. With the IBIAS pin at MB the loss was 1.49 dB, and after MB moved beside MT and the last supply run left the capacitors' underside it was 1.35 dB.
 
-The low-power gain at L1 loses more, 2.27 dB at tt, because M1 then carries little more than the load current and the impedance at X is higher. It has no allowance of its own and keeps 2.9 dB of margin at slow.
+On the previous layout, the low-power gain at L1 lost more, 2.27 dB at tt, because M1 then carries little more than the load current and the impedance at X is higher. It has no allowance of its own, and on this layout it keeps 2.8 dB of margin at slow (12.82 dB in ``signoff run signoff/lna.toml --only spec``).
+
+Guard ring and common-centroid pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the previous layout with this one, both from ``signoff run signoff/lna.toml --only spec`` on the RC netlist. The previous figures are of the commit before the guard ring and the common-centroid pair, and the others of the commit that last changed the table. The balance rows give the mean minus and the mean plus three sigma of 40 mismatch samples.
+
+============ ====== ================= =================
+row          corner previous layout   this layout
+============ ====== ================= =================
+nf_l1        tt     3.672 dB          3.680 dB
+nf_l1        slow   4.587 dB          4.599 dB
+nf_l1        fast   2.887 dB          2.893 dB
+nf_l2        tt     3.524 dB          3.529 dB
+nf_l2        slow   4.384 dB          4.392 dB
+nf_l2        fast   2.780 dB          2.784 dB
+gain_l1      tt     22.570 dB         22.549 dB
+gain_l1      slow   20.474 dB         20.444 dB
+gain_l1      fast   23.959 dB         23.948 dB
+gain_l2      tt     23.644 dB         23.637 dB
+gain_l2      slow   21.566 dB         21.551 dB
+gain_l2      fast   24.952 dB         24.954 dB
+imbalance_l1 tt     0.203 to 0.297 dB 0.207 to 0.334 dB
+imbalance_l1 slow   0.287 to 0.378 dB 0.301 to 0.424 dB
+imbalance_l1 fast   0.166 to 0.263 dB 0.161 to 0.294 dB
+imbalance_l2 tt     0.183 to 0.286 dB 0.173 to 0.315 dB
+imbalance_l2 slow   0.252 to 0.353 dB 0.249 to 0.390 dB
+imbalance_l2 fast   0.154 to 0.259 dB 0.138 to 0.284 dB
+phase_l1     tt     -2.04 to -1.58 deg -1.80 to -1.29 deg
+phase_l1     slow   -1.51 to -1.02 deg -1.24 to -0.69 deg
+phase_l1     fast   -2.29 to -1.85 deg -2.09 to -1.61 deg
+phase_l2     tt     -1.66 to -1.28 deg -1.46 to -1.02 deg
+phase_l2     slow   -1.22 to -0.81 deg -0.99 to -0.52 deg
+phase_l2     fast   -1.87 to -1.51 deg -1.70 to -1.30 deg
+============ ====== ================= =================
+
+The phase error moved towards zero by 0.2 to 0.3 degrees at every corner. The nominal imbalance rose by about 0.03 dB, and the spread over the samples grew, from a sigma of 0.016 dB to 0.021 dB at L1 at tt. The imbalance row at slow keeps 0.076 dB of margin, where it kept 0.122 dB.
+
+The noise figure at L1 at slow rose by 0.012 dB, which puts the layout's loss against the schematic at 0.310 dB, past the 0.3 dB allowance. Each step below was built, checked with ``signoff run signoff/lna.toml --only drc,lvs`` and run with ``signoff sim signoff/lna.toml noise ac --corner tt,slow,fast --samples 0`` on its RC netlist. None of the intermediate layouts is kept.
+
+============================================================================================================ ============
+layout                                                                                                       nf_l1 at slow
+============================================================================================================ ============
+previous layout                                                                                              4.5874 dB
+guard ring 0.78 um wide, previous converter                                                                  4.5925 dB
+pair as M6 M7 M7 M6, gate lines on Metal2 1 um wide under the row                                            4.6190 dB
+the same, gate lines on Metal2 and Metal3 1.5 um wide, output bands opened to the row's height at the ends   4.6201 dB
+G6 on TopMetal1 from stacks over M6's two pads at the row's ends                                             4.6065 dB
+pair as M7 M6 M6 M7, G6 from one narrow stack beside the T riser                                             4.6126 dB
+the same, G6 from a stack on each side of the riser                                                          4.6049 dB
+ring 0.48 um wide, RFIN over the ring on a plate as tall as M1, G7's line 1.5 um from the pads               4.5988 dB
+this layout, with RL7 mirrored and the VDD rail on Metal1 to Metal4                                          4.5987 dB
+============================================================================================================ ============
+
+A breakdown of the noise at slow by device, read from ngspice's noise contributions on copies of the decks that signoff wrote, put the rise mainly on M6 and M7, whose terms grew by 2% to 3% of the source's, and on the resistance of RFIN, G6 and G7. The pair's terms follow X's load through CC6, which is G6's capacitance. G6 carries 20 fF of wiring and PCell capacitance in this layout, where the previous converter had 15.8 fF, because M6's fingers are now split and its gate is reached from two stacks and a TopMetal1 run. Among the nets, the review of this floorplan (``doc/design_review.rst``, V4) measured the largest shares of the loss at slow as 0.096 dB for X's 93 fF, 0.062 dB for the VSS wiring, 0.040 dB for RFIN's 68 fF and 0.040 dB for G6's 20 fF.
 
 Crossings
 ~~~~~~~~~
@@ -239,12 +347,12 @@ The crossings of the specification's ranges that ``ocobleed/crossings.toml`` def
 crossing   nf_l1   nf_l2   gain_l1 gain_l2 s11     idd_ln  idd_lp  gain_lp_l1 imbalance phase   ring
            dB      dB      dB      dB      dB      mA      mA      dB         l1 dB     l1 deg  ratio
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
-slow_cold  2.99    2.86    23.51   24.63   -15.70  7.87    2.49    15.58      0.27      -0.89   0.0028
-fast_hot   4.53    4.34    19.93   20.86   -13.13  8.62    3.12    13.02      0.29      -2.41   0.0107
-ss_bcs     4.73    4.51    19.11   20.07   -11.20  8.12    2.79    12.42      0.34      -1.14   0.0090
-ff_wcs     4.44    4.25    21.04   22.09   -13.85  8.48    2.95    13.22      0.26      -2.74   0.0091
-sf_wcs     4.53    4.33    20.73   21.82   -12.42  8.16    2.72    12.96      0.31      -1.59   0.0086
-fs_bcs     4.57    4.37    19.71   20.66   -12.74  8.48    3.03    12.76      0.30      -2.11   0.0104
+slow_cold  3.00    2.87    23.48   24.62   -15.65  7.87    2.49    15.54      0.30      -0.67   0.0027
+fast_hot   4.54    4.35    19.90   20.85   -13.08  8.62    3.11    12.97      0.32      -2.26   0.0107
+ss_bcs     4.74    4.52    19.09   20.06   -11.16  8.12    2.79    12.38      0.38      -0.93   0.0090
+ff_wcs     4.45    4.26    20.99   22.05   -13.80  8.48    2.95    13.15      0.29      -2.58   0.0039
+sf_wcs     4.54    4.34    20.70   21.80   -12.37  8.16    2.72    12.91      0.35      -1.38   0.0035
+fs_bcs     4.58    4.38    19.69   20.65   -12.70  8.48    3.03    12.72      0.33      -1.93   0.0104
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
 
-The table leaves out gain_lp_l2, whose least value is 14.28 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.73 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and S11 is -11.20 dB there. The nominal phase error at ff with wcs passives, -2.74 degrees, leaves 1.26 degrees for mismatch, which was not run there.
+The table leaves out gain_lp_l2, whose least value is 14.25 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.74 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and S11 is -11.16 dB there. The nominal phase error at ff with wcs passives, -2.58 degrees, leaves 1.42 degrees for mismatch, which was not run there.

@@ -23,6 +23,8 @@ LAYERS = {
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "NWell": (31, 0),
+    "pSD": (14, 0),
+    "Substrate": (40, 0),
     "PolyRes": (128, 0),
 }
 
@@ -45,6 +47,14 @@ TRACK_WIDTH = 500
 TERMINAL_HEIGHT = 1500
 LANE_GAP = 300
 VIA_CLEAR = 300
+
+# substrate tap ring
+RING = 780
+RING_METAL_INSET = 90
+RING_CONTACT_END = 160
+SELECT_MARGIN = 30
+CONTACT = 160
+CONTACT_SPACE = 180
 
 
 class Wiring:
@@ -144,6 +154,30 @@ def tap(cell, model, x, y, width):
     activ = shapes_of(tap_cell, "Activ").bbox().moved(x, y)
     metal = shapes_of(tap_cell, "Metal1").bbox().moved(x, y)
     return activ, metal
+
+
+def ring(cell, inner, width=RING):
+    """A closed p+ substrate tap of the given width around the box inner, with a row of contacts along
+    its middle and Metal1 over it. Returns the outer box."""
+    outer = inner.enlarged(width, width)
+    activ = db.Region(outer) - db.Region(inner)
+    select = (db.Region(outer.enlarged(SELECT_MARGIN, SELECT_MARGIN))
+              - db.Region(inner.enlarged(-SELECT_MARGIN, -SELECT_MARGIN)))
+    metal1 = (db.Region(outer.enlarged(-RING_METAL_INSET, -RING_METAL_INSET))
+              - db.Region(inner.enlarged(RING_METAL_INSET, RING_METAL_INSET)))
+    for layer, region in (("Activ", activ), ("Substrate", activ), ("pSD", select), ("Metal1", metal1)):
+        cell.shapes(LAYER[layer]).insert(region)
+
+    # The rows along the top and bottom run the whole length, and the side rows stop short of them,
+    # so that no two contacts meet at a corner.
+    middle = (width - CONTACT) // 2
+    for y in (outer.bottom + middle, inner.top + middle):
+        for x1, x2 in spans(outer.left, outer.right, CONTACT, CONTACT_SPACE, RING_CONTACT_END):
+            rect(cell, "Cont", x1, y, x2, y + CONTACT)
+    for x in (outer.left + middle, inner.right + middle):
+        for y1, y2 in spans(inner.bottom, inner.top, CONTACT, CONTACT_SPACE, CONTACT_SPACE):
+            rect(cell, "Cont", x, y1, x + CONTACT, y2)
+    return outer
 
 
 def load_kit_library():

@@ -9,11 +9,11 @@ sys.dont_write_bytecode = True
 
 import klayout.db as db
 
-from blocks import (BAND_GAP, CAP_PAD, CAP_PAD_GAP, CAP_TAB, GATE_STRAP, STRAP, STRAP_CLEAR,
-                    STRAPPED_POLY_BAR, WELL_MARGIN, Block, Terminal, build_blocks, gate_strap, read_netlist,
-                    resistor_pads, strap_fingers)
-from kit import (LAYER, TERMINAL_HEIGHT, VIA_CLEAR, Wiring, lane, layout, metal, pcell, place, rect,
-                 shapes_of, snap, stack, tap, vias)
+from blocks import (BAND_GAP, CAP_PAD, CAP_PAD_GAP, CAP_TAB, GATE_STRAP, PAD_METAL, POLY_OVERHANG, STRAP,
+                    STRAP_CLEAR, STRAPPED_POLY_BAR, WELL_MARGIN, Block, Terminal, build_blocks, gate_strap,
+                    read_netlist, resistor_pads, strap_fingers)
+from kit import (LAYER, RING, TERMINAL_HEIGHT, VIA_CLEAR, VIAS, Wiring, lane, layout, metal, pcell, place, rect,
+                 ring, shapes_of, snap, spans, stack, tap, vias)
 from router import floorplan_rows, label_ports, place_columns, route_channels
 
 NETLIST = globals().get("netlist", "cells/lna.spice")
@@ -56,7 +56,6 @@ BIAS_LANE = 1000
 CORE_GAP = 2000
 PIN = 2000
 LANDING = 2200
-PAIR_GAP = 2000
 TAP_BUS = 1500
 BUS_CLEAR = 1000
 
@@ -69,6 +68,27 @@ GATE_COLUMN = 3000
 RESISTOR_GAP = 600
 RAIL_GAP = 600
 RAIL = 2000
+LOAD_RAIL = 3000
+
+# common-centroid pair
+PART_GAP = 900
+DUMMY_FINGERS = 2
+OUTPUT_BAND = 1100
+PAIR_BAND_GAP = 500
+LINE = 1500
+G6_RUN = 1700
+LINE_GAP = 1500
+PAD_REACH = 600
+STACK_GAP = 1200
+RISER_PAD = 1500
+RISER = 2000
+
+# guard ring around M1
+RING_CLEAR = 600
+GUARD_RING = 480
+RING_WELL_GAP = 400
+GATE_METAL_CLEAR = 300
+RFIN_CLEAR = 300
 
 
 def core_block(m1, m4, decoupling):
@@ -97,17 +117,24 @@ def core_block(m1, m4, decoupling):
     # capacitance low.
     source1, drain1, gates1 = strap_fingers(cell, nmos, m1x, m1y, source_low=True, source_share=INPUT_SOURCE_SHARE,
                                             drain_top=3)
-    lane_right = m1x - BUS_OVERHANG - LANE_CLEAR
+    # The strap's Metal1 stays inside the guard ring, and RFIN crosses the ring on Metal2 and Metal3.
+    ring_left, ring_right = m1x - RING_CLEAR, m1x + width1 + RING_CLEAR
+    bus_left, bus_right = ring_left - GUARD_RING, ring_right + GUARD_RING
+    lane_right = bus_left - LANE_CLEAR
     lane_left = lane_right - RF_LANE
-    strap2 = gate_strap(cell, gates1, gates1[0].bottom, True, lane_left, m1x + width1)
+    strap2 = gate_strap(cell, gates1, gates1[0].bottom, True, ring_left + GATE_METAL_CLEAR, m1x + width1)
+    rect(cell, "Metal2", lane_left, strap2.bottom, strap2.left, strap2.top)
     rect(cell, "Metal3", lane_left, strap2.bottom, m1x + width1, strap2.top)
     vias(cell, 2, lane_left, strap2.bottom, m1x + width1, strap2.top)
 
-    # VSS bus with the substrate tap under it
+    # RFIN crosses the ring on a plate as tall as M1, to keep the gate feed's resistance low
+    stack(cell, lane_left, strap2.top, m1x - RFIN_CLEAR, m1y + height, 2, 3)
+
+    # VSS bus over the guard ring's lower side
     bus_top = strap2.bottom - 2 * STRAP_CLEAR
     bus_bottom = bus_top - BUS
-    bus_left, bus_right = m1x - BUS_OVERHANG, m1x + width1 + BUS_OVERHANG
-    tap(cell, "nmos", bus_left, bus_bottom + (BUS - TAP_STRIP) // 2, bus_right - bus_left)
+    ring_bottom = bus_bottom + (BUS - GUARD_RING) // 2 + GUARD_RING
+    guard = ring(cell, db.Box(ring_left, ring_bottom, ring_right, m1y + height + RING_CLEAR), GUARD_RING)
     stack(cell, bus_left, bus_bottom, bus_right, bus_top, 1, 5)
 
     # sources down to the bus on Metal4 and Metal5, above the gate strap
@@ -115,8 +142,10 @@ def core_block(m1, m4, decoupling):
     rect(cell, "Metal5", source1.left, bus_bottom, source1.right, source1.top)
     vias(cell, 4, source1.left, source1.bottom, source1.right, source1.top)
 
-    # M4 above M1
-    m4y = m1y + height + CORE_GAP
+    # M4 above the ring
+    # The well keeps the PCell's own enclosure on the ring's side, to hold M4's drains close to M1's.
+    well_below = -shapes_of(pmos, "NWell").bbox().bottom
+    m4y = guard.top + RING_WELL_GAP + well_below
     m4x = m1x + (width1 - width4) // 2
     source4, drain4, gates4 = strap_fingers(cell, pmos, m4x, m4y, source_low=False, drain_top=3)
     # The supply lane runs left of M4, and the gate's lane and landing left of that and of M1's input lane.
@@ -147,7 +176,7 @@ def core_block(m1, m4, decoupling):
     rect(cell, "Metal4", source4.left, source4.top, source4.right, vdd_bottom)
     well = shapes_of(pmos, "NWell").bbox().moved(m4x, m4y) + well_activ
     well = well.enlarged(WELL_MARGIN, WELL_MARGIN)
-    rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
+    rect(cell, "NWell", well.left, m4y - well_below, well.right, well.top)
 
     # gate decoupling over M4's sources and the VDD bus, its top plate strapped to the gate
     cap = pcell("cmim", **decoupling.params)
@@ -195,66 +224,71 @@ def core_block(m1, m4, decoupling):
 
 # converter pair
 
-def pair_half(device, coupling, bias, load, name, plate_bottom):
-    """One transistor of the pair left of the axis, with its gate strap below and its source
-    band reaching the axis. The load stands over the drain band, so that the drain never
-    crosses the gate. The coupling capacitor stands outside with its top plate on the
-    strap's outer end, and the gate's bias resistor rises from there to the supply rail."""
-    cell = layout.create_cell(name)
-    mos = pcell("nmos", **device.params)
-    activ = shapes_of(mos, "Activ").bbox()
-    width = activ.width()
-    x = -PAIR_GAP // 2 - width
-    source, drain, gates = strap_fingers(cell, mos, x, 0, source_low=True)
-    rect(cell, "Metal3", source.right, source.bottom, 0, source.top)
-    rect(cell, "Metal4", source.right, source.bottom, 0, source.top)
+def finger_parts(device):
+    """The device's fingers in two parts of its own finger width, the larger first."""
+    fingers = int(device.params["ng"])
+    if fingers < 2:
+        raise ValueError(f"{device.name}: a pair device needs two fingers or more to be split")
+    finger = float(device.params["w"].rstrip("u")) / fingers
+    return [pcell("nmos", w=f"{finger * count:g}u", l=device.params["l"], ng=count)
+            for count in (fingers - fingers // 2, fingers // 2)]
 
-    # gate strap and landing
-    gate_right = x - LANE_CLEAR
-    gate_left = gate_right - GATE_COLUMN
-    strap = gate_strap(cell, gates, gates[0].bottom, True, gate_left, x + width)
-    middle = strap.center().y
-    landing = db.Box(gate_left, middle - LANDING // 2, gate_right, middle + LANDING // 2)
-    stack(cell, landing.left, landing.bottom, landing.right, landing.top, 2, 6)
 
-    # load over the drain band
-    pads = resistor_pads(cell, load, x, activ.top + RESISTOR_GAP)
-    low = pads[0]
-    stack(cell, low.left, low.bottom, low.right, low.top, 2, 3)
-    metal(cell, drain.left, drain.top, drain.right, low.top, 3, 4)
-    load_top = pads[1]
+def row_strips(cell, mos, x, bands):
+    """Place a transistor of the row and strap each finger's strip on Metal1 and Metal2 within its
+    own band, the sources in the first and the drains in the second. Returns the Activ and the gates."""
+    place(cell, mos, x, 0)
+    activ = shapes_of(mos, "Activ").bbox().moved(x, 0)
+    strips = sorted({(b.left + x, b.right + x) for b in (p.bbox() for p in shapes_of(mos, "Metal1").each())
+                     if b.height() >= activ.height()})
+    gates = sorted((p.bbox().moved(x, 0) for p in shapes_of(mos, "GatPoly").each()), key=lambda b: b.left)
+    if len(strips) != len(gates) + 1:
+        raise ValueError(f"{mos.name}: unexpected PCell geometry")
+    via = VIAS[1][1]
+    for index, (x1, x2) in enumerate(strips):
+        if bands is None:
+            break
+        bottom, top = bands[index % 2]
+        centre = (x1 + x2) // 2
+        rect(cell, "Metal1", centre - STRAP // 2, bottom, centre + STRAP // 2, top)
+        rect(cell, "Metal2", centre - STRAP // 2, bottom, centre + STRAP // 2, top)
+        for level in (1, 2):
+            for y1, y2 in spans(bottom, top, *VIAS[level][1:]):
+                rect(cell, VIAS[level][0], centre - via // 2, y1, centre + via // 2, y2)
+    return activ, gates
 
-    # gate bias resistor
-    pads = resistor_pads(cell, bias, gate_left, strap.top + RESISTOR_GAP)
-    rect(cell, "Metal2", pads[0].left, strap.top - STRAP_CLEAR, pads[0].right, pads[0].top)
-    bias_top = pads[1]
-    rail = db.Box(gate_left - COUPLING_GAP, max(bias_top.top, load_top.top) + RAIL_GAP, 0,
-                  max(bias_top.top, load_top.top) + RAIL_GAP + RAIL)
-    for pad in (bias_top, load_top):
-        rect(cell, "Metal2", pad.left, pad.bottom, pad.right, rail.top)
-    stack(cell, rail.left, rail.bottom, rail.right, rail.top, 1, 2)
 
-    # coupling capacitor
-    cap = pcell("cmim", **coupling.params)
-    plate = shapes_of(cap, "Metal5").bbox()
-    top_plate = shapes_of(cap, "TopMetal1").bbox()
-    cx = gate_left - COUPLING_GAP - plate.right
-    cy = plate_bottom - plate.bottom
-    place(cell, cap, cx, cy)
-    plate, top_plate = plate.moved(cx, cy), top_plate.moved(cx, cy)
-    if not (top_plate.bottom <= landing.bottom and landing.top <= top_plate.top):
-        raise ValueError(f"{coupling.name}: the top plate does not reach the gate strap")
-    rect(cell, "TopMetal1", top_plate.right - LANDING, landing.bottom, gate_right, landing.top)
-    return {"cell": cell, "source": source, "strap": strap, "plate": plate, "rail": rail, "drain": drain,
-            "outer": gate_left}
+def load_pads(cell, device, x, y, inner_right):
+    """A load lying across the row's height, its body horizontal, with its lower left corner at
+    (x, y). The contact nearer the pair faces right where inner_right is true, and the load facing
+    left is the mirror image of the one facing right. Returns the inner and the outer contact, each
+    with Via1 and Metal2 over it."""
+    resistor = pcell("rppd", **device.params)
+    trans = db.Trans(db.Trans.R90 if inner_right else db.Trans.M45)
+    box = resistor.bbox().transformed(trans)
+    moved = db.Trans(x - box.left, y - box.bottom) * trans
+    cell.insert(db.CellInstArray(resistor.cell_index(), moved))
+    pads = sorted((p.bbox().transformed(moved) for p in shapes_of(resistor, "Metal1").each()),
+                  key=lambda b: b.left)
+    if len(pads) != 2:
+        raise ValueError(f"{device.name}: expected two resistor contacts")
+    for pad in pads:
+        vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top)
+        grow = max(0, PAD_METAL - pad.width()) // 2
+        rect(cell, "Metal2", pad.left - grow, pad.bottom, pad.right + grow, pad.top)
+    pads = [pad.enlarged(max(0, PAD_METAL - pad.width()) // 2, 0) for pad in pads]
+    return (pads[1], pads[0]) if inner_right else (pads[0], pads[1])
 
 
 def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
-    """The pair M6 and M7 mirrored about the axis on one source plate, with the cascode MTC
-    under it, so that T is drawn as one piece of metal. The coupling capacitors, the gate
-    bias resistors and the loads stand around the pair, so that G6, G7, OUTP and OUTN stay
-    inside the block. A capacitor's bottom plate on a net in joined gets no terminal and
-    no supply lane beside it, because the block around this one reaches the plate itself."""
+    """M6 and M7, each in two parts, stand in one row as M7 M6 M6 M7 about the axis, with dummies at
+    both ends and the cascode MTC below. Along the fingers, M7's drains join on a band in their
+    lower part, T on a plate across their middle and M6's drains on a band in their upper part, so
+    that each band reaches every finger of its net. OUTP leaves on its band to the left and OUTN on
+    its band to the right, to the loads RL6 and RL7 lying across the row's ends. G6 leaves its pad
+    in the middle on TopMetal1 to CC6 on the left, and G7 joins its pads at the ends under the row
+    and runs out to CC7 on the right. A capacitor's bottom plate on a net in joined gets no terminal
+    and no supply lane beside it, because the block around this one reaches the plate itself."""
     if m6.nets["S"] != m7.nets["S"] or tail.nets["D"] != m6.nets["S"]:
         raise ValueError("the cascode must feed both sources of the pair")
     for device, cap, resistor, load in ((m6, cc6, rb6, rl6), (m7, cc7, rb7, rl7)):
@@ -264,13 +298,58 @@ def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
             raise ValueError(f"{load.name} must feed the drain of {device.name} from the gate bias supply")
     cell = layout.create_cell("converter")
 
-    # cascode under the gate straps
+    # row from the axis outwards
+    outer6, outer7 = finger_parts(m6), finger_parts(m7)
+    finger = float(m6.params["w"].rstrip("u")) / int(m6.params["ng"])
+    dummy = pcell("nmos", w=f"{finger * DUMMY_FINGERS:g}u", l=m6.params["l"], ng=DUMMY_FINGERS)
+    height = shapes_of(outer6[0], "Activ").bbox().height()
+    lower = (0, OUTPUT_BAND)
+    middle = (OUTPUT_BAND + PAIR_BAND_GAP, height - OUTPUT_BAND - PAIR_BAND_GAP)
+    upper = (height - OUTPUT_BAND, height)
+    if middle[1] - middle[0] < OUTPUT_BAND:
+        raise ValueError(f"{m6.name}: fingers too narrow for three bands")
+    parts = {}
+    for side, sign in ((0, -1), (1, 1)):
+        x = sign * (PART_GAP // 2)
+        for name, mos, bands in (("A", outer6[side], (middle, upper)), ("B", outer7[side], (middle, lower)),
+                                 ("dummy", dummy, None)):
+            width = shapes_of(mos, "Activ").bbox().width()
+            left = x - width if sign < 0 else x
+            parts[name, side] = row_strips(cell, mos, left, bands)
+            x += sign * (width + PART_GAP)
+    pair_left, pair_right = parts["B", 0][0].left, parts["B", 1][0].right
+
+    # T plate, and a stub of T over M6's band to match the riser over M7's
+    stack(cell, pair_left, middle[0], pair_right, middle[1], 3, 4)
+    rect(cell, "Metal4", -RISER // 2, middle[1], RISER // 2, upper[1])
+
+    # gate pads under the row
+    pads = {}
+    for name, gates in (("B0", parts["B", 0][1]), ("A", parts["A", 0][1] + parts["A", 1][1]),
+                        ("B1", parts["B", 1][1]), ("dummy0", parts["dummy", 0][1]),
+                        ("dummy1", parts["dummy", 1][1])):
+        gates = sorted(gates, key=lambda b: b.left)
+        pads[name] = gate_strap(cell, gates, gates[0].bottom, True, gates[0].left - POLY_OVERHANG,
+                                gates[-1].right + POLY_OVERHANG)
+    strap_bottom = pads["A"].bottom
+
+    # G6 rises from M6's pad on both sides of the T riser and crosses to CC6 on TopMetal1, far from
+    # the substrate, because its capacitance loads X through CC6. G7 joins M7's pads on Metal2 and
+    # Metal3 under the row.
+    column6 = (pads["A"].left, -RISER // 2 - STACK_GAP)
+    for x1, x2 in (column6, (RISER // 2 + STACK_GAP, pads["A"].right)):
+        stack(cell, x1, pads["A"].bottom, x2, pads["A"].top, 2, 6)
+    middle6 = pads["A"].center().y
+    line6 = (middle6 - G6_RUN // 2, middle6 + G6_RUN // 2)
+    line7 = (strap_bottom - LINE_GAP - LINE, strap_bottom - LINE_GAP)
+    for name in ("B0", "B1"):
+        rect(cell, "Metal2", pads[name].left, line7[0], pads[name].right, strap_bottom)
+
+    # cascode under the gate lines
     mos = pcell("nmos", **tail.params)
     width = shapes_of(mos, "Activ").bbox().width()
-    height = shapes_of(mos, "Activ").bbox().height()
-    pair = pcell("nmos", **m6.params)
-    strap_bottom = shapes_of(pair, "GatPoly").bbox().bottom - STRAPPED_POLY_BAR - GATE_STRAP
-    x, y = -(width // 2), strap_bottom - CORE_GAP // 2 - height
+    tail_height = shapes_of(mos, "Activ").bbox().height()
+    x, y = -(width // 2), line7[0] - CORE_GAP // 2 - tail_height
     tail_source, tail_drain, gates = strap_fingers(cell, mos, x, y, source_low=True)
     bias_right = x - LANE_CLEAR
     bias_left = bias_right - stub_width(tail.nets["G"])
@@ -280,29 +359,89 @@ def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
     bottom = bus_bottom - BUS_CLEAR - TERMINAL_HEIGHT
     plate_bottom = bottom + TERMINAL_HEIGHT + CAP_PAD_GAP + CAP_PAD
 
-    halves = {}
-    for device, cap, resistor, load, name in ((m6, cc6, rb6, rl6, "pair"), (m7, cc7, rb7, rl7, "pair_m7")):
-        key = repr((device.params, cap.params, resistor.params, load.params))
-        # A pair drawn unlike, as a planted fault makes it, gets a half of its own for M7.
-        if key not in halves:
-            halves[key] = pair_half(device, cap, resistor, load, name, plate_bottom)
-        halves[device.name] = halves[key]
-    left, right = halves[m6.name], halves[m7.name]
-    if left["strap"].bottom < y + height + STRAP_CLEAR:
-        raise ValueError("the cascode reaches the pair's gate straps")
-    cell.insert(db.CellInstArray(left["cell"].cell_index(), db.Trans.R0))
-    cell.insert(db.CellInstArray(right["cell"].cell_index(), db.Trans.M90))
-    metal(cell, -PAIR_GAP // 2, tail_drain.bottom, PAIR_GAP // 2, left["source"].top, 3, 4)
+    # T riser on Metal4, clear of the Metal3 of M7's band
+    rect(cell, "Metal4", -RISER // 2, tail_drain.bottom, RISER // 2, middle[1])
+
+    # dummies tied to the substrate tap bus
+    for side in (0, 1):
+        activ = parts["dummy", side][0]
+        rect(cell, "Metal1", activ.left, bus_bottom, activ.right, height)
+
+    # loads across the row's ends, and the output bands out to them
+    sides = {}
+    for side, sign, device, load, cap, resistor in ((0, -1, m6, rl6, cc6, rb6), (1, 1, m7, rl7, cc7, rb7)):
+        resistor_box = pcell("rppd", **load.params).bbox().transformed(db.Trans(db.Trans.R90))
+        end = parts["dummy", side][0]
+        y = (height - resistor_box.height()) // 2
+        if sign < 0:
+            x = end.left - RESISTOR_GAP - resistor_box.width()
+        else:
+            x = end.right + RESISTOR_GAP
+        inner, outer = load_pads(cell, load, x, y, inner_right=sign < 0)
+        sides[side] = {"inner": inner, "outer": outer, "left": x, "right": x + resistor_box.width()}
+    # output bands out to the loads
+    for sign, pad, band in ((-1, sides[0]["inner"], upper), (1, sides[1]["inner"], lower)):
+        if sign < 0:
+            reach, far = (pad.left, pad.right + PAD_REACH), pair_right
+        else:
+            reach, far = (pad.left - PAD_REACH, pad.right), pair_left
+        rect(cell, "Metal2", reach[0], pad.bottom, reach[1], pad.top)
+        rect(cell, "Metal3", min(pad.left, far), band[0], max(pad.right, far), band[1])
+        vias(cell, 2, reach[0], band[0], reach[1], band[1])
+
+    # landings, bias resistors and coupling capacitors outside the loads
+    rails = []
+    for side, sign, cap, resistor, line in ((0, -1, cc6, rb6, line6), (1, 1, cc7, rb7, line7)):
+        if sign < 0:
+            column = (sides[side]["left"] - LANE_CLEAR - GATE_COLUMN, sides[side]["left"] - LANE_CLEAR)
+        else:
+            column = (sides[side]["right"] + LANE_CLEAR, sides[side]["right"] + LANE_CLEAR + GATE_COLUMN)
+        centre = (line[0] + line[1]) // 2
+        landing = db.Box(column[0], centre - LANDING // 2, column[1], centre + LANDING // 2)
+        stack(cell, landing.left, landing.bottom, landing.right, landing.top, 2, 6)
+        if sign > 0:
+            stack(cell, pads["B0"].left, line[0], landing.left, line[1], 2, 3)
+
+        bias = resistor_pads(cell, resistor, column[0], landing.top + RESISTOR_GAP)
+        rect(cell, "Metal2", bias[0].left, landing.top - STRAP_CLEAR, bias[0].right, bias[0].top)
+
+        capacitor = pcell("cmim", **cap.params)
+        plate = shapes_of(capacitor, "Metal5").bbox()
+        top_plate = shapes_of(capacitor, "TopMetal1").bbox()
+        cx = column[0] - COUPLING_GAP - plate.right if sign < 0 else column[1] + COUPLING_GAP - plate.left
+        cy = plate_bottom - plate.bottom
+        place(cell, capacitor, cx, cy)
+        plate, top_plate = plate.moved(cx, cy), top_plate.moved(cx, cy)
+        if not (top_plate.bottom <= landing.bottom and landing.top <= top_plate.top):
+            raise ValueError(f"{cap.name}: the top plate does not reach the gate line")
+        if sign < 0:
+            rect(cell, "TopMetal1", top_plate.right - LANDING, landing.bottom, column[1], landing.top)
+            rect(cell, "TopMetal1", column[1], line[0], pads["A"].right, line[1])
+        else:
+            rect(cell, "TopMetal1", column[0], landing.bottom, top_plate.left + LANDING, landing.top)
+        sides[side].update(plate=plate, bias_top=bias[1], column=column)
+        rails.append(bias[1].top)
+        rails.append(sides[side]["outer"].top)
+
+    # supply rail over the loads and the bias resistors
+    rail_bottom = max(rails) + RAIL_GAP
+    rail = db.Box(sides[0]["plate"].right, rail_bottom, sides[1]["plate"].left, rail_bottom + LOAD_RAIL)
+    stack(cell, rail.left, rail.bottom, rail.right, rail.top, 1, 4)
+    for side, sign in ((0, -1), (1, 1)):
+        pad = sides[side]["bias_top"]
+        rect(cell, "Metal2", pad.left, pad.bottom, pad.right, rail.top)
+        pad = sides[side]["outer"]
+        x1, x2 = (pad.left, pad.left + RISER_PAD) if sign < 0 else (pad.right - RISER_PAD, pad.right)
+        rect(cell, "Metal2", x1, pad.bottom, x2, rail.top)
 
     # substrate tap bus under the transistors
-    outer = -min(left["outer"], right["outer"])
-    tap(cell, "nmos", -outer, bus_bottom + (TAP_BUS - TAP_STRIP) // 2, 2 * outer)
-    rect(cell, "Metal1", -outer, bus_bottom, outer, bus_top)
+    outer_left, outer_right = sides[0]["column"][0], sides[1]["column"][1]
+    tap(cell, "nmos", outer_left, bus_bottom + (TAP_BUS - TAP_STRIP) // 2, outer_right - outer_left)
+    rect(cell, "Metal1", outer_left, bus_bottom, outer_right, bus_top)
     block = Block(cell, bottom)
-    rail = left["rail"]
-    block.anchors["rail"] = db.Box(-rail.right, rail.bottom, rail.right, rail.top)
+    block.anchors["rail"] = db.Box(0, rail.bottom, 0, rail.top)
 
-    # lanes down to the terminals, mirrored for M7
+    # lanes down to the terminals
     tail_lane = stub_width(tail.nets["S"]) // 2
     lane(cell, -tail_lane, bottom, tail_lane, tail_source.top, 3, 4, via_top=tail_source.bottom - VIA_CLEAR)
     rect(cell, "Metal2", bias_left, bottom, bias_right, tail_strap.top)
@@ -310,23 +449,23 @@ def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
     vss_right = min(vss_left + stub_width("VSS"), -tail_lane - BUS_CLEAR)
     rect(cell, "Metal2", vss_left, bottom, vss_right, bus_top)
     vias(cell, 1, vss_left, bus_bottom, vss_right, bus_top)
-    for sign, device, cap, resistor in ((1, m6, cc6, rb6), (-1, m7, cc7, rb7)):
-        half = halves[device.name]
-        plate, rail, drain = half["plate"], half["rail"], half["drain"]
+
+    # pins on the output bands, and the capacitors' outer ends
+    block.pins[m6.nets["D"]] = db.Box(parts["B", 0][0].left, upper[0], parts["B", 0][0].right, upper[1])
+    block.pins[m7.nets["D"]] = db.Box(parts["B", 1][0].left, lower[0], parts["B", 1][0].right, lower[1])
+    for side, sign, cap, resistor in ((0, -1, cc6, rb6), (1, 1, cc7, rb7)):
+        plate = sides[side]["plate"]
+        block.anchors[cap.name] = plate
         minus = cap.nets["MINUS"]
-        x1, x2 = sorted((sign * drain.left, sign * drain.right))
-        block.pins[device.nets["D"]] = db.Box(x1, drain.bottom, x2, drain.top)
-        x1, x2 = sorted((sign * plate.left, sign * plate.right))
-        block.anchors[cap.name] = db.Box(x1, plate.bottom, x2, plate.top)
         if minus in joined:
             continue
-        tab = (plate.left, plate.left + max(CAP_TAB, stub_width(minus)))
-        supply = (plate.left - COUPLING_GAP - stub_width("VDD"), plate.left - COUPLING_GAP)
-        metal(cell, sign * supply[0], rail.bottom, sign * rail.left, rail.top, 1, 2)
+        edge = plate.left if sign < 0 else plate.right
+        tab = sorted((edge, edge - sign * max(CAP_TAB, stub_width(minus))))
+        supply = sorted((edge + sign * COUPLING_GAP, edge + sign * (COUPLING_GAP + stub_width("VDD"))))
+        metal(cell, min(supply[0], rail.left), rail.bottom, max(supply[1], rail.right), rail.top, 1, 2)
         ends = ((tab, "Metal5", minus, 5, plate.bottom + CAP_TAB),
                 (supply, "Metal2", resistor.nets["1"], 2, rail.top))
         for (x1, x2), layer, net, level, top in ends:
-            x1, x2 = sorted((sign * x1, sign * x2))
             rect(cell, layer, x1, bottom, x2, top)
             block.terminals.append(Terminal(net, x1, x2, level))
     block.terminals += [

@@ -144,15 +144,16 @@ def faults_command():
     design, corners, bounds = netlist.load_design(), devices.corners(), faults.row_bounds()
     nominal = {name: lna.predict(design, corners[name]) for name in faults.CORNERS}
     found, others = [], []
+    predicted = {f"spec:{bound.name}" for bound in bounds}
     for fault in faults.entries():
-        if fault.fails.startswith("spec:"):
+        if fault.fails in predicted:
             found += faults.shifts(fault, nominal, bounds, corners)
         else:
             others.append(fault)
     print("predicted on the schematic without mismatch; margin is the design's distance to the row's bound\n")
     print(faults.table(found))
     for fault in others:
-        print(f"{fault.name}: planted in the layout and found by {fault.fails}, with no figure to predict")
+        print(f"{fault.name}: found by {fault.fails}, which the tool does not predict")
     return 0
 
 

@@ -45,7 +45,8 @@ class Shift:
 
 
 # The rest of an entry, such as its build command, is signoff's and is not read here.
-FAULT_KEYS = {"name": inputs.optional(inputs.TEXT), "patch": inputs.TEXT, "fails": inputs.TEXT}
+FAULT_KEYS = {"name": inputs.optional(inputs.TEXT), "patch": inputs.TEXT, "fails": inputs.optional(inputs.TEXT),
+              "command": inputs.optional(inputs.TEXT)}
 
 
 def entries(config=CONFIG):
@@ -55,7 +56,10 @@ def entries(config=CONFIG):
     found = []
     for entry in inputs.entries(table, "fault", FAULT_KEYS, path, "configuration", FaultError, others=True):
         name = entry.get("name", Path(entry["patch"]).stem)
-        found.append(Fault(name, spice.ROOT / entry["patch"], entry["fails"]))
+        # A fault is caught either by a check of signoff's or by a command of the project's own.
+        if ("fails" in entry) == ("command" in entry):
+            raise FaultError(f"{path}: [[fault]] {name} must name either fails or command")
+        found.append(Fault(name, spice.ROOT / entry["patch"], entry.get("fails") or f"`{entry['command']}`"))
     if not found:
         raise FaultError(f"{path} has no [[fault]]")
     return found

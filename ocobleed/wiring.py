@@ -161,6 +161,9 @@ def match(schematic, extracted):
         owners[key] = device.name
     parts = {device.name: [] for device in schematic}
     for device in extracted:
+        # A transistor with all four terminals on one net is a dummy, which LVS drops as shorted.
+        if device.model in MOS and len(set(device.nets())) == 1:
+            continue
         key = signature(device)
         if key not in owners:
             raise WiringError(f"extracted {device.name} ({device.model} on {', '.join(device.nets())}) has no schematic device")

@@ -17,7 +17,21 @@ def test_every_fault_entry_has_its_patch():
     found = faults.entries()
     assert {fault.patch.name for fault in found} == {patch.name for patch in PATCHES}
     assert {fault.name for fault in found} == {"quarter_bleed_nf", "quarter_bleed_gain", "wide_converter",
-                                                "wide_pair_device", "wide_pair_device_m7", "shorted_feedback", "cut_spacing"}
+                                                "wide_pair_device", "wide_pair_device_m7", "shorted_feedback", "cut_spacing",
+                                                "no_guard_ring", "wide_pair_device_phase"}
+
+
+@pytest.mark.parametrize("keys", ['fails = "lvs"\ncommand = "make rules"', ""], ids=["both", "neither"])
+def test_fault_with_both_or_neither_catcher_fails(tmp_path, keys):
+    config = tmp_path / "lna.toml"
+    config.write_text(f'[[fault]]\nname = "odd"\npatch = "tests/faults/no_guard_ring.patch"\n{keys}\n')
+    with pytest.raises(faults.FaultError, match="odd must name either fails or command"):
+        faults.entries(config)
+
+
+def test_fault_caught_by_a_command_names_it():
+    fault = next(fault for fault in faults.entries() if fault.name == "no_guard_ring")
+    assert fault.fails == "`make rules`"
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)

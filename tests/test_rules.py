@@ -171,14 +171,12 @@ def test_a_missing_label_fails(drawn, tmp_path, role):
 
 # the LNA
 
-@pytest.mark.xfail(strict=False, reason="the guard ring and common-centroid pair are not drawn yet")
 def test_the_lna_passes(lna, tmp_path):
     done = check(lna, tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     assert failures(done) == []
 
 
-@pytest.mark.xfail(strict=False, reason="the guard ring and common-centroid pair are not drawn yet")
 def test_a_slot_across_the_lna_ring_fails(lna, tmp_path):
     passed = check(lna, tmp_path)
     assert passed.returncode == 0, passed.stdout + passed.stderr

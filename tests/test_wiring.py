@@ -75,6 +75,17 @@ def test_device_without_counterpart_fails(tmp_path):
         resistance(("IN", "IN", "XM1.g"), path)
 
 
+def test_shorted_dummy_is_dropped(tmp_path):
+    path = garbled(tmp_path, "X2 VDD__t1", "X9 VSS__t1 VSS VSS__t1 VSS sg13_lv_nmos w=5u l=0.13u\nX2 VDD__t1")
+    assert resistance(("IN", "IN", "XM1.g"), path) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_dummy_with_one_terminal_elsewhere_fails(tmp_path):
+    path = garbled(tmp_path, "X2 VDD__t1", "X9 VSS__t1 VSS IN__t2 VSS sg13_lv_nmos w=5u l=0.13u\nX2 VDD__t1")
+    with pytest.raises(ValueError, match="has no schematic device"):
+        resistance(("IN", "IN", "XM1.g"), path)
+
+
 def test_unknown_pin_fails():
     with pytest.raises(ValueError, match="no pin"):
         resistance(("IN", "IN", "XM1.q"))
