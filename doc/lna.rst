@@ -160,7 +160,7 @@ Extraction cannot see the ring, so ``make rules`` checks it with the project's l
 Converter pair
 ~~~~~~~~~~~~~~
 
-M6 and M7 each have 16 fingers of 5 um. Each is drawn as two PCells of 8 fingers, and the four stand in one row in common centroid about the converter's axis, M7, M6, M6, M7 from left to right, with 0.9 um of Activ spacing between them. A dummy of two fingers of the same size stands at each end, 1.24 um from the pair's active area, with its gate, drain, source and bulk on VSS and its metal tied to the substrate tap bus under the converter. LVS drops the dummies as shorted devices, and ``python -m ocobleed wiring`` passes over them for the same reason. A device with an odd finger count, as a planted fault makes it, is split into parts that differ by one finger.
+M6 and M7 each have 16 fingers of 5 um. Each is drawn as two PCells of 8 fingers, and the four stand in one row in common centroid about the converter's axis, M7, M6, M6, M7 from left to right. The Activ spacing is 0.9 um between M6's two parts and 1.5 um between an M6 part and an M7 part. A dummy of two fingers of the same size stands at each end, 1.24 um from the pair's active area, with its gate, drain, source and bulk on VSS and its metal tied to the substrate tap bus under the converter. LVS drops the dummies as shorted devices, and ``python -m ocobleed wiring`` passes over them for the same reason. A device with an odd finger count, as a planted fault makes it, is split into parts that differ by one finger.
 
 Three Metal3 bands lie along the row over the fingers, and each finger's strip rises to Metal2 only inside its own band.
 
@@ -186,7 +186,7 @@ Three Metal3 bands lie along the row over the fingers, and each finger's strip r
 
 T is therefore one plate under the pair, and both outputs run beside it along the same length. OUTP and OUTN leave on their bands, on Metal3, by routes of equal length that are mirror images about the axis, to the loads RL6 and RL7. The loads lie with their bodies horizontal across the row's two ends, mirrored about the axis, and their outer contacts rise on Metal2 to the VDD rail above the row. The T riser crosses the lower band on Metal4, and a Metal4 stub of T of the same width lies over the upper band, so that both outputs see the same crossing.
 
-The gates are contacted twice on every finger along poly bars under the row. M6's pad is in the middle. G6 rises from it by two via stacks, one on each side of the T riser, to a TopMetal1 run that crosses to the landing of CC6 on the left, because G6's capacitance loads X through CC6 and TopMetal1 lies farthest from the substrate. M7's two pads at the row's ends are joined by a Metal2 and Metal3 line 1.5 um under the pads, which runs out to the landing of CC7 on the right. CC6 and CC7 stand outside the columns in which RB6 and RB7 rise from the landings to the VDD rail. The cascode MTC stands under the gate line.
+The gates are contacted twice on every finger along poly bars under the row. M6's pad is in the middle. G6 rises from it by two via stacks under the pad, one on each side of the T riser, to a TopMetal1 run that crosses to the landing of CC6 on the left, because G6's capacitance loads X through CC6 and TopMetal1 lies farthest from the substrate. M7's two pads at the row's ends are joined by a Metal2 and Metal3 line 2.7 um under the pads, which runs out to the landing of CC7 on the right. CC6 and CC7 stand outside the columns in which RB6 and RB7 rise from the landings to the VDD rail. The cascode MTC stands under the gate line.
 
 Ports
 ~~~~~
@@ -199,32 +199,34 @@ Wire resistance
 ``python -m ocobleed wiring`` reads the netlist that ``signoff extract signoff/lna.toml lna`` writes to ``build/extracted/lna.spice`` and prints the resistance of the wires from a pin, or from a device's terminals where the net has no pin, to every terminal of one device, with the terminals of each end joined. Resistors of the kit's rppd devices are not counted. Each terminal of the narrow resistors RD1 and RD2 joins the metal through an extracted wire segment of 40 ohm to 60 ohm next to the terminal, so those rows read tens of ohm. The table below is its output for the layout of the commit that last changed the table.
 
 ===== ============= ================ ==============
+net   from          to               resistance ohm
+===== ============= ================ ==============
 RFIN  pin RFIN      M1 gates         0.47
 RFIN  pin RFIN      CF top plate     3.57
 RFIN  pin RFIN      RD2 end 2        38.81
 VSS   pin VSS       M1 sources       0.23
-VSS   pin VSS       M5 sources       4.56
-VSS   pin VSS       MT sources       2.92
+VSS   pin VSS       M5 sources       4.57
+VSS   pin VSS       MT sources       2.93
 VDD   pin VDD       M4 sources       0.21
-VDD   pin VDD       R1 end 1         10.24
+VDD   pin VDD       R1 end 1         10.25
 VDD   pin VDD       M2 drains        10.22
-VDD   pin VDD       RL6 end 1        5.93
-VDD   pin VDD       RL7 end 1        5.80
+VDD   pin VDD       RL6 end 1        5.86
+VDD   pin VDD       RL7 end 1        5.73
 X     M1 drains     M4 drains        0.67
 X     M1 drains     R1 end 2         8.54
 X     M1 drains     CG2 bottom plate 3.00
 X     M1 drains     CC6 bottom plate 3.09
 X     M1 drains     RD1 end 1        34.68
 FB    M2 sources    CF bottom plate  10.84
-FB    M2 sources    M5 drains        18.55
-OUTP  pin OUTP      M6 drains        1.84
+FB    M2 sources    M5 drains        18.61
+OUTP  pin OUTP      M6 drains        1.89
 OUTP  pin OUTP      RL6 end 2        4.53
-OUTN  pin OUTN      M7 drains        1.63
+OUTN  pin OUTN      M7 drains        1.64
 OUTN  pin OUTN      RL7 end 2        4.54
-T     M6 sources    M7 sources       1.23
-T     M6 sources    MTC drains       2.26
+T     M6 sources    M7 sources       1.24
+T     M6 sources    MTC drains       2.31
 G6    CC6 top plate M6 gates         2.45
-G7    CC7 top plate M7 gates         2.53
+G7    CC7 top plate M7 gates         2.56
 G2    CG2 top plate M2 gates         27.22
 GB4   CB4 top plate M4 gates         3.13
 IBIAS pin IBIAS     MT gates         13.59
@@ -234,22 +236,22 @@ IBIAS pin IBIAS     M5 gates         11.30
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The noise figure allowance is held at tt and fast and missed at L1 at slow, where the RC netlist reads 0.310 dB above the schematic. The layout before the guard ring and the common-centroid pair read 0.298 dB there, and the attempts to win that back are listed under the next heading. The gain allowance is not held. It is missed at L1 at every corner, by 0.29 dB to 0.38 dB, and at L2 by 0.09 dB at most. The table compares ``signoff sim signoff/lna.toml noise ac --corner tt,slow,fast --samples 0 --schematic`` with the figures of ``signoff run signoff/lna.toml --only spec`` on the RC netlist, both at the commit that last changed the table.
+The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The noise figure allowance is held at tt and fast and missed at L1 at slow, where the RC netlist reads 0.310 dB above the schematic. The layout before the guard ring and the common-centroid pair read 0.298 dB there, and the attempts to win that back are listed under the next heading. The gain allowance is not held. It is missed at L1 at every corner, by 0.29 dB to 0.39 dB, and at L2 by 0.09 dB at most. The table compares ``signoff sim signoff/lna.toml noise ac --corner tt,slow,fast --samples 0 --schematic`` with the figures of ``signoff run signoff/lna.toml --only spec`` on the RC netlist, both at the commit that last changed the table.
 
 ====== ======= ========= ========== ==========
 corner row     schematic RC netlist difference
 ====== ======= ========= ========== ==========
 tt     nf_l1   3.46 dB   3.68 dB    +0.22 dB
 tt     nf_l2   3.38 dB   3.53 dB    +0.15 dB
-tt     gain_l1 23.92 dB  22.55 dB   -1.38 dB
-tt     gain_l2 24.71 dB  23.64 dB   -1.07 dB
+tt     gain_l1 23.92 dB  22.54 dB   -1.38 dB
+tt     gain_l2 24.71 dB  23.63 dB   -1.08 dB
 slow   nf_l1   4.29 dB   4.60 dB    +0.31 dB
 slow   nf_l2   4.17 dB   4.39 dB    +0.22 dB
-slow   gain_l1 21.82 dB  20.44 dB   -1.38 dB
+slow   gain_l1 21.82 dB  20.44 dB   -1.39 dB
 slow   gain_l2 22.64 dB  21.55 dB   -1.09 dB
 fast   nf_l1   2.74 dB   2.89 dB    +0.15 dB
 fast   nf_l2   2.68 dB   2.78 dB    +0.10 dB
-fast   gain_l1 25.24 dB  23.95 dB   -1.29 dB
+fast   gain_l1 25.24 dB  23.94 dB   -1.29 dB
 fast   gain_l2 25.95 dB  24.95 dB   -1.00 dB
 ====== ======= ========= ========== ==========
 
@@ -289,36 +291,36 @@ Guard ring and common-centroid pair
 
 The table compares the previous layout with this one, both from ``signoff run signoff/lna.toml --only spec`` on the RC netlist. The previous figures are of the commit before the guard ring and the common-centroid pair, and the others of the commit that last changed the table. The balance rows give the mean minus and the mean plus three sigma of 40 mismatch samples.
 
-============ ====== ================= =================
-row          corner previous layout   this layout
-============ ====== ================= =================
-nf_l1        tt     3.672 dB          3.680 dB
-nf_l1        slow   4.587 dB          4.599 dB
-nf_l1        fast   2.887 dB          2.893 dB
-nf_l2        tt     3.524 dB          3.529 dB
-nf_l2        slow   4.384 dB          4.392 dB
-nf_l2        fast   2.780 dB          2.784 dB
-gain_l1      tt     22.570 dB         22.549 dB
-gain_l1      slow   20.474 dB         20.444 dB
-gain_l1      fast   23.959 dB         23.948 dB
-gain_l2      tt     23.644 dB         23.637 dB
-gain_l2      slow   21.566 dB         21.551 dB
-gain_l2      fast   24.952 dB         24.954 dB
-imbalance_l1 tt     0.203 to 0.297 dB 0.207 to 0.334 dB
-imbalance_l1 slow   0.287 to 0.378 dB 0.301 to 0.424 dB
-imbalance_l1 fast   0.166 to 0.263 dB 0.161 to 0.294 dB
-imbalance_l2 tt     0.183 to 0.286 dB 0.173 to 0.315 dB
-imbalance_l2 slow   0.252 to 0.353 dB 0.249 to 0.390 dB
-imbalance_l2 fast   0.154 to 0.259 dB 0.138 to 0.284 dB
-phase_l1     tt     -2.04 to -1.58 deg -1.80 to -1.29 deg
-phase_l1     slow   -1.51 to -1.02 deg -1.24 to -0.69 deg
-phase_l1     fast   -2.29 to -1.85 deg -2.09 to -1.61 deg
-phase_l2     tt     -1.66 to -1.28 deg -1.46 to -1.02 deg
-phase_l2     slow   -1.22 to -0.81 deg -0.99 to -0.52 deg
-phase_l2     fast   -1.87 to -1.51 deg -1.70 to -1.30 deg
-============ ====== ================= =================
+============ ====== ================== ==================
+row          corner previous layout     this layout
+============ ====== ================== ==================
+nf_l1        tt     3.672 dB           3.680 dB
+nf_l1        slow   4.587 dB           4.599 dB
+nf_l1        fast   2.887 dB           2.893 dB
+nf_l2        tt     3.524 dB           3.529 dB
+nf_l2        slow   4.384 dB           4.392 dB
+nf_l2        fast   2.780 dB           2.784 dB
+gain_l1      tt     22.570 dB          22.543 dB
+gain_l1      slow   20.474 dB          20.439 dB
+gain_l1      fast   23.959 dB          23.941 dB
+gain_l2      tt     23.644 dB          23.631 dB
+gain_l2      slow   21.566 dB          21.546 dB
+gain_l2      fast   24.952 dB          24.949 dB
+imbalance_l1 tt     0.203 to 0.297 dB  0.224 to 0.327 dB
+imbalance_l1 slow   0.287 to 0.378 dB  0.318 to 0.415 dB
+imbalance_l1 fast   0.166 to 0.263 dB  0.179 to 0.287 dB
+imbalance_l2 tt     0.183 to 0.286 dB  0.194 to 0.307 dB
+imbalance_l2 slow   0.252 to 0.353 dB  0.271 to 0.380 dB
+imbalance_l2 fast   0.154 to 0.259 dB  0.161 to 0.277 dB
+phase_l1     tt     -2.04 to -1.58 deg -1.80 to -1.30 deg
+phase_l1     slow   -1.51 to -1.02 deg -1.22 to -0.70 deg
+phase_l1     fast   -2.29 to -1.85 deg -2.09 to -1.62 deg
+phase_l2     tt     -1.66 to -1.28 deg -1.46 to -1.05 deg
+phase_l2     slow   -1.22 to -0.81 deg -0.98 to -0.54 deg
+phase_l2     fast   -1.87 to -1.51 deg -1.71 to -1.32 deg
+============ ====== ================== ==================
 
-The phase error moved towards zero by 0.2 to 0.3 degrees at every corner. The nominal imbalance rose by about 0.03 dB, and the spread over the samples grew, from a sigma of 0.016 dB to 0.021 dB at L1 at tt. The imbalance row at slow keeps 0.076 dB of margin, where it kept 0.122 dB.
+The phase error moved towards zero by 0.2 to 0.3 degrees at every corner. The nominal imbalance rose by about 0.03 dB, and the spread over the samples grew a little, from a sigma of 0.016 dB to 0.017 dB at L1 at tt. The imbalance row at slow keeps 0.085 dB of margin, where it kept 0.122 dB.
 
 The noise figure at L1 at slow rose by 0.012 dB, which puts the layout's loss against the schematic at 0.310 dB, past the 0.3 dB allowance. Each step below was built, checked with ``signoff run signoff/lna.toml --only drc,lvs`` and run with ``signoff sim signoff/lna.toml noise ac --corner tt,slow,fast --samples 0`` on its RC netlist. None of the intermediate layouts is kept.
 
@@ -333,7 +335,8 @@ G6 on TopMetal1 from stacks over M6's two pads at the row's ends                
 pair as M7 M6 M6 M7, G6 from one narrow stack beside the T riser                                             4.6126 dB
 the same, G6 from a stack on each side of the riser                                                          4.6049 dB
 ring 0.48 um wide, RFIN over the ring on a plate as tall as M1, G7's line 1.5 um from the pads               4.5988 dB
-this layout, with RL7 mirrored and the VDD rail on Metal1 to Metal4                                          4.5987 dB
+RL7 mirrored and the VDD rail on Metal1 to Metal4                                                            4.5987 dB
+this layout, G6's stacks under M6's pad, G7's line 2.7 um from the pads, 1.5 um between M6's and M7's parts  4.5990 dB
 ============================================================================================================ ============
 
 A breakdown of the noise at slow by device, read from ngspice's noise contributions on copies of the decks that signoff wrote, put the rise mainly on M6 and M7, whose terms grew by 2% to 3% of the source's, and on the resistance of RFIN, G6 and G7. The pair's terms follow X's load through CC6, which is G6's capacitance. G6 carries 20 fF of wiring and PCell capacitance in this layout, where the previous converter had 15.8 fF, because M6's fingers are now split and its gate is reached from two stacks and a TopMetal1 run. Among the nets, the review of this floorplan (``doc/design_review.rst``, V4) measured the largest shares of the loss at slow as 0.096 dB for X's 93 fF, 0.062 dB for the VSS wiring, 0.040 dB for RFIN's 68 fF and 0.040 dB for G6's 20 fF.
@@ -347,12 +350,12 @@ The crossings of the specification's ranges that ``ocobleed/crossings.toml`` def
 crossing   nf_l1   nf_l2   gain_l1 gain_l2 s11     idd_ln  idd_lp  gain_lp_l1 imbalance phase   ring
            dB      dB      dB      dB      dB      mA      mA      dB         l1 dB     l1 deg  ratio
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
-slow_cold  3.00    2.87    23.48   24.62   -15.65  7.87    2.49    15.54      0.30      -0.67   0.0027
-fast_hot   4.54    4.35    19.90   20.85   -13.08  8.62    3.11    12.97      0.32      -2.26   0.0107
-ss_bcs     4.74    4.52    19.09   20.06   -11.16  8.12    2.79    12.38      0.38      -0.93   0.0090
-ff_wcs     4.45    4.26    20.99   22.05   -13.80  8.48    2.95    13.15      0.29      -2.58   0.0039
-sf_wcs     4.54    4.34    20.70   21.80   -12.37  8.16    2.72    12.91      0.35      -1.38   0.0035
-fs_bcs     4.58    4.38    19.69   20.65   -12.70  8.48    3.03    12.72      0.33      -1.93   0.0104
+slow_cold  3.00    2.87    23.48   24.62   -15.65  7.87    2.48    15.53      0.30      -0.64   0.0027
+fast_hot   4.54    4.35    19.90   20.84   -13.08  8.62    3.11    12.97      0.31      -2.21   0.0108
+ss_bcs     4.74    4.52    19.09   20.06   -11.16  8.12    2.79    12.38      0.37      -0.88   0.0090
+ff_wcs     4.45    4.26    20.99   22.05   -13.79  8.48    2.95    13.14      0.29      -2.54   0.0039
+sf_wcs     4.54    4.34    20.70   21.80   -12.37  8.15    2.72    12.90      0.35      -1.33   0.0035
+fs_bcs     4.58    4.38    19.69   20.65   -12.69  8.48    3.03    12.71      0.33      -1.89   0.0104
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
 
-The table leaves out gain_lp_l2, whose least value is 14.25 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.74 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and S11 is -11.16 dB there. The nominal phase error at ff with wcs passives, -2.58 degrees, leaves 1.42 degrees for mismatch, which was not run there.
+The table leaves out gain_lp_l2, whose least value is 14.25 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.74 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and S11 is -11.16 dB there. The nominal phase error at ff with wcs passives, -2.54 degrees, leaves 1.46 degrees for mismatch, which was not run there.

@@ -72,12 +72,14 @@ LOAD_RAIL = 3000
 
 # common-centroid pair
 PART_GAP = 900
+SIDE_GAP = 1500
 DUMMY_FINGERS = 2
 OUTPUT_BAND = 1100
 PAIR_BAND_GAP = 500
 LINE = 1500
 G6_RUN = 1700
-LINE_GAP = 1500
+LINE_GAP = 2700
+G6_STACK = 1400
 PAD_REACH = 600
 STACK_GAP = 1200
 RISER_PAD = 1500
@@ -316,7 +318,7 @@ def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
             width = shapes_of(mos, "Activ").bbox().width()
             left = x - width if sign < 0 else x
             parts[name, side] = row_strips(cell, mos, left, bands)
-            x += sign * (width + PART_GAP)
+            x += sign * (width + (SIDE_GAP if name == "A" else PART_GAP))
     pair_left, pair_right = parts["B", 0][0].left, parts["B", 1][0].right
 
     # T plate, and a stub of T over M6's band to match the riser over M7's
@@ -337,9 +339,10 @@ def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
     # the substrate, because its capacitance loads X through CC6. G7 joins M7's pads on Metal2 and
     # Metal3 under the row.
     column6 = (pads["A"].left, -RISER // 2 - STACK_GAP)
+    rise = (strap_bottom - G6_STACK, strap_bottom)
     for x1, x2 in (column6, (RISER // 2 + STACK_GAP, pads["A"].right)):
-        stack(cell, x1, pads["A"].bottom, x2, pads["A"].top, 2, 6)
-    middle6 = pads["A"].center().y
+        stack(cell, x1, rise[0], x2, rise[1], 2, 6)
+    middle6 = (rise[0] + rise[1]) // 2
     line6 = (middle6 - G6_RUN // 2, middle6 + G6_RUN // 2)
     line7 = (strap_bottom - LINE_GAP - LINE, strap_bottom - LINE_GAP)
     for name in ("B0", "B1"):
