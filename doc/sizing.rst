@@ -309,3 +309,225 @@ phase_l1, mean - 3 sigma, deg     fast         -2.710    -2.510
 ================================= ============ ========= ================
 
 The gain rows moved by less than 0.015 dB, and the imbalance rows rose by at most 0.013 dB (0.400 dB to 0.414 dB at L1 at slow). The tool's design is therefore not at least as good on every row. Its S11 at slow and tt and its imbalance are worse, because the smaller sink lowers gm2 and raises Rin at the hot corners, and the divider's share lowers MTC's margin and with it the tail impedance. It replaces the first cut because the first cut misses the noise figure margin on the schematic (4.56 dB at L1 at ss with bcs passives, from the same command at the earlier commit) and missed the noise figure row itself at that crossing after extraction (5.009 dB, where the tool's design reads 4.87 dB), while the S11 row keeps 1.88 dB to its limit. The low-power current at fast now also holds its 3.6 mA margin after extraction.
+
+Converter balance
+-----------------
+
+The converter's balance rows hold the imbalance 20 log(abs(V(OUTP)/V(OUTN))) and the phase error angle(-V(OUTP)/V(OUTN)) at L1 and L2 over 40 mismatch samples. Most of what the rows see is the nominal value, which the circuit sets, because mismatch adds a sigma of only about 0.016 dB and 0.09 degrees on the RC netlist. ``python -m ocobleed balance`` (``ocobleed/balance.py``) predicts the nominal figures in the low-noise mode at L1 and L2 at tt, slow and fast, or at the corners that ``--corner`` names, and takes each apart by cause. With ``--extracted`` it predicts the netlist that ``signoff extract signoff/lna.toml lna`` writes to ``build/extracted/lna.spice``, or the file given, with its wiring. With ``--simulated FOLDER`` it reads the ac bench's figures from the run logs that ``signoff sim signoff/lna.toml ac --samples 0 --out FOLDER`` leaves, prints them beside the predictions with the differences, and marks a prediction that lies more than 0.05 dB or 0.3 degrees from the simulation as a miss. A missing or garbled netlist or run log is refused with one line that names the file.
+
+Model
+~~~~~
+
+The model is the sizing tool's small-signal network at the operating point of the low-noise mode, solved for ln(-V(OUTP)/V(OUTN)). Its real part times 20/ln(10) is the imbalance in dB, and its imaginary part is the phase error in radians. The operating point gives each side of the pair the VDS of its own load.
+
+The device tables hold a single finger, and n of their fingers overstate the gate capacitance of a device as the netlists draw it. The kit's model adds a gate fringe once per instance, so a schematic device of n fingers has (n - 1) times 1.0 fF less gate-drain and gate-source capacitance than n table fingers for the NMOS, and (n - 1) times 0.5 fF for the PMOS. For M7 at tt the tables give 49.5 fF of gate-drain capacitance, where an .ac of the 16-finger device gives 34.5 fF. An extracted finger is an instance of its own with ``pre_layout=0``, which shortens the gate overlap and the charge length. It has 0.64 fF less gate-drain and 1.22 fF less gate-source capacitance than a table finger for the NMOS. The junctions take the drain and source areas that the kit's netlist gives, a capacitance per area and its law in reverse bias and temperature fitted to the kit's model within 2.1% from -40 C to 85 C and 0 V to 1.2 V, and the corner's junction scale. ``tests/test_balance.py`` holds M7's gate-drain, gate-source, drain junction and source junction capacitance in both forms against an .ac in ngspice at tt, slow and fast, within 3% for the schematic device and 5% for the extracted fingers. The rest of the sizing tool keeps the tables' capacitances and its junction of 0.45 fF a finger.
+
+With ``--extracted`` the network takes the extracted wire capacitance between the cell's nets, lumped at the net's pin. A net without a pin takes it where the net is fed, which is MTC's drains for T, the top plates of CC6 and CC7 for G6 and G7, MT's drains for TM and CNC's top plate for NC. A net that the schematic does not have floats on its couplings, mostly to VSS, and is taken as ground. The wire resistance of the pair's nets (OUTP, OUTN, T, G6 and G7), the tail's (TM, NC and IBIAS) and the supplies (VDD and VSS) is reduced to conductances between the terminals of the devices on each net, with every other node of the net eliminated. The wire resistance of the other nets is left out.
+
+Shares
+~~~~~~
+
+Each cause below is taken out of the network in the way the table gives. A cause's share is the change in ln(-V(OUTP)/V(OUTN)) that adding it makes, averaged over every order in which the causes can be added to the pair alone. The pair alone and the shares therefore sum to the whole, and no share depends on an order of the causes. The wiring shares are given for an extracted netlist only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - share
+     - taken out
+   * - pair alone
+     - what is left with every cause below taken out
+   * - RL7 over RL6
+     - RL7 given RL6's resistance
+   * - tail
+     - MTC's drain and the pair's source junctions, so that nothing but the pair holds T
+   * - G7 on CC7
+     - G7's finite ground, by grounding G7
+   * - Cgd6 from G6
+     - the feed of G6's signal into OUTP, by taking M6's gate-drain capacitance to ground at G6 and at OUTP
+   * - pair wiring
+     - the wire capacitance and resistance of OUTP, OUTN, T, G6 and G7
+   * - tail wiring
+     - the same for TM, NC and IBIAS
+   * - other wiring
+     - the wire capacitance of every other net and the wire resistance of VDD and VSS
+
+The table gives the shares at L1 on the RC netlist of the committed layout, in dB and degrees, from ``python -m ocobleed balance --extracted --simulated build/signoff/balance_extracted``. The command prints L2 as well, and the schematic's shares without ``--extracted``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - tt
+     - slow
+     - fast
+   * - pair alone
+     - -0.024, -1.09
+     - -0.028, -1.18
+     - -0.019, -0.98
+   * - RL7 over RL6
+     - +0.000, +0.00
+     - +0.000, +0.00
+     - +0.000, +0.00
+   * - tail
+     - +0.261, +4.74
+     - +0.362, +5.76
+     - +0.203, +3.86
+   * - G7 on CC7
+     - -0.003, -0.38
+     - +0.002, -0.32
+     - -0.004, -0.45
+   * - Cgd6 from G6
+     - -0.060, -5.45
+     - -0.071, -5.85
+     - -0.043, -4.99
+   * - pair wiring
+     - +0.036, +0.23
+     - +0.041, +0.26
+     - +0.031, +0.21
+   * - tail wiring
+     - +0.009, +0.28
+     - +0.011, +0.31
+     - +0.007, +0.26
+   * - other wiring
+     - +0.016, -0.05
+     - +0.014, -0.05
+     - +0.017, -0.05
+   * - whole
+     - +0.235, -1.72
+     - +0.332, -1.06
+     - +0.192, -2.14
+
+The tail and Cgd6 are the large shares, and their phases nearly cancel. The tail's admittance lets T follow G6's signal, so that M7 carries less of the signal current than M6. That raises the imbalance and advances the phase. Cgd6 feeds G6's signal into OUTP against M6's drain current, which retards the phase by about 2 omega Cgd6/gm6. The pair alone retards the phase by about one degree, because the body effect and the output conductance keep T from half of G6's signal, and the gate-source capacitances then carry a common-mode current. With gmb and gds of the pair set to zero, or with its gate-source capacitance set to zero, the model put the pair alone within 0.001 dB and 0.02 degrees of zero at tt, in runs of the model that are not kept.
+
+A hand calculation of the tail's share of the phase at slow at L1 takes the capacitance at T outside the pair, C_T = 26.7 fF (MTC's gate-drain) + 12.4 fF (MTC's drain junction) + 36.4 fF (the pair's two source junctions) = 75.6 fF, and gm7 = 9.07 mS. The ratio omega C_T/gm7 is 0.0825 rad, or 4.73 degrees, where the model's share on the schematic is 5.40 degrees. The same hand calculation for Cgd6, -2 omega Cgd6/gm6 with Cgd6 = 33.0 fF, gives -4.13 degrees against the share of -5.05 degrees. ``tests/test_balance.py`` holds the first within 20% and the second within 25%, and holds the change of a 2 fF wire capacitance on OUTN alone to j omega Z_N times 2 fF within 30%, where Z_N is RL7 in parallel with 180 fF.
+
+Predicted against simulated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The simulated figures are ``signoff sim signoff/lna.toml ac --corner tt,slow,fast --samples 0 --schematic --out build/signoff/balance_schematic`` and ``signoff sim signoff/lna.toml ac --corner tt,slow,fast --samples 0 --out build/signoff/balance_extracted``. The predictions are ``python -m ocobleed balance --simulated build/signoff/balance_schematic`` and ``python -m ocobleed balance --extracted --simulated build/signoff/balance_extracted``, the second after ``make layout`` and ``signoff extract signoff/lna.toml lna``. All are of the committed design at the commit that last changed the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band
+     - netlist
+     - imbalance predicted, dB
+     - imbalance simulated, dB
+     - phase predicted, degrees
+     - phase simulated, degrees
+   * - tt
+     - L1
+     - schematic
+     - 0.154
+     - 0.169
+     - -1.79
+     - -1.64
+   * - tt
+     - L2
+     - schematic
+     - 0.147
+     - 0.160
+     - -1.46
+     - -1.34
+   * - slow
+     - L1
+     - schematic
+     - 0.240
+     - 0.239
+     - -1.20
+     - -1.03
+   * - slow
+     - L2
+     - schematic
+     - 0.223
+     - 0.220
+     - -0.97
+     - -0.84
+   * - fast
+     - L1
+     - schematic
+     - 0.117
+     - 0.136
+     - -2.21
+     - -2.02
+   * - fast
+     - L2
+     - schematic
+     - 0.118
+     - 0.134
+     - -1.82
+     - -1.67
+   * - tt
+     - L1
+     - RC
+     - 0.235
+     - 0.271
+     - -1.72
+     - -1.55
+   * - tt
+     - L2
+     - RC
+     - 0.216
+     - 0.246
+     - -1.39
+     - -1.25
+   * - slow
+     - L1
+     - RC
+     - 0.332
+     - 0.362
+     - -1.06
+     - -0.96
+   * - slow
+     - L2
+     - RC
+     - 0.297
+     - 0.321
+     - -0.84
+     - -0.76
+   * - fast
+     - L1
+     - RC
+     - 0.192
+     - 0.229
+     - -2.14
+     - -1.86
+   * - fast
+     - L2
+     - RC
+     - 0.184
+     - 0.214
+     - -1.75
+     - -1.51
+
+Every prediction lies within the aim of 0.05 dB and 0.3 degrees. On the schematic the imbalance is within 0.020 dB, and the phase is 0.12 to 0.19 degrees more negative than the simulation at every corner. The cause of that offset was not isolated. The pair's drain-gate transcapacitance, which the model leaves out, moves the phase by 0.01 degrees only. On the RC netlist the imbalance is 0.023 dB to 0.037 dB low at every corner, and the phase is 0.08 to 0.29 degrees more negative. About 0.01 dB of the imbalance's offset at tt remained with every wire taken out of both the model and the netlist, in an .ac of an earlier layout's extracted netlist with its wire resistors shorted and its wire capacitors removed, which is not kept. The rest is wiring that the model lumps or leaves out. The sizing tool's network with the tables' capacitances, which gives ``ac.imbalance`` in its predictions, lay up to 0.055 dB and 4.46 degrees from the schematic on the layout before the common-centroid pair.
+
+Load asymmetry
+~~~~~~~~~~~~~~
+
+M7 carries less of the signal current than M6, so a longer RL7 than RL6 centres the imbalance. ``python -m ocobleed balance --centre -0.05`` lengthens RL7 in a copy of the design until the model's nominal imbalance on the schematic at tt, the mean of L1 and L2, is -0.05 dB, about the wiring's share at tt, and prints the length. It changes no file. It gives RL7 7.64 um against RL6's 7.42 um, 3% longer, which also advances the phase by about 0.65 degrees at L1.
+
+The committed design keeps RL7 equal to RL6. The longer RL7 was built and run with this layout, in a copy of the project with RL7 at 7.64 um, the netlist written again and the layout built, by ``signoff sim signoff/lna.toml ac --corner tt,slow,fast --samples 40``. The balance rows improve at every corner, and the gain, noise figure, S11, current and stability rows moved by less than 0.1 dB, 0.01 dB, 0.01 dB, 0.01 mA and 0.001 on an earlier layout. The planted faults of the pair then fail differently.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, with 40 samples
+     - RL7 equal to RL6
+     - RL7 at 7.64 um
+   * - imbalance_l1, worst
+     - 0.415 dB at slow
+     - 0.258 dB at slow
+   * - phase_l1, worst
+     - -2.09 degrees at fast
+     - -1.49 degrees at fast
+   * - imbalance_l1 with wide_pair_device_m7
+     - 0.601 dB at slow, caught
+     - 0.426 dB at slow, missed
+   * - phase_l1 with wide_pair_device_phase
+     - -4.71 degrees at fast, caught
+     - -4.06 degrees at fast, caught
+
+With the longer RL7, M7 19% wide moves the imbalance by about 0.17 dB from a nominal value near zero, and no row fails. That miss would stand in ``signoff/pending`` as ``lna:faults:wide_pair_device_m7``, and the locked open list does not hold that row, so the faults check of ``signoff run`` would fail the whole run. The asymmetry therefore waits for that row to be allowed, and it is not a change that the design's margin needs, because every balance row is met without it. The figures of the faulted copies are ``signoff sim signoff/lna.toml ac --corner tt,slow,fast --samples 40`` of copies with the fault's patch applied as well, and the figures with RL7 equal to RL6 are those of the faults check in ``signoff run signoff/lna.toml``.

@@ -6,7 +6,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import checks, devices, faults, inputs, lna, netlist, proof, spice, wiring
+from . import balance, checks, devices, faults, inputs, lna, netlist, proof, spice, wiring
 
 ROOT = spice.ROOT
 ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
@@ -102,6 +102,12 @@ def command(argv):
     commands.add_parser("faults", help="predict each planted fault's shift of the row it must fail, against the design's margin")
     resistance = commands.add_parser("wiring", help="print the wire resistance from each pin to the devices it feeds, from an extracted netlist")
     resistance.add_argument("--netlist", default=str(wiring.EXTRACTED), help="the netlist that `signoff extract` writes")
+    converter = commands.add_parser("balance", help="predict the converter's nominal imbalance and phase error at L1 and L2 by cause, beside the ac bench's figures where given")
+    converter.add_argument("--extracted", nargs="?", const=str(wiring.EXTRACTED), help="predict the extracted netlist that `signoff extract` writes, with its wiring")
+    converter.add_argument("--simulated", help="output folder of `signoff sim signoff/lna.toml ac --samples 0` of the same netlist")
+    converter.add_argument("--corner", default="tt,slow,fast", help="corners, with commas between them")
+    converter.add_argument("--centre", type=float, metavar="DB",
+                           help="print the RL7 that puts the schematic's imbalance at tt at DB, and change no file")
     args = parser.parse_args(argv)
 
     if args.command == "devices":
@@ -121,6 +127,8 @@ def command(argv):
         print("\nthe three terms of F - 1 at L1, low-noise mode, farthest from the devices bench's shares on the schematic\n")
         print(proof.term_table(netlist.load_design(), devices.corners(), ROOT / "build" / "proof"))
         return 0
+    if args.command == "balance":
+        return balance_command(args)
     if args.command == "wiring":
         print(wiring.table(wiring.report(args.netlist)))
         return 0
@@ -137,6 +145,35 @@ def command(argv):
 
     results = run_benches(corners[args.corner], args.folder, max(1, args.jobs))
     print(table(results, corners[args.corner]))
+    return 0
+
+
+def balance_command(args):
+    every = devices.corners()
+    names = [name for name in args.corner.split(",") if name]
+    unknown = [name for name in names if name not in every]
+    if unknown or not names:
+        raise spice.SpiceError(f"no corner or crossing is named {', '.join(unknown) or repr(args.corner)}; there are {', '.join(every)}")
+    corners = {name: every[name] for name in names}
+    design = netlist.load_design()
+    if args.centre is not None:
+        balance.centre_load(design, every["tt"], args.centre)
+        return 0
+    wires = balance.read_wiring(args.extracted, design) if args.extracted else None
+    figures = balance.simulated(args.simulated, corners) if args.simulated else None
+    predictions = balance.predict(design, corners, wires)
+    comparisons = balance.compare(predictions, figures) if figures else None
+    shown = Path(args.extracted).resolve() if args.extracted else None
+    if shown and shown.is_relative_to(ROOT):
+        shown = shown.relative_to(ROOT)
+    source = f"extracted netlist {shown}" if wires else "schematic"
+    print(f"nominal balance of the {source}, low-noise mode; imbalance 20 log|V(OUTP)/V(OUTN)|, phase error angle(-V(OUTP)/V(OUTN))")
+    if figures:
+        print(f"simulated: the ac bench's figures in {args.simulated}")
+    print("", balance.figures_table(predictions, comparisons), "", "shares by cause, dB and degrees", "",
+          balance.shares_table(predictions), sep="\n")
+    if comparisons:
+        print("", balance.summary(comparisons), sep="\n")
     return 0
 
 

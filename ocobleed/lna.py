@@ -247,12 +247,12 @@ def _solve(design, corner, mode):
 
     vtm = _root(tail, 0.02, vnc - 0.1)
     current = mos("MT", NMOS, vgs=vb, vds=vtm).id
-    vout = vdd - current / 2 * resistors["RL6"]
+    outputs = {"OUTP": vdd - current / 2 * resistors["RL6"], "OUTN": vdd - current / 2 * resistors["RL7"]}
     vt = vdd - 0.5
     for _ in range(20):
-        vt = (vdd - gate("M6", NMOS, current / 2, vout - vt)) / (1 + BODY_V_PER_V)
-    for name in ("M6", "M7"):
-        mos(name, NMOS, current=current / 2, vds=vout - vt, vsb=vt)
+        vt = (vdd - gate("M6", NMOS, current / 2, outputs["OUTP"] - vt)) / (1 + BODY_V_PER_V)
+    for name, output in (("M6", "OUTP"), ("M7", "OUTN")):
+        mos(name, NMOS, current=current / 2, vds=outputs[output] - vt, vsb=vt)
     mos("MTC", NMOS, current=current, vds=vt - vtm, vsb=vtm)
 
     # bleed mirror and input device, with X held at M1's VGS by the self-bias
@@ -267,7 +267,7 @@ def _solve(design, corner, mode):
     input_stage(vx)
 
     idd = found["M1"].point.id + ibleed + found["MB"].point.id + found["M2"].point.id + found["MT"].point.id
-    nodes = {"X": vx, "RFIN": vx, "FB": vfb, "IBIAS": vb, "NC": vnc, "TM": vtm, "T": vt, "OUTP": vout, "OUTN": vout,
+    nodes = {"X": vx, "RFIN": vx, "FB": vfb, "IBIAS": vb, "NC": vnc, "TM": vtm, "T": vt, **outputs,
              "IBLEED": vdd - vsg4, "GB4": vdd - vsg4, "VDD": vdd}
     nodes = {name: float(value) for name, value in nodes.items()}
     return Bias(corner, mode, nodes, found, resistors, capacitors, idd)
@@ -286,18 +286,9 @@ class Network:
         self.elements = []
         for name, nets, model, _ in netlist.instances(netlist.render(design)):
             name = name[1:]
+            nets = self.terminals(name, model, nets)
             if model in netlist.MOS:
-                device = bias.devices[name]
-                point = device.point
-                drain, gate, source_net, bulk = nets
-                self.conductance(drain, source_net, point.gds)
-                self.transconductance(drain, source_net, gate, source_net, point.gm)
-                if source_net != bulk:
-                    self.transconductance(drain, source_net, bulk, source_net, device.gmb)
-                    self.capacitance(source_net, bulk, JUNCTION_F * device.fingers)
-                self.capacitance(gate, drain, point.cgd)
-                self.capacitance(gate, source_net, max(point.cgg - point.cgd, 0.0))
-                self.capacitance(drain, bulk, JUNCTION_F * device.fingers)
+                self.transistor(bias.devices[name], *nets)
             elif model == "rppd":
                 self.conductance(nets[0], nets[1], 1 / bias.resistors[name])
             elif model == "cap_cmim":
@@ -309,6 +300,7 @@ class Network:
             self.capacitance("SOURCE", "RFIN", BLOCK_F)
         elif source != "open":
             raise SizingError(f"source {source!r} is neither '50' nor 'open'")
+        self.parasitics()
         size = len(self.index)
         self.g = np.zeros((size, size))
         self.c = np.zeros((size, size))
@@ -318,6 +310,31 @@ class Network:
                 for column, column_sign in ((column_plus, 1), (column_minus, -1)):
                     if row is not None and column is not None:
                         matrix[row, column] += row_sign * column_sign * value
+
+    def transistor(self, device, drain, gate, source, bulk):
+        point = device.point
+        gate_drain, gate_source, drain_junction, source_junction = self.device_capacitances(device)
+        self.conductance(drain, source, point.gds)
+        self.transconductance(drain, source, gate, source, point.gm)
+        if source != bulk:
+            self.transconductance(drain, source, bulk, source, device.gmb)
+            self.capacitance(source, bulk, source_junction)
+        self.capacitance(gate, drain, gate_drain)
+        self.capacitance(gate, source, gate_source)
+        self.capacitance(drain, bulk, drain_junction)
+
+    def device_capacitances(self, device):
+        """Gate-drain, gate-source, drain junction and source junction capacitance of a transistor."""
+        point = device.point
+        junction = JUNCTION_F * device.fingers
+        return point.cgd, max(point.cgg - point.cgd, 0.0), junction, junction
+
+    def terminals(self, name, model, nets):
+        """The nodes of a device's terminals, by default its nets."""
+        return nets
+
+    def parasitics(self):
+        """Elements added after the cell's and the bench's, before the matrices are built."""
 
     def node(self, net):
         if net in GROUND:

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -77,6 +78,12 @@ def net_of(node):
 
 def read(path):
     """Devices and wire resistors of the one subcircuit in a netlist."""
+    devices, resistors, _ = parse(path)
+    return devices, resistors
+
+
+def parse(path):
+    """Devices, wire resistors and wire capacitors of the one subcircuit in a netlist."""
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"{path}: no netlist; `signoff extract signoff/lna.toml lna` writes it")
@@ -90,7 +97,7 @@ def read(path):
         elif line and not line.startswith("*"):
             lines.append(line)
 
-    devices, resistors = [], []
+    devices, resistors, capacitors = [], [], []
     inside = ended = False
     for line in lines:
         tokens = line.split()
@@ -115,22 +122,33 @@ def read(path):
                     params[key.lower()] = value
             devices.append(Device(words[0], model, words[1:-1], params))
         elif keyword.startswith("r"):
-            if len(tokens) != 4:
-                raise WiringError(f"{path}: unreadable resistor: {line}")
-            try:
-                value = float(tokens[3])
-            except ValueError:
-                raise WiringError(f"{path}: unreadable resistor: {line}") from None
-            if not value > 0:
-                raise WiringError(f"{path}: resistor of {value} ohm: {line}")
-            resistors.append((tokens[1], tokens[2], value))
+            resistors.append((*_ends(tokens, path, line, "resistor"), _positive(tokens, path, line, "resistor")))
         elif keyword.startswith("c"):
-            continue
+            capacitors.append((*_ends(tokens, path, line, "capacitor"), _positive(tokens, path, line, "capacitor")))
         else:
             raise WiringError(f"{path}: unread line: {line}")
     if not ended:
         raise WiringError(f"{path}: no complete subcircuit")
-    return devices, resistors
+    return devices, resistors, capacitors
+
+
+UNITS = {"resistor": "ohm", "capacitor": "F"}
+
+
+def _ends(tokens, path, line, kind):
+    if len(tokens) != 4:
+        raise WiringError(f"{path}: unreadable {kind}: {line}")
+    return tokens[1], tokens[2]
+
+
+def _positive(tokens, path, line, kind):
+    try:
+        value = float(tokens[3])
+    except ValueError:
+        raise WiringError(f"{path}: unreadable {kind}: {line}") from None
+    if not (value > 0 and math.isfinite(value)):
+        raise WiringError(f"{path}: {kind} of {value} {UNITS[kind]}: {line}")
+    return value
 
 
 def length_um(value):
@@ -276,3 +294,55 @@ def table(rows):
     header = ("net", "from", "to", "resistance ohm")
     cells = [(net, describe(start), describe(end), f"{value:.2f}") for net, start, end, value in rows]
     return "\n".join(rst.simple_table(header, cells))
+
+
+
+def reduced(resistors, groups):
+    """The conductance matrix between groups of nodes, each group shorted together, with every other node that the
+    resistors join to them eliminated, and the row of each group. Groups that share a node share a row."""
+    parent = list(range(len(groups)))
+
+    def root(position):
+        while parent[position] != position:
+            position = parent[position]
+        return position
+
+    owner = {}
+    for position, group in enumerate(groups):
+        if not group:
+            raise WiringError("a terminal has no node")
+        for name in group:
+            if name in owner:
+                parent[root(position)] = root(owner[name])
+            else:
+                owner[name] = position
+    roots = sorted({root(position) for position in range(len(groups))})
+    row = [roots.index(root(position)) for position in range(len(groups))]
+    index = {}
+
+    def node(name):
+        if name in owner:
+            return row[owner[name]]
+        return index.setdefault(name, len(index) + len(roots))
+
+    edges = [(node(a), node(b), 1 / value) for a, b, value in resistors]
+    size = len(index) + len(roots)
+    matrix = np.zeros((size, size))
+    for a, b, g in edges:
+        if a != b:
+            matrix[a, a] += g
+            matrix[b, b] += g
+            matrix[a, b] -= g
+            matrix[b, a] -= g
+    reached = reachable(edges, size)
+    if not reached[:len(roots)].all():
+        raise WiringError("the terminals are not all joined by wire")
+
+    # eliminate the inner nodes that the terminals reach
+    ends = np.arange(len(roots))
+    inner = np.arange(len(roots), size)
+    inner = inner[reached[inner]]
+    found = matrix[np.ix_(ends, ends)]
+    if inner.size:
+        found = found - matrix[np.ix_(ends, inner)] @ np.linalg.solve(matrix[np.ix_(inner, inner)], matrix[np.ix_(inner, ends)])
+    return found, row

@@ -97,3 +97,36 @@ def test_twin_schematic_devices_fail(tmp_path):
     schematic.write_text(text.replace(".ends", "XR2 X VDD VSS rppd w=1u l=2u\n.ends"))
     with pytest.raises(ValueError, match="cannot be told apart"):
         wiring.report(EXTRACTED, schematic, [("IN", "IN", "XM1.g")])
+
+
+# reduction to terminals
+
+STAR = [("hub", "a", 2.0), ("hub", "b", 2.0), ("hub", "c", 2.0), ("hub", "d", 5.0)]
+
+
+def test_star_reduces_to_a_triangle():
+    matrix, rows = wiring.reduced(STAR[:3], [{"a"}, {"b"}, {"c"}])
+    assert rows == [0, 1, 2]
+    assert -matrix[0, 1] == pytest.approx(1 / 6) and -matrix[1, 2] == pytest.approx(1 / 6)
+    assert matrix.sum(axis=1) == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+
+
+def test_a_dead_end_is_left_out():
+    matrix, _ = wiring.reduced(STAR, [{"a"}, {"b"}])
+    assert -matrix[0, 1] == pytest.approx(1 / 4)
+
+
+def test_groups_that_share_a_node_share_a_row():
+    matrix, rows = wiring.reduced(STAR[:3] + [("c", "e", 1.0)], [{"a"}, {"c", "x"}, {"x", "e"}])
+    assert rows == [0, 1, 1]
+    assert -matrix[0, 1] == pytest.approx(1 / 4)
+
+
+def test_terminals_not_joined_by_wire_fail():
+    with pytest.raises(wiring.WiringError, match="not all joined"):
+        wiring.reduced(STAR[:2] + [("p", "q", 1.0)], [{"a"}, {"b"}, {"q"}])
+
+
+def test_a_terminal_without_nodes_fails():
+    with pytest.raises(wiring.WiringError, match="no node"):
+        wiring.reduced(STAR, [{"a"}, set()])

@@ -12,7 +12,7 @@ One command sets up the same environment and passes the tests:
 
     make test
 
-Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`), `make rules` (the project's own layout rules on that GDS: the guard ring, the pair's common centroid and its dummies, which `doc/layout_rules.rst` describes) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes.
+Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`), `make rules` (the project's own layout rules on that GDS: the guard ring, the pair's common centroid and its dummies, which `doc/layout_rules.rst` describes) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes. `python -m ocobleed balance` predicts the converter's nominal imbalance and phase error at L1 and L2 by cause, on the schematic or with `--extracted` on that netlist, and sets them beside the ac bench's figures of a `signoff sim` run named by `--simulated`.
 
 A missing or garbled input file, and an unknown, missing or out-of-range entry in the choices, the design file or the limits, is refused with one line on standard error that starts with `error:` and names the file and the key. The command then exits with status 2 and writes nothing. `doc/sizing.rst` says what is checked.
 
@@ -36,7 +36,8 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `ocobleed/crossings.toml`, `signoff/crossings.toml` | the crossings of the specification's ranges, and the configuration that runs them on the extracted netlist outside CI |
 | `ocobleed/proof.py` | the comparison of the predicted noise figure with .noise |
 | `ocobleed/faults.py`, `tests/faults/` | the prediction of the planted faults, and the faults as deliberate test bugs |
-| `ocobleed/wiring.py` | the wire resistance report |
+| `ocobleed/wiring.py` | the wire resistance report, and the reader of an extracted netlist's wires |
+| `ocobleed/balance.py` | the converter's balance by cause, with the device capacitances of each netlist form and the extracted wiring |
 | `ocobleed/templates/` | the cell template and the bench templates |
 | `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
 | `benches/*.sp` | the benches, written by the same command |
