@@ -4,29 +4,9 @@ import traceback
 
 import klayout.db as db
 
-# All lengths are integer nanometres, the database unit of the kit.
+from layers import LAYERS
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "NWell": (31, 0),
-    "pSD": (14, 0),
-    "Substrate": (40, 0),
-    "PolyRes": (128, 0),
-}
+# All lengths are integer nanometres, the database unit of the kit.
 
 METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
 

@@ -1,7 +1,14 @@
 import os
 import sys
 
+# The folder is put first on the module path so that the layer table beside the script is found from any
+# working folder, and no bytecode is written, so that a patched copy never meets a stale module.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.dont_write_bytecode = True
+
 import klayout.db as db
+
+from layers import LAYERS
 
 GDS = globals().get("gds", "build/gds/lna.gds")
 INPUT = globals().get("input", "RFIN")
@@ -9,26 +16,6 @@ GROUND = globals().get("ground", "VSS")
 FIRST = globals().get("first", "OUTP")
 SECOND = globals().get("second", "OUTN")
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "PolyRes": (128, 0),
-    "Vmim": (129, 0),
-}
 
 # each metal with the via to the metal above it
 STACK = [("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4"), ("Metal5", "TopVia1"),
