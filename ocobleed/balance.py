@@ -298,20 +298,14 @@ def predict(design, corners, wires=None):
 def simulated(folder, corners):
     """The imbalance and phase error at L1 and L2 that the ac bench printed at each corner, read from the run logs
     that `signoff sim` leaves in its output folder."""
+    wanted = [f"{figure}_{band}_{unit}" for band in BANDS for figure, unit in (("imbalance", "db"), ("phase_error", "deg"))]
     found = {}
     for corner in corners:
-        log = Path(folder) / "spec" / "ac" / corner / "run.log"
-        if not log.is_file():
-            raise BalanceError(f"no ac run at {corner}: {log} does not exist; `signoff sim signoff/lna.toml ac --corner "
-                               f"{corner} --samples 0 --out {folder}` leaves it")
-        figures = spice.figures(log.read_text())
+        printed = spice.logged_figures(folder, "ac", corner, wanted, BalanceError,
+                                       f"and `signoff sim signoff/lna.toml ac --corner {corner} --samples 0 --out "
+                                       f"{folder}` leaves it")
         for band in BANDS:
-            for key in (f"imbalance_{band}_db", f"phase_error_{band}_deg"):
-                if key not in figures:
-                    raise BalanceError(f"{log}: no {key}")
-                if not math.isfinite(figures[key]):
-                    raise BalanceError(f"{log}: {key} = {figures[key]} is not a number")
-            found[(corner, band)] = (figures[f"imbalance_{band}_db"], figures[f"phase_error_{band}_deg"])
+            found[(corner, band)] = (printed[f"imbalance_{band}_db"], printed[f"phase_error_{band}_deg"])
     return found
 
 

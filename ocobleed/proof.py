@@ -21,22 +21,10 @@ def marked(mode, band):
 def simulated(folder, corners):
     """The noise figures that the noise bench printed at each corner, read from the run logs that `signoff run` or
     `signoff sim` leaves in its output folder."""
-    found = {}
-    for corner in corners:
-        log = Path(folder) / "spec" / "noise" / corner / "run.log"
-        if not log.is_file():
-            raise ProofError(f"no noise run at {corner}: {log} does not exist, and doc/noise_proof.rst names the signoff runs "
-                             f"that leave it")
-        figures = spice.figures(log.read_text())
-        wanted = [f"nf_{marked(mode, band)}_db" for mode in MODES for band in BANDS]
-        missing = [name for name in wanted if name not in figures]
-        if missing:
-            raise ProofError(f"{log} has no {', '.join(missing)}")
-        bad = [name for name in wanted if not math.isfinite(figures[name])]
-        if bad:
-            raise ProofError(f"{log} has a figure that is not a number: {', '.join(bad)}")
-        found[corner] = {name: figures[name] for name in wanted}
-    return found
+    wanted = [f"nf_{marked(mode, band)}_db" for mode in MODES for band in BANDS]
+    return {corner: spice.logged_figures(folder, "noise", corner, wanted, ProofError,
+                                         "and doc/noise_proof.rst names the signoff runs that leave it")
+            for corner in corners}
 
 
 @dataclasses.dataclass(frozen=True)

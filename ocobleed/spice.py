@@ -106,6 +106,22 @@ def figures(text):
     return found
 
 
+def logged_figures(folder, bench, corner, wanted, error, hint):
+    """The figures named in wanted that a bench printed at one corner, read from the run log that `signoff run` or
+    `signoff sim` leaves in its output folder. hint tells where a missing log comes from."""
+    log = Path(folder) / "spec" / bench / corner / "run.log"
+    if not log.is_file():
+        raise error(f"no {bench} run at {corner}: {log} does not exist, {hint}")
+    printed = figures(log.read_text())
+    missing = [name for name in wanted if name not in printed]
+    if missing:
+        raise error(f"{log} has no {', '.join(missing)}")
+    bad = [name for name in wanted if not math.isfinite(printed[name])]
+    if bad:
+        raise error(f"{log} has a figure that is not a number: {', '.join(bad)}")
+    return {name: printed[name] for name in wanted}
+
+
 def run(deck, corner, folder, cells=(), kit="ihp-sg13g2", seed=None, timeout=600):
     """Runs a bench deck at a corner in its own folder. Returns {name: value}; any ngspice error raises SpiceError."""
     if shutil.which("ngspice") is None:

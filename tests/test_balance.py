@@ -269,7 +269,8 @@ def test_missing_ac_run_fails(tmp_path):
 
 @pytest.mark.parametrize("drop, text, message", [
     ("phase_error_l2_deg", None, "no phase_error_l2_deg"),
-    (None, "imbalance_l1_db = nan\n", "imbalance_l1_db = nan is not a number"),
+    (None, "imbalance_l1_db = nan\nphase_error_l1_deg = -1.5\nimbalance_l2_db = 0.2\nphase_error_l2_deg = -1.2\n",
+     "not a number: imbalance_l1_db"),
 ])
 def test_garbled_ac_run_fails(tmp_path, drop, text, message):
     folder = ac_logs(tmp_path, ["tt"], drop, text)
