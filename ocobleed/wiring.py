@@ -228,13 +228,7 @@ def resistance(resistors, first, second):
 
     edges = [(node(a), node(b), 1 / value) for a, b, value in resistors]
     size = len(index) + 2
-    conductance = np.zeros((size, size))
-    for a, b, g in edges:
-        if a != b:
-            conductance[a, a] += g
-            conductance[b, b] += g
-            conductance[a, b] -= g
-            conductance[b, a] -= g
+    conductance = nodal(edges, size)
 
     # solve with the first set at 1 V and the second at 0 V
     inner = np.arange(2, size)
@@ -248,6 +242,18 @@ def resistance(resistors, first, second):
         voltage[inner] = np.linalg.solve(conductance[np.ix_(inner, inner)], -conductance[np.ix_(inner, [0])].ravel())
     current = conductance[0] @ voltage
     return 1 / current
+
+
+def nodal(edges, size):
+    """The nodal conductance matrix of the edges (a, b, conductance) between nodes numbered below size."""
+    matrix = np.zeros((size, size))
+    for a, b, g in edges:
+        if a != b:
+            matrix[a, a] += g
+            matrix[b, b] += g
+            matrix[a, b] -= g
+            matrix[b, a] -= g
+    return matrix
 
 
 def reachable(edges, size):
@@ -327,13 +333,7 @@ def reduced(resistors, groups):
 
     edges = [(node(a), node(b), 1 / value) for a, b, value in resistors]
     size = len(index) + len(roots)
-    matrix = np.zeros((size, size))
-    for a, b, g in edges:
-        if a != b:
-            matrix[a, a] += g
-            matrix[b, b] += g
-            matrix[a, b] -= g
-            matrix[b, a] -= g
+    matrix = nodal(edges, size)
     reached = reachable(edges, size)
     if not reached[:len(roots)].all():
         raise WiringError("the terminals are not all joined by wire")
