@@ -9,11 +9,10 @@ sys.dont_write_bytecode = True
 
 import klayout.db as db
 
-from blocks import (BAND_GAP, CAP_PAD, CAP_PAD_GAP, CAP_TAB, GATE_STRAP, PAD_METAL, POLY_OVERHANG, STRAP,
-                    STRAP_CLEAR, STRAPPED_POLY_BAR, WELL_MARGIN, Block, Terminal, build_blocks, gate_strap,
-                    read_netlist, resistor_pads, strap_fingers)
-from kit import (LAYER, RING, TERMINAL_HEIGHT, VIA_CLEAR, VIAS, Wiring, lane, layout, metal, pcell, place, rect,
-                 ring, shapes_of, snap, spans, stack, tap, vias)
+from blocks import (BAND_GAP, CAP_PAD, CAP_PAD_GAP, CAP_TAB, PAD_METAL, POLY_OVERHANG, STRAP, STRAP_CLEAR,
+                    WELL_MARGIN, Block, Terminal, build_blocks, gate_strap, read_netlist, resistor_pads, strap_fingers)
+from kit import (TERMINAL_HEIGHT, VIA_CLEAR, VIAS, Wiring, lane, layout, metal, pcell, place, rect, ring, shapes_of,
+                 snap, spans, stack, tap, vias)
 from router import floorplan_rows, label_ports, place_columns, route_channels
 
 NETLIST = globals().get("netlist", "cells/lna.spice")
