@@ -4,7 +4,7 @@ Layout rules
 Design
 ------
 
-Sign-off judges the LNA's layout by DRC, LVS and RC extraction. None of them sees a substrate-tap guard ring, because a ring only ties the substrate to VSS and adds no device or net, and none of them asks whether the converter pair is drawn in common centroid with dummies. The project's own rule script, ``layout/rules.py``, checks these three things on the GDS. It is KLayout Python that uses ``klayout.db`` only and keeps its own table of SG13G2 layers, so that it runs without the kit's PCell library and can be kept apart from the layout generator.
+Sign-off judges the LNA's layout by DRC, LVS and RC extraction. None of them sees a substrate-tap guard ring, because a ring only ties the substrate to VSS and adds no device or net, and none of them asks whether the converter pair is drawn in common centroid with dummies. The project's own rule script, ``layout/rules.py``, checks these three things on the GDS. It is KLayout Python that uses ``klayout.db`` only, so that it runs without the kit's PCell library. It takes its layer numbers from ``layout/layers.py``, the table that the layout generator draws with.
 
 The script reads the GDS, flattens its one top cell and traces the nets through the following layers. The GDS layer and datatype numbers are those of the kit's KLayout layer properties.
 

@@ -42,7 +42,8 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
 | `benches/*.sp` | the benches, written by the same command |
 | `layout/lna.py` | the LNA's layout generator, with its amplifier block, floorplan and top cell |
-| `layout/kit.py` | the layout set-up, the kit's layer and via tables and the drawing helpers |
+| `layout/kit.py` | the layout set-up, the kit's via table and the drawing helpers |
+| `layout/layers.py` | the GDS layer and datatype of each layer, for the generator and the rule script |
 | `layout/blocks.py` | the netlist reader and the blocks of single devices and strapped transistors |
 | `layout/router.py` | the floorplan rows and the channel router |
 | `layout/rules.py`, `doc/layout_rules.rst` | the layout rule script for the guard ring, the pair's common centroid and its dummies, and its description |
