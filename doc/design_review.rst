@@ -45,7 +45,7 @@ This table holds the findings of the two reviews of the LNA plan, each with its 
    * - R7
      - The planted quarter-width bleed fault and a 20% wide pair transistor cannot move their rows far enough to be caught.
      - high
-     - Every fault is a ``[[fault]]`` entry of ``signoff/lna.toml`` with a patch under ``tests/faults/``. ``python -m ocobleed faults`` prints each design fault's predicted shift at tt, slow and fast against the design's margin, and ``doc/faults.rst`` holds it against schematic runs of the patched copies. The bleed fault keeps an entry for the noise figure and one for the gain. The converter fault is planted on the load RL6. The pair transistor case in M6 moves the imbalance towards zero, and the same fault in M7, which moves it away from zero, is an entry of its own. In the faults check of a whole ``signoff run`` the noise figure catches the bleed fault at 5.50 dB at slow, the gain misses it at 19.12 dB, the converter fault is caught at -1.13 dB, M6 is missed at 0.188 dB and M7 is caught at 0.555 dB (the results table of ``doc/faults.rst``). The margin was not trimmed.
+     - Every fault is a ``[[fault]]`` entry of ``signoff/lna.toml`` with a patch under ``tests/faults/``. ``python -m ocobleed faults`` prints each design fault's predicted shift at tt, slow and fast against the design's margin, and ``doc/faults.rst`` holds it against schematic runs of the patched copies. The bleed fault keeps an entry for the noise figure and one for the gain. The converter fault is planted on the load RL6. The pair transistor case in M6 moves the imbalance towards zero, and the same fault in M7, which moves it away from zero, is an entry of its own. In the faults check of a whole ``signoff run`` the noise figure catches the bleed fault at 5.52 dB at slow, the gain misses it at 19.06 dB, the converter fault is caught at -1.10 dB, M6 is missed by the imbalance at 0.229 dB and caught by the phase at -4.70 degrees (V2), and M7 is caught at 0.588 dB (the results table of ``doc/faults.rst``). The margin was not trimmed.
      - The faults check of ``signoff run``. ``tests/test_faults.py`` applies every patch to a fresh copy and holds the prediction code at its margin. The two misses are listed as ``lna:faults:quarter_bleed_gain`` and ``lna:faults:wide_pair_device``, and the guard ring fault is open as ``ocobleed:faults:no_guard_ring``.
    * - R8
      - A bleed PMOS of 80 um by 0.3 um leaves the slow corner in triode, stage gain falls, the follower's current falls with its gate on VDD, and S11 spreads to -9.65 dB at the slow corner.

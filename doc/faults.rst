@@ -82,23 +82,25 @@ wide_pair_device_m7 imbalance_l1 slow   +0.14 dB         +0.14 dB         0.32 d
 wide_pair_device_m7 imbalance_l1 fast   +0.10 dB         +0.10 dB         0.40 dB    missed
 =================== ============ ====== ================ ================ ========== =================
 
-The predicted shifts agree with the schematic within 0.07 dB. A row needs only one corner to fail, so the quarter-width bleed PMOS is caught by the noise figure at slow, where the schematic reads 5.16 dB with the fault. Its gain rows move by 0.7 dB to 1.5 dB against 7 dB of margin, because a smaller M4 also raises the output resistance at X, and that entry is a listed miss. The wide converter load puts the nominal imbalance at -1.0 dB to -1.2 dB, well past 0.5 dB. The wide pair transistor moves the imbalance by 0.12 dB to 0.17 dB towards zero, because the design's nominal imbalance is positive, so it cannot be caught, and it stays a listed miss. The same fault in M7 moves it by 0.10 dB to 0.14 dB away from zero. The model predicts it missed, because it sees only the nominal imbalance. The row holds the mean plus three sigma, which at slow on the RC netlist reads 0.378 dB without the fault, so the shift at slow is enough to carry it past 0.5 dB.
+The predicted shifts agree with the schematic within 0.07 dB. A row needs only one corner to fail, so the quarter-width bleed PMOS is caught by the noise figure at slow, where the schematic reads 5.16 dB with the fault. Its gain rows move by 0.7 dB to 1.5 dB against 7 dB of margin, because a smaller M4 also raises the output resistance at X, and that entry is a listed miss. The wide converter load puts the nominal imbalance at -1.0 dB to -1.2 dB, well past 0.5 dB. The wide pair transistor moves the imbalance by 0.12 dB to 0.17 dB towards zero, because the design's nominal imbalance is positive, so it cannot be caught, and it stays a listed miss. The same fault in M7 moves it by 0.10 dB to 0.14 dB away from zero. The model predicts it missed, because it sees only the nominal imbalance. The row holds the mean plus three sigma, which at slow on the RC netlist reads 0.415 dB without the fault, so the shift at slow is enough to carry it past 0.5 dB. The wide M6 is caught by the phase row instead, at tt and fast, where it moves the phase error past -4 degrees.
 
 Results
 -------
 
 The faults check of ``signoff run signoff/lna.toml`` plants each entry in a copy of the project and runs the named check on the RC netlist of the copy's own layout. The figures below come from that check in a whole ``signoff run`` on the commit that last changed the table.
 
-=================== ============ ========================================================= ==========
-entry               check        result                                                    state
-=================== ============ ========================================================= ==========
-quarter_bleed_nf    nf_l1        5.50 dB at slow, against at most 5 dB                     caught
-quarter_bleed_gain  gain_l1      19.12 dB at slow, against at least 14 dB                  missed
-wide_converter      imbalance_l1 -1.13 dB at fast, mean minus 3 sigma of 40 samples         caught
-wide_pair_device    imbalance_l1 0.188 dB at slow, mean plus 3 sigma of 40 samples          missed
-wide_pair_device_m7 imbalance_l1 0.555 dB at slow, mean plus 3 sigma of 40 samples          caught
-shorted_feedback    lvs          RD1 missing from the layout, X and D one net               caught
-cut_spacing         drc          one Metal1 spacing violation (M1.b) next to RD1            caught
-=================== ============ ========================================================= ==========
+====================== ============ ========================================================== ======
+entry                  check        result                                                     state
+====================== ============ ========================================================== ======
+quarter_bleed_nf       nf_l1        5.52 dB at slow, against at most 5 dB                      caught
+quarter_bleed_gain     gain_l1      19.06 dB at slow, against at least 14 dB                   missed
+wide_converter         imbalance_l1 -1.10 dB at fast, mean minus 3 sigma of 40 samples         caught
+wide_pair_device       imbalance_l1 0.229 dB at slow, mean plus 3 sigma of 40 samples          missed
+wide_pair_device_phase phase_l1     -4.70 degrees at fast, mean minus 3 sigma of 40 samples    caught
+wide_pair_device_m7    imbalance_l1 0.588 dB at slow, mean plus 3 sigma of 40 samples          caught
+shorted_feedback       lvs          RD1 missing from the layout, X and D one net               caught
+cut_spacing            drc          one Metal1 spacing violation (M1.b) next to RD1            caught
+no_guard_ring          make rules   exit status 2, with the line that names no closed tap ring caught
+====================== ============ ========================================================== ======
 
 The two misses are listed in ``signoff/pending`` as ``lna:faults:quarter_bleed_gain`` and ``lna:faults:wide_pair_device`` with their figures. Neither is a weakness that the design can mend without losing what it is for. A gain row that a quarter-width M4 could fail would need a stage gain within 1.5 dB of the limit, and a pair transistor could only move the balance past its bound if the tail impedance were far lower than the converter needs. The design is not changed so that either gets caught.

@@ -524,10 +524,10 @@ The committed design keeps RL7 equal to RL6. The longer RL7 was built and run wi
      - -2.09 degrees at fast
      - -1.49 degrees at fast
    * - imbalance_l1 with wide_pair_device_m7
-     - 0.601 dB at slow, caught
+     - 0.588 dB at slow, caught
      - 0.426 dB at slow, missed
    * - phase_l1 with wide_pair_device_phase
-     - -4.71 degrees at fast, caught
+     - -4.70 degrees at fast, caught
      - -4.06 degrees at fast, caught
 
 With the longer RL7, M7 19% wide moves the imbalance by about 0.17 dB from a nominal value near zero, and no row fails. That miss would stand in ``signoff/pending`` as ``lna:faults:wide_pair_device_m7``, and the locked open list does not hold that row, so the faults check of ``signoff run`` would fail the whole run. The asymmetry therefore waits for that row to be allowed, and it is not a change that the design's margin needs, because every balance row is met without it. The figures of the faulted copies are ``signoff sim signoff/lna.toml ac --corner tt,slow,fast --samples 40`` of copies with the fault's patch applied as well, and the figures with RL7 equal to RL6 are those of the faults check in ``signoff run signoff/lna.toml``.
