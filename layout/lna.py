@@ -245,10 +245,10 @@ def row_strips(cell, mos, x, bands):
     gates = sorted((p.bbox().moved(x, 0) for p in shapes_of(mos, "GatPoly").each()), key=lambda b: b.left)
     if len(strips) != len(gates) + 1:
         raise ValueError(f"{mos.name}: unexpected PCell geometry")
+    if bands is None:
+        return activ, gates
     via = VIAS[1][1]
     for index, (x1, x2) in enumerate(strips):
-        if bands is None:
-            break
         bottom, top = bands[index % 2]
         centre = (x1 + x2) // 2
         rect(cell, "Metal1", centre - STRAP // 2, bottom, centre + STRAP // 2, top)
