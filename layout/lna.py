@@ -93,8 +93,8 @@ RFIN_CLEAR = 300
 
 
 def core_block(m1, m4, decoupling):
-    """M1 over a VSS bus and under M4, their drain bands joined by straps across the gap between
-    them, and M4 under a VDD bus. M4's gate decoupling capacitor lies over M4 and its bus.
+    """M1 in a substrate tap ring over a VSS bus and under M4, their drain bands joined by straps
+    across the ring, and M4 under a VDD bus. M4's gate decoupling capacitor lies over M4 and its bus.
     RFIN, VDD and M4's gate leave by lanes left of the devices. X leaves at the right end of
     M4's drain band, where the anchor x starts, for the block around this one to take on."""
     if (m1.nets["S"], m1.nets["B"], m4.nets["S"], m4.nets["B"]) != ("VSS", "VSS", "VDD", "VDD"):
