@@ -188,7 +188,7 @@ Three Metal3 bands lie along the row over the fingers, and each finger's strip r
      - OUTP, M6's drains
      - to the left, to RL6
 
-T is therefore one plate under the pair, and both outputs run beside it along the same length. OUTP and OUTN leave on their bands, on Metal3, by routes of equal length that are mirror images about the axis, to the loads RL6 and RL7. The loads lie with their bodies horizontal across the row's two ends, mirrored about the axis, and their outer contacts rise on Metal2 to the VDD rail above the row. The T riser crosses the lower band on Metal4, and a Metal4 stub of T of the same width lies over the upper band, so that both outputs see the same crossing.
+T is therefore one plate under the pair, and both outputs run beside it along the same length. OUTP and OUTN leave on their bands, on Metal3, by routes of equal length, OUTP from the upper band to the left end of the row and OUTN from the lower band to the right end, to the loads RL6 and RL7. The two routes are each other's image under a half turn about the row's centre. The loads lie with their bodies horizontal across the row's two ends, mirrored about the axis, and their outer contacts rise on Metal2 to the VDD rail above the row. The T riser crosses the lower band on Metal4, and a Metal4 stub of T of the same width lies over the upper band, so that both outputs see the same crossing.
 
 The gates are contacted twice on every finger along poly bars under the row. M6's pad is in the middle. G6 rises from it by two via stacks under the pad, one on each side of the T riser, to a TopMetal1 run that crosses to the landing of CC6 on the left, because G6's capacitance loads X through CC6 and TopMetal1 lies farthest from the substrate. M7's two pads at the row's ends are joined by a Metal2 and Metal3 line 2.7 um under the pads, which runs out to the landing of CC7 on the right. CC6 and CC7 stand outside the columns in which RB6 and RB7 rise from the landings to the VDD rail. The cascode MTC stands under the gate line.
 
