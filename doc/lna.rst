@@ -157,7 +157,7 @@ M1 is enclosed by a closed p+ substrate tap, so that substrate current from the 
    * - distance to M4's well
      - 0.4 um, where the kit asks for 0.24 um
 
-The ring needs no wire of its own to VSS, because its lower side is the substrate tap under the bus that carries M1's source current to the pin. Every wire that leaves the ring crosses it on Metal2 or above, because a Metal1 crossing would short the wire to VSS or open the ring's Metal1. A first ring 0.78 um wide added 1.5 fF to X, most of it under the drain straps that cross its upper side, and the narrower ring adds 0.5 fF.
+The ring needs no wire of its own to VSS, because its lower side is the substrate tap under the bus that carries M1's source current to the pin. Every wire that leaves the ring crosses it on Metal2 or above, because a Metal1 crossing would short the wire to VSS or open the ring's Metal1. In the netlists that ``signoff extract signoff/lna.toml lna`` wrote, X's capacitance to VSS rose from 46.9 fF to 48.4 fF with a first ring 0.78 um wide, and it is 48.1 fF with the ring of this layout. X's whole capacitance is 92.9 fF, where it was 92.5 fF before the ring, and its capacitance to VDD fell from 25.9 fF to 24.9 fF.
 
 Extraction cannot see the ring, so ``make rules`` checks it with the project's layout rule script, which is described in ``doc/layout_rules.rst``. The planted fault no_guard_ring deletes the ring, and the faults check of ``signoff run`` holds that the script then fails.
 
