@@ -56,6 +56,9 @@ Each rule is applied at tt in the low-noise mode unless it names another corner,
    * - M5
      - the fewest fingers whose predicted worst S11 from 1.1 GHz to 1.7 GHz meets the target at every corner and crossing, because a smaller sink adds less noise but lowers gm2 and raises Rin
      - ``s11_db`` -11.5
+   * - RL7
+     - lengthened from RL6's length, after every other device, until the converter balance model (below) puts the schematic's nominal imbalance at tt, the mean of L1 and L2, at the given value
+     - ``imbalance_db`` -0.05
    * - CF
      - a square plate whose reactance at L2 is the given value
      - ``cf_reactance_ohm`` 42.5
@@ -362,41 +365,41 @@ The table gives the shares at L1 on the RC netlist of the committed layout, in d
      - slow
      - fast
    * - pair alone
-     - -0.024, -1.09
-     - -0.028, -1.18
-     - -0.019, -0.98
+     - -0.023, -1.08
+     - -0.026, -1.16
+     - -0.018, -0.97
    * - RL7 over RL6
-     - +0.000, +0.00
-     - +0.000, +0.00
-     - +0.000, +0.00
+     - -0.187, +0.67
+     - -0.178, +0.70
+     - -0.195, +0.62
    * - tail
-     - +0.261, +4.74
-     - +0.362, +5.76
-     - +0.203, +3.86
+     - +0.264, +4.75
+     - +0.366, +5.77
+     - +0.205, +3.87
    * - G7 on CC7
      - -0.003, -0.38
-     - +0.002, -0.32
-     - -0.004, -0.45
+     - +0.001, -0.33
+     - -0.005, -0.46
    * - Cgd6 from G6
-     - -0.060, -5.45
-     - -0.071, -5.85
-     - -0.043, -4.99
+     - -0.061, -5.45
+     - -0.072, -5.86
+     - -0.044, -5.00
    * - pair wiring
-     - +0.036, +0.23
-     - +0.041, +0.26
-     - +0.031, +0.21
+     - +0.039, +0.24
+     - +0.045, +0.27
+     - +0.034, +0.21
    * - tail wiring
      - +0.009, +0.28
      - +0.011, +0.31
      - +0.007, +0.26
    * - other wiring
+     - +0.018, -0.05
      - +0.016, -0.05
-     - +0.014, -0.05
-     - +0.017, -0.05
+     - +0.019, -0.04
    * - whole
-     - +0.235, -1.72
-     - +0.332, -1.06
-     - +0.192, -2.14
+     - +0.055, -1.03
+     - +0.162, -0.34
+     - +0.004, -1.51
 
 The tail and Cgd6 are the large shares, and their phases nearly cancel. The tail's admittance lets T follow G6's signal, so that M7 carries less of the signal current than M6. That raises the imbalance and advances the phase. Cgd6 feeds G6's signal into OUTP against M6's drain current, which retards the phase by about 2 omega Cgd6/gm6. The pair alone retards the phase by about one degree, because the body effect and the output conductance keep T from half of G6's signal, and the gate-source capacitances then carry a common-mode current. With gmb and gds of the pair set to zero, or with its gate-source capacitance set to zero, the model put the pair alone within 0.001 dB and 0.02 degrees of zero at tt, in runs of the model that are not kept.
 
@@ -420,96 +423,96 @@ The simulated figures are ``signoff sim signoff/lna.toml ac --corner tt,slow,fas
    * - tt
      - L1
      - schematic
-     - 0.154
-     - 0.169
-     - -1.79
-     - -1.64
+     - -0.038
+     - -0.020
+     - -1.13
+     - -0.95
    * - tt
      - L2
      - schematic
-     - 0.147
-     - 0.160
-     - -1.46
-     - -1.34
+     - -0.062
+     - -0.047
+     - -0.90
+     - -0.75
    * - slow
      - L1
      - schematic
-     - 0.240
-     - 0.239
-     - -1.20
+     - 0.058
+     - 0.059
+     - -0.50
+     - -0.30
+   * - slow
+     - L2
+     - schematic
+     - 0.021
+     - 0.019
+     - -0.36
+     - -0.20
+   * - fast
+     - L1
+     - schematic
+     - -0.084
+     - -0.061
+     - -1.60
+     - -1.38
+   * - fast
+     - L2
+     - schematic
+     - -0.097
+     - -0.079
+     - -1.30
+     - -1.13
+   * - tt
+     - L1
+     - RC
+     - 0.055
+     - 0.093
      - -1.03
-   * - slow
-     - L2
-     - schematic
-     - 0.223
-     - 0.220
-     - -0.97
      - -0.84
-   * - fast
-     - L1
-     - schematic
-     - 0.117
-     - 0.136
-     - -2.21
-     - -2.02
-   * - fast
-     - L2
-     - schematic
-     - 0.118
-     - 0.134
-     - -1.82
-     - -1.67
-   * - tt
-     - L1
-     - RC
-     - 0.235
-     - 0.271
-     - -1.72
-     - -1.55
    * - tt
      - L2
      - RC
-     - 0.216
-     - 0.246
-     - -1.39
-     - -1.25
+     - 0.017
+     - 0.048
+     - -0.80
+     - -0.64
    * - slow
      - L1
      - RC
-     - 0.332
-     - 0.362
-     - -1.06
-     - -0.96
+     - 0.162
+     - 0.194
+     - -0.34
+     - -0.21
    * - slow
      - L2
      - RC
-     - 0.297
-     - 0.321
-     - -0.84
-     - -0.76
+     - 0.105
+     - 0.130
+     - -0.21
+     - -0.10
    * - fast
      - L1
      - RC
-     - 0.192
-     - 0.229
-     - -2.14
-     - -1.86
-   * - fast
-     - L2
-     - RC
-     - 0.184
-     - 0.214
-     - -1.75
+     - 0.004
+     - 0.042
      - -1.51
+     - -1.19
+   * - fast
+     - L2
+     - RC
+     - -0.021
+     - 0.010
+     - -1.21
+     - -0.95
 
-Every prediction lies within the aim of 0.05 dB and 0.3 degrees. On the schematic the imbalance is within 0.020 dB, and the phase is 0.12 to 0.19 degrees more negative than the simulation at every corner. The cause of that offset was not isolated. The pair's drain-gate transcapacitance, which the model leaves out, moves the phase by 0.01 degrees only. On the RC netlist the imbalance is 0.023 dB to 0.037 dB low at every corner, and the phase is 0.08 to 0.29 degrees more negative. About 0.01 dB of the imbalance's offset at tt remained with every wire taken out of both the model and the netlist, in an .ac of an earlier layout's extracted netlist with its wire resistors shorted and its wire capacitors removed, which is not kept. The rest is wiring that the model lumps or leaves out. The sizing tool's network with the tables' capacitances, which gives ``ac.imbalance`` in its predictions, lay up to 0.055 dB and 4.46 degrees from the schematic on the layout before the common-centroid pair.
+On the schematic the imbalance is within 0.023 dB, and the phase is 0.14 to 0.22 degrees more negative than the simulation at every corner. The cause of that offset was not isolated. The pair's drain-gate transcapacitance, which the model leaves out, moves the phase by 0.01 degrees only. On the RC netlist the imbalance is 0.024 dB to 0.038 dB low at every corner, and the phase is 0.10 to 0.31 degrees more negative. The phase at L1 at fast lies 0.31 degrees from the simulation, just past the aim of 0.3 degrees, and every other prediction lies within the aim of 0.05 dB and 0.3 degrees. About 0.01 dB of the imbalance's offset at tt remained with every wire taken out of both the model and the netlist, in an .ac of an earlier layout's extracted netlist with its wire resistors shorted and its wire capacitors removed, which is not kept. The rest is wiring that the model lumps or leaves out. The sizing tool's network with the tables' capacitances, which gives ``ac.imbalance`` in its predictions, lay up to 0.055 dB and 4.46 degrees from the schematic on the layout before the common-centroid pair.
 
 Load asymmetry
 ~~~~~~~~~~~~~~
 
-M7 carries less of the signal current than M6, so a longer RL7 than RL6 centres the imbalance. ``python -m ocobleed balance --centre -0.05`` lengthens RL7 in a copy of the design until the model's nominal imbalance on the schematic at tt, the mean of L1 and L2, is -0.05 dB, about the wiring's share at tt, and prints the length. It changes no file. It gives RL7 7.64 um against RL6's 7.42 um, 3% longer, which also advances the phase by about 0.65 degrees at L1.
+M7 carries less of the signal current than M6, so the tail alone leaves the imbalance positive, about 0.2 dB to 0.35 dB at L1 on the RC netlist. The offset is systematic, and mismatch adds a sigma of only about 0.02 dB, so the sizing tool centres it with the loads. After every other device is sized, RL7 is lengthened from RL6's length until the model's nominal imbalance on the schematic at tt, the mean of L1 and L2, is the choice ``imbalance_db``, -0.05 dB. That is about the wiring's share at tt, so that the extracted layout lies near zero. The tool gives RL7 7.64 um against RL6's 7.42 um, 3% longer, which also advances the phase by about 0.65 degrees at L1. ``python -m ocobleed balance --centre DB`` prints the RL7 for another target and changes no file.
 
-The committed design keeps RL7 equal to RL6. The longer RL7 was built and run with this layout, in a copy of the project with RL7 at 7.64 um, the netlist written again and the layout built, by ``signoff sim signoff/lna.toml ac --corner tt,slow,fast --samples 40``. The balance rows improve at every corner, and the gain, noise figure, S11, current and stability rows moved by less than 0.1 dB, 0.01 dB, 0.01 dB, 0.01 mA and 0.001 on an earlier layout. The planted faults of the pair then fail differently.
+The table compares the design with RL7 equal to RL6 with the tool's design. Both columns come from the spec check and the faults check of ``signoff run signoff/lna.toml``, the first at the commit before the longer RL7 and the second at the commit that last changed the table. The other binding rows moved by less than 0.1 dB, 0.01 mA and 0.001 of a ring ratio between the two.
 
 .. list-table::
    :header-rows: 1
@@ -519,10 +522,10 @@ The committed design keeps RL7 equal to RL6. The longer RL7 was built and run wi
      - RL7 at 7.64 um
    * - imbalance_l1, worst
      - 0.415 dB at slow
-     - 0.258 dB at slow
+     - 0.257 dB at slow
    * - phase_l1, worst
-     - -2.09 degrees at fast
-     - -1.49 degrees at fast
+     - -2.08 degrees at fast
+     - -1.51 degrees at fast
    * - imbalance_l1 with wide_pair_device_m7
      - 0.588 dB at slow, caught
      - 0.426 dB at slow, missed
@@ -530,4 +533,4 @@ The committed design keeps RL7 equal to RL6. The longer RL7 was built and run wi
      - -4.70 degrees at fast, caught
      - -4.06 degrees at fast, caught
 
-With the longer RL7, M7 19% wide moves the imbalance by about 0.17 dB from a nominal value near zero, and no row fails. That miss would stand in ``signoff/pending`` as ``lna:faults:wide_pair_device_m7``, and the locked open list does not hold that row, so the faults check of ``signoff run`` would fail the whole run. The asymmetry therefore waits for that row to be allowed, and it is not a change that the design's margin needs, because every balance row is met without it. The figures of the faulted copies are ``signoff sim signoff/lna.toml ac --corner tt,slow,fast --samples 40`` of copies with the fault's patch applied as well, and the figures with RL7 equal to RL6 are those of the faults check in ``signoff run signoff/lna.toml``.
+With the longer RL7, M7 19% wide moves the imbalance by about 0.14 dB from a nominal value near zero, and the row is not failed. The fault stands in ``signoff/pending`` as ``lna:faults:wide_pair_device_m7``, because the design is not made less balanced so that the fault gets caught.

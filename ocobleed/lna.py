@@ -8,7 +8,7 @@ import scipy.linalg
 import scipy.optimize
 
 from . import devices, inputs, netlist, noise, spice
-from .inputs import BENDS, COUNT, FRACTION, NEGATIVE, NOT_NEGATIVE, POSITIVE
+from .inputs import BENDS, COUNT, FRACTION, NEGATIVE, NOT_NEGATIVE, NUMBER, POSITIVE
 
 CHOICES = netlist.DESIGNS / "lna.choices.toml"
 DESIGN = netlist.DESIGNS / "lna.toml"
@@ -606,7 +606,8 @@ CHOICE_KEYS = {
     "converter": {"pair_fingers": COUNT, "pair_l_um": POSITIVE, "mirror_l_um": POSITIVE, "mb_fingers": COUNT,
                   "tail_ratio": COUNT, "cascode_fingers": COUNT, "cascode_l_um": POSITIVE, "load_w_um": POSITIVE,
                   "load_l_um_start": POSITIVE, "load_drop_v": POSITIVE, "divider_kohm": POSITIVE, "divider_w_um": POSITIVE,
-                  "rc1_bends": BENDS, "rc2_bends": BENDS, "rb6_cc6_hz": POSITIVE, "rb6_bends": BENDS},
+                  "rc1_bends": BENDS, "rc2_bends": BENDS, "rb6_cc6_hz": POSITIVE, "rb6_bends": BENDS,
+                  "imbalance_db": NUMBER},
     "device": {name: netlist.DEVICE_KEYS[name[0]] for name in ("CB4", "CNB", "CNC")},
 }
 
@@ -763,6 +764,12 @@ def size(choices, corners=None, log=print):
             raise SizingError(f"no M5 of up to 64 fingers brings S11 to {stage['s11_db']} dB at every corner")
     device["M5"]["fingers"] = count
     log(f"M5: {count} fingers, worst S11 {worst_s11(count):.2f} dB over {len(corners)} corners")
+
+    # OUTN's load
+    # It is sized last, because the imbalance depends on every device. The balance module builds its network on
+    # this one, so it is imported here and not at the top.
+    from . import balance
+    balance.centre_load(design, typical, converter["imbalance_db"], log=log)
     return design
 
 
