@@ -66,23 +66,23 @@ The simulated shifts are ``signoff sim signoff/lna.toml noise ac --schematic --c
 entry               row          corner predicted shift  simulated shift  margin     predicted
 =================== ============ ====== ================ ================ ========== =================
 quarter_bleed_nf    nf_l1        tt     +0.81 dB         +0.79 dB         1.42 dB    missed
-quarter_bleed_nf    nf_l1        slow   +0.85 dB         +0.87 dB         0.32 dB    caught
+quarter_bleed_nf    nf_l1        slow   +0.84 dB         +0.87 dB         0.32 dB    caught
 quarter_bleed_nf    nf_l1        fast   +0.54 dB         +0.55 dB         2.29 dB    missed
-quarter_bleed_gain  gain_l1      tt     -1.45 dB         -1.49 dB         9.11 dB    missed
-quarter_bleed_gain  gain_l1      slow   -0.75 dB         -0.72 dB         7.08 dB    missed
-quarter_bleed_gain  gain_l1      fast   -1.22 dB         -1.29 dB         10.34 dB   missed
-wide_converter      imbalance_l1 tt     -1.26 dB         -1.28 dB         0.38 dB    caught
-wide_converter      imbalance_l1 slow   -1.21 dB         -1.23 dB         0.32 dB    caught
-wide_converter      imbalance_l1 fast   -1.31 dB         -1.33 dB         0.40 dB    caught
-wide_pair_device    imbalance_l1 tt     -0.17 dB         -0.14 dB         0.38 dB    missed
-wide_pair_device    imbalance_l1 slow   -0.19 dB         -0.17 dB         0.32 dB    missed
-wide_pair_device    imbalance_l1 fast   -0.14 dB         -0.12 dB         0.40 dB    missed
-wide_pair_device_m7 imbalance_l1 tt     +0.12 dB         +0.12 dB         0.38 dB    missed
-wide_pair_device_m7 imbalance_l1 slow   +0.14 dB         +0.14 dB         0.32 dB    missed
-wide_pair_device_m7 imbalance_l1 fast   +0.10 dB         +0.10 dB         0.40 dB    missed
+quarter_bleed_gain  gain_l1      tt     -1.44 dB         -1.48 dB         9.19 dB    missed
+quarter_bleed_gain  gain_l1      slow   -0.75 dB         -0.72 dB         7.15 dB    missed
+quarter_bleed_gain  gain_l1      fast   -1.22 dB         -1.29 dB         10.41 dB   missed
+wide_converter      imbalance_l1 tt     -1.25 dB         -1.28 dB         0.43 dB    caught
+wide_converter      imbalance_l1 slow   -1.20 dB         -1.23 dB         0.50 dB    caught
+wide_converter      imbalance_l1 fast   -1.30 dB         -1.33 dB         0.41 dB    caught
+wide_pair_device    imbalance_l1 tt     -0.17 dB         -0.14 dB         0.43 dB    missed
+wide_pair_device    imbalance_l1 slow   -0.19 dB         -0.17 dB         0.50 dB    missed
+wide_pair_device    imbalance_l1 fast   -0.14 dB         -0.12 dB         0.41 dB    missed
+wide_pair_device_m7 imbalance_l1 tt     +0.13 dB         +0.12 dB         0.43 dB    missed
+wide_pair_device_m7 imbalance_l1 slow   +0.15 dB         +0.14 dB         0.50 dB    missed
+wide_pair_device_m7 imbalance_l1 fast   +0.11 dB         +0.10 dB         0.41 dB    missed
 =================== ============ ====== ================ ================ ========== =================
 
-The predicted shifts agree with the schematic within 0.07 dB. A row needs only one corner to fail, so the quarter-width bleed PMOS is caught by the noise figure at slow, where the schematic reads 5.16 dB with the fault. Its gain rows move by 0.7 dB to 1.5 dB against 7 dB of margin, because a smaller M4 also raises the output resistance at X, and that entry is a listed miss. The wide converter load puts the nominal imbalance at -1.0 dB to -1.2 dB, well past 0.5 dB. The wide pair transistor moves the imbalance by 0.12 dB to 0.17 dB towards zero, because the design's nominal imbalance is positive, so it cannot be caught, and it stays a listed miss. The same fault in M7 moves it by 0.10 dB to 0.14 dB away from zero. The model predicts it missed, because it sees only the nominal imbalance. The row holds the mean plus three sigma, which at slow on the RC netlist reads 0.415 dB without the fault, so the shift at slow is enough to carry it past 0.5 dB. The wide M6 is caught by the phase row instead, at tt and fast, where it moves the phase error past -4 degrees.
+The predicted shifts agree with the schematic within 0.07 dB. A row needs only one corner to fail, so the quarter-width bleed PMOS is caught by the noise figure at slow, where the schematic reads 5.15 dB with the fault. Its gain rows move by 0.7 dB to 1.5 dB against 7 dB of margin, because a smaller M4 also raises the output resistance at X, and that entry is a listed miss. The wide converter load puts the nominal imbalance at -1.2 dB to -1.4 dB, well past -0.5 dB. The longer RL7 puts the design's nominal imbalance near zero (``doc/sizing.rst``, Load asymmetry), so a pair transistor 19% wide moves it by 0.10 dB to 0.17 dB, M6 below zero and M7 above, and leaves it well inside 0.5 dB. The model predicts both missed, and the row, which holds the mean plus and minus three sigma of 40 samples, misses both as well. Both entries are listed misses. The wide M6 is caught by the phase row instead, at fast, where it moves the phase error past -4 degrees.
 
 Results
 -------
@@ -92,15 +92,15 @@ The faults check of ``signoff run signoff/lna.toml`` plants each entry in a copy
 ====================== ============ ========================================================== ======
 entry                  check        result                                                     state
 ====================== ============ ========================================================== ======
-quarter_bleed_nf       nf_l1        5.52 dB at slow, against at most 5 dB                      caught
-quarter_bleed_gain     gain_l1      19.06 dB at slow, against at least 14 dB                   missed
-wide_converter         imbalance_l1 -1.10 dB at fast, mean minus 3 sigma of 40 samples         caught
-wide_pair_device       imbalance_l1 0.229 dB at slow, mean plus 3 sigma of 40 samples          missed
-wide_pair_device_phase phase_l1     -4.70 degrees at fast, mean minus 3 sigma of 40 samples    caught
-wide_pair_device_m7    imbalance_l1 0.588 dB at slow, mean plus 3 sigma of 40 samples          caught
+quarter_bleed_nf       nf_l1        5.51 dB at slow, against at most 5 dB                      caught
+quarter_bleed_gain     gain_l1      19.13 dB at slow, against at least 14 dB                   missed
+wide_converter         imbalance_l1 -1.30 dB at fast, mean minus 3 sigma of 40 samples         caught
+wide_pair_device       imbalance_l1 -0.159 dB at fast, mean minus 3 sigma of 40 samples        missed
+wide_pair_device_phase phase_l1     -4.06 degrees at fast, mean minus 3 sigma of 40 samples    caught
+wide_pair_device_m7    imbalance_l1 0.426 dB at slow, mean plus 3 sigma of 40 samples          missed
 shorted_feedback       lvs          RD1 missing from the layout, X and D one net               caught
 cut_spacing            drc          one Metal1 spacing violation (M1.b) next to RD1            caught
 no_guard_ring          make rules   exit status 2, with the line that names no closed tap ring caught
 ====================== ============ ========================================================== ======
 
-The two misses are listed in ``signoff/pending`` as ``lna:faults:quarter_bleed_gain`` and ``lna:faults:wide_pair_device`` with their figures. Neither is a weakness that the design can mend without losing what it is for. A gain row that a quarter-width M4 could fail would need a stage gain within 1.5 dB of the limit, and a pair transistor could only move the balance past its bound if the tail impedance were far lower than the converter needs. The design is not changed so that either gets caught.
+The three misses are listed in ``signoff/pending`` as ``lna:faults:quarter_bleed_gain``, ``lna:faults:wide_pair_device`` and ``lna:faults:wide_pair_device_m7`` with their figures. None is a weakness that the design can mend without losing what it is for. A gain row that a quarter-width M4 could fail would need a stage gain within 1.5 dB of the limit, and a pair transistor could only move the balance past its bound if the converter were left unbalanced by its tail or its loads. The design is not changed so that any of them gets caught.

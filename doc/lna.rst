@@ -240,23 +240,23 @@ IBIAS pin IBIAS     M5 gates         11.30
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The noise figure allowance is held at tt and fast and missed at L1 at slow, where the RC netlist reads 0.310 dB above the schematic. The layout before the guard ring and the common-centroid pair read 0.298 dB there, and the attempts to win that back are listed under the next heading. The gain allowance is not held. It is missed at L1 at every corner, by 0.29 dB to 0.39 dB, and at L2 by 0.09 dB at most. The table compares ``signoff sim signoff/lna.toml noise ac --corner tt,slow,fast --samples 0 --schematic`` with the figures of ``signoff run signoff/lna.toml --only spec`` on the RC netlist, both at the commit that last changed the table.
+The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The noise figure allowance is held at tt and fast and missed at L1 at slow, where the RC netlist reads 0.310 dB above the schematic. The layout before the guard ring and the common-centroid pair read 0.298 dB there, and the attempts to win that back are listed under the next heading. The gain allowance is not held. It is missed at L1 at every corner, by 0.30 dB to 0.39 dB, and at L2 by 0.09 dB at most. The table compares ``signoff sim signoff/lna.toml noise ac --corner tt,slow,fast --samples 0 --schematic`` with the figures of ``signoff run signoff/lna.toml --only spec`` on the RC netlist, both at the commit that last changed the table.
 
 ====== ======= ========= ========== ==========
 corner row     schematic RC netlist difference
 ====== ======= ========= ========== ==========
 tt     nf_l1   3.46 dB   3.68 dB    +0.22 dB
-tt     nf_l2   3.38 dB   3.53 dB    +0.15 dB
-tt     gain_l1 23.92 dB  22.54 dB   -1.38 dB
-tt     gain_l2 24.71 dB  23.63 dB   -1.08 dB
-slow   nf_l1   4.29 dB   4.60 dB    +0.31 dB
+tt     nf_l2   3.37 dB   3.53 dB    +0.15 dB
+tt     gain_l1 24.00 dB  22.62 dB   -1.39 dB
+tt     gain_l2 24.79 dB  23.71 dB   -1.08 dB
+slow   nf_l1   4.28 dB   4.59 dB    +0.31 dB
 slow   nf_l2   4.17 dB   4.39 dB    +0.22 dB
-slow   gain_l1 21.82 dB  20.44 dB   -1.39 dB
-slow   gain_l2 22.64 dB  21.55 dB   -1.09 dB
+slow   gain_l1 21.90 dB  20.51 dB   -1.39 dB
+slow   gain_l2 22.72 dB  21.62 dB   -1.09 dB
 fast   nf_l1   2.74 dB   2.89 dB    +0.15 dB
 fast   nf_l2   2.68 dB   2.78 dB    +0.10 dB
-fast   gain_l1 25.24 dB  23.94 dB   -1.29 dB
-fast   gain_l2 25.95 dB  24.95 dB   -1.00 dB
+fast   gain_l1 25.32 dB  24.02 dB   -1.30 dB
+fast   gain_l2 26.04 dB  25.03 dB   -1.01 dB
 ====== ======= ========= ========== ==========
 
 The loss of the previous layout, before the guard ring and the common-centroid pair, was taken apart on copies of its RC netlist, in which every wire resistor was set to 1 milliohm or the wiring capacitance of one net was removed, run with the ac and noise decks that signoff wrote for tt. The copies were run with ngspice directly and are not kept. The gain at L1 at tt falls from the schematic's 23.92 dB as follows.
@@ -293,10 +293,10 @@ On the previous layout, the low-power gain at L1 lost more, 2.27 dB at tt, becau
 Guard ring and common-centroid pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table compares the previous layout with this one, both from ``signoff run signoff/lna.toml --only spec`` on the RC netlist. The previous figures are of the commit before the guard ring and the common-centroid pair, and the others of the commit that last changed the table. The balance rows give the mean minus and the mean plus three sigma of 40 mismatch samples.
+The table compares the previous layout with the one that added the guard ring and the common-centroid pair, both from ``signoff run signoff/lna.toml --only spec`` on the RC netlist. The previous figures are of the commit before the guard ring and the common-centroid pair, and the others of the commit that last changed the table, which had RL7 equal to RL6. The longer RL7 came later, and ``doc/sizing.rst`` (Load asymmetry) gives the balance rows with it. The balance rows give the mean minus and the mean plus three sigma of 40 mismatch samples.
 
 ============ ====== ================== ==================
-row          corner previous layout     this layout
+row          corner previous layout     ring and pair
 ============ ====== ================== ==================
 nf_l1        tt     3.672 dB           3.680 dB
 nf_l1        slow   4.587 dB           4.599 dB
