@@ -48,6 +48,19 @@ Ports
      - input
      - bleed reference current drawn out of the pin, which selects the mode
 
+Views
+-----
+
+The cell's schematic is the SPICE netlist ``cells/lna.spice``. Its xschem symbol, ``xschem/lna.sym``, is drawn by hand and copies no symbol of the kit. It is a box with RFIN, IBIAS and IBLEED on the left, OUTP and OUTN on the right, VDD on top and VSS at the bottom, on a grid of 20. VDD and VSS are inout pins, RFIN, IBIAS and IBLEED in pins and OUTP and OUTN out pins. The pins stand in the file in the order of the .subckt line, because ``@pinlist`` writes their nets in that order, and the format ``@name @pinlist @symname`` with the template ``name=x1`` makes an instance a call of ``lna``:
+
+::
+
+    x1 VDD VSS RFIN OUTP OUTN IBIAS IBLEED lna
+
+The symbol is of type primitive, so xschem writes only that line, and a deck includes ``cells/lna.spice`` for the cell itself, as the benches do. A symbol of type subcircuit makes xschem look for ``lna.sch`` and, without one, write an empty ``.subckt lna`` into its netlist, which would hide the cell. ``xschem/xschemrc`` finds symbols in its own folder, then in xschem's devices library, then in the kit's xschem library where ``PDK_ROOT`` names the kit, so ``xschem --rcfile xschem/xschemrc`` places the symbol beside the kit's devices.
+
+``tests/test_symbol.py`` holds the pins' names, order and directions to the ports of the design file and of the .subckt line, and the inputs, outputs and supplies to their sides. It also netlists ``tests/cases/lna_symbol.sch``, which places the symbol with a pin label on each pin, named after the port that the pin must be, and holds the instance line to the .subckt line. The labels are xschem's ipin, opin and iopin of each port's direction rather than plain net labels, because xschem's driver check fails on an input net that nothing drives, and with them an output pin drawn as an input fails that check. Each xschem run is made in batch mode with no display (``xschem -n -s -q -x -r --rcfile``) in a temporary folder of its own, with HOME and TMPDIR inside it, so the run reads nothing of the user's HOME and works with an empty one. A run that exits with an error, or that prints a symbol or a schematic that it cannot find, fails. The test bugs ``symbol_swapped_outputs.patch`` (the pin boxes of OUTP and OUTN exchanged under their texts), ``symbol_swapped_order.patch`` (IBIAS and IBLEED exchanged in the file) and ``symbol_missing_pin.patch`` (IBLEED's pin box deleted) are applied to a copy of ``xschem/``, and each of them, a deleted symbol file and a missing xschem must fail. CI installs Debian's ``xschem`` where it is missing, and without it the tests fail rather than skip.
+
 Modes
 -----
 

@@ -4,7 +4,7 @@ ocobleed sizes and verifies the analog front of a low-IF GNSS receiver for GPS L
 
 ## Set-up and use
 
-On a fresh machine of the project's kind (ngspice, KLayout, Magic and Netgen on PATH, and the IHP SG13G2 kit under `PDK_ROOT`), one command sets up a virtual environment in `build/venv`, sizes the LNA from its choices, writes the design file, the netlist and the benches, and prints the predicted figures at every corner and crossing with their margins and the loop check:
+On a fresh machine of the project's kind (ngspice, KLayout, Magic, Netgen and xschem on PATH, and the IHP SG13G2 kit under `PDK_ROOT`), one command sets up a virtual environment in `build/venv`, sizes the LNA from its choices, writes the design file, the netlist and the benches, and prints the predicted figures at every corner and crossing with their margins and the loop check:
 
     make run
 
@@ -41,6 +41,8 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `ocobleed/templates/` | the cell template and the bench templates |
 | `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
 | `benches/*.sp` | the benches, written by the same command |
+| `xschem/lna.sym`, `xschem/xschemrc` | the LNA's xschem symbol, drawn by hand, and the library path that finds it beside xschem's devices and the kit's |
+| `ocobleed/symbol.py`, `tests/cases/lna_symbol.sch` | the reader of the symbol's pins and xschem's batch netlist, and the test schematic that places the symbol (`doc/lna.rst`, Views) |
 | `layout/lna.py` | the LNA's layout generator, with its amplifier block, floorplan and top cell |
 | `layout/kit.py` | the layout set-up, the kit's via table and the drawing helpers |
 | `layout/layers.py` | the GDS layer and datatype of each layer, for the generator and the rule script |
