@@ -51,7 +51,7 @@ Ports
 Views
 -----
 
-The cell's schematic is the SPICE netlist ``cells/lna.spice``. Its xschem symbol, ``xschem/lna.sym``, is drawn by hand and copies no symbol of the kit. It is a box with RFIN, IBIAS and IBLEED on the left, OUTP and OUTN on the right, VDD on top and VSS at the bottom, on a grid of 20. VDD and VSS are inout pins, RFIN, IBIAS and IBLEED in pins and OUTP and OUTN out pins. The pins stand in the file in the order of the .subckt line, because ``@pinlist`` writes their nets in that order, and the format ``@name @pinlist @symname`` with the template ``name=x1`` makes an instance a call of ``lna``:
+The cell's schematic is the SPICE netlist ``cells/lna.spice``. Its xschem symbol, ``xschem/lna.sym``, is the project's own and copies no symbol of the kit. It is a box with RFIN, IBIAS and IBLEED on the left, OUTP and OUTN on the right, VDD on top and VSS at the bottom, on a grid of 20. VDD and VSS are inout pins, RFIN, IBIAS and IBLEED in pins and OUTP and OUTN out pins. The pins stand in the file in the order of the .subckt line, because ``@pinlist`` writes their nets in that order, and the format ``@name @pinlist @symname`` with the template ``name=x1`` makes an instance a call of ``lna``:
 
 ::
 

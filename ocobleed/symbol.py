@@ -1,6 +1,3 @@
-"""The LNA's xschem symbol: its pins as drawn in xschem/lna.sym, and the netlist that xschem writes in batch mode of
-a schematic that places it."""
-
 import dataclasses
 import os
 import re

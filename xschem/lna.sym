@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * lna: L1/L2 current-bleeding LNA with single-to-differential converter (ocobleed)
-* drawn by hand for the cell netlist cells/lna.spice; the pins follow its .subckt line
+* symbol of the cell netlist cells/lna.spice; the pins follow its .subckt line
 }
 G {}
 K {type=primitive

@@ -41,7 +41,7 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `ocobleed/templates/` | the cell template and the bench templates |
 | `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
 | `benches/*.sp` | the benches, written by the same command |
-| `xschem/lna.sym`, `xschem/xschemrc` | the LNA's xschem symbol, drawn by hand, and the library path that finds it beside xschem's devices and the kit's |
+| `xschem/lna.sym`, `xschem/xschemrc` | the LNA's xschem symbol and the library path that finds it beside xschem's devices and the kit's |
 | `ocobleed/symbol.py`, `tests/cases/lna_symbol.sch` | the reader of the symbol's pins and xschem's batch netlist, and the test schematic that places the symbol (`doc/lna.rst`, Views) |
 | `layout/lna.py` | the LNA's layout generator, with its amplifier block, floorplan and top cell |
 | `layout/kit.py` | the layout set-up, the kit's via table and the drawing helpers |
