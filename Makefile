@@ -6,7 +6,7 @@ VENV = build/venv
 PY = $(VENV)/bin/python
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: run test netlist tables benchmark layout rules signoff clean
+.PHONY: run test netlist tables benchmark layout lef rules signoff clean
 
 run: $(VENV)/ready
 	$(PY) -m ocobleed size lna
@@ -30,6 +30,15 @@ layout: build/gds/lna.gds
 build/gds/lna.gds: $(wildcard layout/*.py) cells/lna.spice
 	mkdir -p build/gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna.py -rd netlist=cells/lna.spice -rd gds=$@; \
+	status=$$?; rm -rf $$tmp; exit $$status
+
+# The LEF abstract of the layout. The committed lef/lna.lef is a copy of this file, which signoff's rebuilt check
+# and the tests hold equal to it. The generator draws no PCells, but gets a temporary folder of its own too.
+lef: build/lef/lna.lef
+
+build/lef/lna.lef: build/gds/lna.gds layout/lef.py layout/layers.py ocobleed/designs/lna.toml
+	mkdir -p build/lef
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/lef.py -rd gds=build/gds/lna.gds -rd lef=$@; \
 	status=$$?; rm -rf $$tmp; exit $$status
 
 # The rule script draws no PCells, but KLayout loads the kit's library where the environment names it, so this

@@ -106,13 +106,15 @@ The script keeps the LNA's own parts and imports the parts that the polyphase fi
    * - ``layout/kit.py``
      - the layout and the check of the kit's PCell library, the via table, the grid, the net widths with their defaults, the drawing helpers for rectangles, vias, metal stacks, lanes and labels, PCell placement, substrate and well taps, and the closed substrate tap ring
    * - ``layout/layers.py``
-     - the GDS layer and datatype of each layer, which the layout rule script reads as well
+     - the GDS layer and datatype of each layer, which the layout rule script and the LEF generator read as well
    * - ``layout/blocks.py``
      - the netlist reader, the blocks of a single transistor, resistor or capacitor, the strapped fingers and gate straps of the larger transistors, the resistor contacts, and the blocks of a netlist with its groups
    * - ``layout/router.py``
      - the floorplan rows, the placement of the blocks in columns and rows, the channel router with its track planning, and the port labels
    * - ``layout/rules.py``
      - the project's layout rule script, which ``doc/layout_rules.rst`` describes
+   * - ``layout/lef.py``
+     - the generator of the LEF abstract ``lef/lna.lef`` from the GDS (``make lef``), which ``doc/lef.rst`` describes
 
 A block's own tables, its net widths, quiet nets, groups, floorplan, port pins and lined-up terminals, are handed to the shared modules as arguments, so that no shared module reads a block's globals. All modules draw into one layout, which ``layout/kit.py`` makes when it is first imported. KLayout sets ``__file__`` for a script run with ``-r`` but does not put the script's folder on the module path, so ``layout/lna.py`` puts its own folder there first and can be run from any working folder. It writes no bytecode, so that a copy of the project with a patched module never runs a stale compiled one. The rule for ``build/gds/lna.gds`` depends on every module in ``layout/``.
 

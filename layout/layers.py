@@ -14,6 +14,8 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
     "NWell": (31, 0),
     "pSD": (14, 0),
     "Substrate": (40, 0),

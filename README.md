@@ -12,7 +12,7 @@ One command sets up the same environment and passes the tests:
 
     make test
 
-Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`), `make rules` (the project's own layout rules on that GDS: the guard ring, the pair's common centroid and its dummies, which `doc/layout_rules.rst` describes) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes. `python -m ocobleed balance` predicts the converter's nominal imbalance and phase error at L1 and L2 by cause, on the schematic or with `--extracted` on that netlist, and sets them beside the ac bench's figures of a `signoff sim` run named by `--simulated`.
+Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`), `make lef` (the LEF abstract in `build/lef/lna.lef`, of which `lef/lna.lef` is the committed copy, `doc/lef.rst`), `make rules` (the project's own layout rules on that GDS: the guard ring, the pair's common centroid and its dummies, which `doc/layout_rules.rst` describes) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes. `python -m ocobleed balance` predicts the converter's nominal imbalance and phase error at L1 and L2 by cause, on the schematic or with `--extracted` on that netlist, and sets them beside the ac bench's figures of a `signoff sim` run named by `--simulated`.
 
 A missing or garbled input file, and an unknown, missing or out-of-range entry in the choices, the design file or the limits, is refused with one line on standard error that starts with `error:` and names the file and the key. The command then exits with status 2 and writes nothing. `doc/sizing.rst` says what is checked.
 
@@ -43,9 +43,11 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `benches/*.sp` | the benches, written by the same command |
 | `layout/lna.py` | the LNA's layout generator, with its amplifier block, floorplan and top cell |
 | `layout/kit.py` | the layout set-up, the kit's via table and the drawing helpers |
-| `layout/layers.py` | the GDS layer and datatype of each layer, for the generator and the rule script |
+| `layout/layers.py` | the GDS layer and datatype of each layer, for the generators and the rule script |
 | `layout/blocks.py` | the netlist reader and the blocks of single devices and strapped transistors |
 | `layout/router.py` | the floorplan rows and the channel router |
 | `layout/rules.py`, `doc/layout_rules.rst` | the layout rule script for the guard ring, the pair's common centroid and its dummies, and its description |
+| `layout/lef.py`, `doc/lef.rst` | the generator of the LEF abstract from the GDS, and its description |
+| `lef/lna.lef` | the LEF abstract, the committed copy of `build/lef/lna.lef`, which signoff checks against the layout |
 | `signoff/lna.toml` | the sign-off configuration |
-| `doc/` | the LNA's design notes, the sizing tool, the device tables, the noise equations and their proof, the planted faults, and the table of review findings |
+| `doc/` | the LNA's design notes, the sizing tool, the device tables, the noise equations and their proof, the planted faults, the LEF abstract, and the table of review findings |
