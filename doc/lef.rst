@@ -48,12 +48,14 @@ Obstructions
 
 OBS covers every piece of metal on the routing layers that no PIN covers, coarsely. On each layer the metal is merged, every gap is filled that holds no wire, one least width and a least spacing on each side, and each piece is replaced by its bounding box, again until no two boxes overlap or touch. The pin shapes of the layer are taken out of these boxes, and so is the room within one spacing of every pin shape, on any layer, that the layer's filled metal leaves free, so that a pin that the layout leaves open from above stays open in the abstract. What is left is cut into horizontal slabs, written as RECTs sorted by layer and then by bottom, left, top and right edge, so that a rebuild of the same GDS writes the same bytes.
 
-For the LNA this gives about 200 rectangles on Metal1 to TopMetal1, where the metal is drawn in about 1,050 shapes, and the boxes cover 4% to 18% of the block on each layer. Cut layers get no obstruction, because a via needs metal on the layers on both of its sides.
+For the LNA, ``make lef`` at the commit that last changed this page wrote 209 rectangles on six layers, Metal1 to TopMetal1. Cut layers get no obstruction, because a via needs metal on the layers on both of its sides.
+
+VDD, VSS and IBIAS are labelled on Metal3 under metal of their own nets on Metal4 and above, which the abstract covers with OBS, so a router can reach these three pins only on Metal3. RFIN, OUTP, OUTN and IBLEED are open from above.
 
 Checks
 ------
 
-``signoff/lna.toml`` names the abstract with ``lef = "lef/lna.lef"``, and signoff's lef check holds its SIZE against the layout, each PIN to its own net's metal, and every piece of metal to a PIN or an OBS. A ``[[rebuilt]]`` entry holds ``lef/lna.lef`` equal to ``build/lef/lna.lef``, which CI writes after ``make layout`` and before the tests. The lef check exempts the port nets' metal from its SIZE test, so a SIZE that cuts off a strip that holds only port nets' metal passes it; SIZE 300 BY 224.4 passed on the layout of the commit that added the abstract. The generator takes SIZE from the bounding box of the whole cell.
+``signoff/lna.toml`` names the abstract with ``lef = "lef/lna.lef"``, and signoff's lef check holds its SIZE against the layout, each PIN to its own net's metal, and every piece of metal to a PIN or an OBS. A ``[[rebuilt]]`` entry holds ``lef/lna.lef`` equal to ``build/lef/lna.lef``, which CI writes after ``make layout`` and before the tests. Note that the lef check did not refuse a SIZE that was too small. An abstract of the layout of the commit that added it, with SIZE cut to 300 BY 224.4 where the cell is 327.42 um wide, passed ``signoff run signoff/lna.toml --only lef``, and the strip that it cut off held only the port nets' metal. That abstract is not kept. The item stays open in ``signoff/pending`` as ``ocobleed:tool:lef_size``. The generator takes SIZE from the bounding box of the whole cell, and the tests below hold the written SIZE to the drawing and the committed abstract to the generator's output.
 
 ``tests/test_lef.py`` draws small layouts with ``tests/cases/lef_layout.py``, with the ports of ``tests/cases/lef_design.toml``, and holds the written ORIGIN, SIZE, pins and obstructions of the good case, with a port labelled at both ends of a rail, a pin on Metal2 and a text that names no port, to the drawing. A missing label, a label off metal, a pin shape that reaches off its metal, a port labelled on two rails that do not meet, and a missing GDS must each fail with their line. The test also builds the layout and holds ``lef/lna.lef`` equal to what the generator writes from it, and holds the generator's table of routing layers to the kit's LEF.
 
