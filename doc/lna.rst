@@ -369,12 +369,12 @@ The crossings of the specification's ranges that ``ocobleed/crossings.toml`` def
 crossing   nf_l1   nf_l2   gain_l1 gain_l2 s11     idd_ln  idd_lp  gain_lp_l1 imbalance phase   ring
            dB      dB      dB      dB      dB      mA      mA      dB         l1 dB     l1 deg  ratio
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
-slow_cold  3.00    2.87    23.48   24.62   -15.65  7.87    2.48    15.53      0.30      -0.64   0.0027
-fast_hot   4.54    4.35    19.90   20.84   -13.08  8.62    3.11    12.97      0.31      -2.21   0.0108
-ss_bcs     4.74    4.52    19.09   20.06   -11.16  8.12    2.79    12.38      0.37      -0.88   0.0090
-ff_wcs     4.45    4.26    20.99   22.05   -13.79  8.48    2.95    13.14      0.29      -2.54   0.0039
-sf_wcs     4.54    4.34    20.70   21.80   -12.37  8.15    2.72    12.90      0.35      -1.33   0.0035
-fs_bcs     4.58    4.38    19.69   20.65   -12.69  8.48    3.03    12.71      0.33      -1.89   0.0104
+slow_cold  3.00    2.87    23.55   24.70   -15.65  7.87    2.48    15.60      0.13      0.10    0.0027
+fast_hot   4.54    4.35    19.97   20.92   -13.08  8.62    3.11    13.04      0.13      -1.53   0.0108
+ss_bcs     4.73    4.52    19.16   20.14   -11.16  8.12    2.79    12.46      0.19      -0.20   0.0090
+ff_wcs     4.45    4.26    21.03   22.10   -13.80  8.48    2.95    13.19      0.13      -1.77   0.0091
+sf_wcs     4.54    4.34    20.77   21.87   -12.37  8.15    2.72    12.97      0.18      -0.57   0.0086
+fs_bcs     4.58    4.38    19.76   20.73   -12.69  8.48    3.03    12.79      0.15      -1.20   0.0105
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
 
-The table leaves out gain_lp_l2, whose least value is 14.25 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.74 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and S11 is -11.16 dB there. The nominal phase error at ff with wcs passives, -2.54 degrees, leaves 1.46 degrees for mismatch, which was not run there.
+The table leaves out gain_lp_l2, whose least value is 14.33 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.73 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and S11 is -11.16 dB there. The nominal phase error at ff with wcs passives, -1.77 degrees, leaves 2.23 degrees for mismatch, which was not run there.
