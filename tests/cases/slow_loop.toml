@@ -106,7 +106,7 @@ l_um = 7.42
 
 [device.RL7]
 w_um = 6.0
-l_um = 7.42
+l_um = 7.64
 
 [device.MTC]
 fingers = 12
