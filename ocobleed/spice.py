@@ -83,12 +83,18 @@ def header(corner, cells=(), kit="ihp-sg13g2", seed=None):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder, kit="ihp-sg13g2"):
+def spiceinit(folder, kit="ihp-sg13g2", osdi=()):
+    """The kit's start-up file with one thread a run, so that parallel workers share the cores evenly, and the OSDI
+    libraries of osdi loaded after the kit's own."""
     source = Path(os.environ["PDK_ROOT"], kit, "libs.tech/ngspice/.spiceinit")
     if not source.is_file():
         raise SpiceError(f"the kit's start-up file {source} does not exist")
-    # one thread a run, so that parallel workers share the cores evenly
-    Path(folder, ".spiceinit").write_text(source.read_text() + "\nset num_threads=1\n")
+    libraries = [Path(library).resolve() for library in osdi]
+    missing = [str(library) for library in libraries if not library.is_file()]
+    if missing:
+        raise SpiceError(f"the OSDI library {', '.join(missing)} does not exist")
+    loads = "".join(f"osdi '{library}'\n" for library in libraries)
+    Path(folder, ".spiceinit").write_text(source.read_text() + "\nset num_threads=1\n" + loads)
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -122,8 +128,9 @@ def logged_figures(folder, bench, corner, wanted, error, hint):
     return {name: printed[name] for name in wanted}
 
 
-def run(deck, corner, folder, cells=(), kit="ihp-sg13g2", seed=None, timeout=600):
-    """Runs a bench deck at a corner in its own folder. Returns {name: value}; any ngspice error raises SpiceError."""
+def run(deck, corner, folder, cells=(), kit="ihp-sg13g2", seed=None, timeout=600, osdi=()):
+    """Runs a bench deck at a corner in its own folder, with the OSDI libraries of osdi loaded. Returns {name: value};
+    any ngspice error raises SpiceError."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -132,7 +139,7 @@ def run(deck, corner, folder, cells=(), kit="ihp-sg13g2", seed=None, timeout=600
     text = "\n".join([lines[0], header(corner, cells, kit, seed), *lines[1:]])
     path = folder / Path(deck).name
     path.write_text(text)
-    spiceinit(folder, kit)
+    spiceinit(folder, kit, osdi)
     environment = dict(os.environ, PDK=kit, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)

@@ -93,3 +93,17 @@ def test_run_fails_without_ngspice(corners, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
         spice.run(deck(tmp_path, "print 1"), corners["tt"], tmp_path / "run")
+
+
+def test_run_loads_an_osdi_library_after_the_kit_s(corners, tmp_path):
+    library = tmp_path / "empty.osdi"
+    library.write_bytes(b"")
+    spice.spiceinit(tmp_path, osdi=[library])
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[-1] == f"osdi '{library.resolve()}'"
+    assert lines[-2] == "set num_threads=1"
+
+
+def test_run_fails_on_a_missing_osdi_library(corners, tmp_path):
+    with pytest.raises(spice.SpiceError, match="the OSDI library .*missing.osdi does not exist"):
+        spice.run(deck(tmp_path, "print 1"), corners["tt"], tmp_path / "run", osdi=[tmp_path / "missing.osdi"])
