@@ -67,6 +67,27 @@ def test_ac_phase_error(ac, band):
     assert abs(expected) > 0.5
 
 
+@pytest.mark.parametrize("mode", ["ln", "lp"])
+@pytest.mark.parametrize("band", BANDS)
+def test_ac_gain_phase(ac, band, mode):
+    _, rp, rn, figures = ac
+    outp, outn = ac_outputs(BANDS[band], rp, rn)
+    assert figures[f"gain_phase_{mode}_{band}_deg"] == pytest.approx(math.degrees(cmath.phase(outp - outn)), abs=1e-3)
+
+
+@pytest.fixture(scope="module")
+def inverted(written, corners, tmp_path_factory):
+    return run_standin(written.benches["ac"], "ac_outputs.spice", corners["tt"], tmp_path_factory.mktemp("inverted"),
+                       standin_gain=-AC_GAIN, standin_rp=AC_STRAIGHT_OHM, standin_rn=AC_STRAIGHT_OHM)
+
+
+@pytest.mark.parametrize("mode", ["ln", "lp"])
+@pytest.mark.parametrize("band", BANDS)
+def test_ac_gain_phase_of_inverted_outputs(inverted, band, mode):
+    assert abs(inverted[f"gain_phase_{mode}_{band}_deg"]) == pytest.approx(180, abs=1e-3)
+    assert inverted[f"gain_{mode}_{band}_db"] == pytest.approx(20 * math.log10(2 * AC_GAIN), abs=1e-3)
+
+
 # noise: a shunt resistor at the corner's temperature behind a source at 290 K
 
 @pytest.fixture(scope="module")
