@@ -4,9 +4,10 @@ export PDK_ROOT
 
 VENV = build/venv
 PY = $(VENV)/bin/python
+OPENVAF ?= openvaf
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: run test netlist tables benchmark layout rules signoff clean
+.PHONY: run test netlist tables benchmark model osdi layout rules signoff clean
 
 run: $(VENV)/ready
 	$(PY) -m ocobleed size lna
@@ -22,6 +23,18 @@ tables: $(VENV)/ready
 
 benchmark: $(VENV)/ready
 	$(PY) -m ocobleed devices --benchmark tt --jobs 1
+
+model: $(VENV)/ready
+	$(PY) -m ocobleed model
+
+osdi: build/osdi/lna.osdi
+
+# OpenVAF compiles for the processor that it runs on unless it is given a target, so the library is built for a
+# generic one.
+build/osdi/lna.osdi: cells/lna.va
+	@command -v $(OPENVAF) >/dev/null || { echo "$(OPENVAF) is not installed on this machine" >&2; exit 1; }
+	mkdir -p build/osdi
+	$(OPENVAF) --target_cpu generic -o $@ cells/lna.va
 
 layout: build/gds/lna.gds
 

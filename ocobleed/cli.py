@@ -6,7 +6,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import balance, checks, devices, faults, inputs, lna, netlist, proof, spice, wiring
+from . import balance, checks, devices, faults, inputs, lna, model, netlist, proof, spice, wiring
 
 ROOT = spice.ROOT
 ORDER = ("op", "devices", "ac", "sp", "noise", "stability")
@@ -108,6 +108,12 @@ def command(argv):
     converter.add_argument("--corner", default="tt,slow,fast", help="corners, with commas between them")
     converter.add_argument("--centre", type=float, metavar="DB",
                            help="print the RL7 that puts the schematic's imbalance at tt at DB, and change no file")
+    behaviour = commands.add_parser("model", help="characterise the schematic at tt, fit the Verilog-A model's parameters and write "
+                                                  "the model and its subcircuit")
+    behaviour.add_argument("--folder", default=str(ROOT / "build" / "model"), help="folder of the runs")
+    behaviour.add_argument("--compare", action="store_true",
+                           help="compile the committed model, run the op, ac, sp and noise benches on it and on the schematic "
+                                "at tt, print the figures against their tolerances, and write no model")
     args = parser.parse_args(argv)
 
     if args.command == "devices":
@@ -129,6 +135,8 @@ def command(argv):
         return 0
     if args.command == "balance":
         return balance_command(args)
+    if args.command == "model":
+        return model_command(args)
     if args.command == "wiring":
         print(wiring.table(wiring.report(args.netlist)))
         return 0
@@ -174,6 +182,41 @@ def balance_command(args):
           balance.shares_table(predictions), sep="\n")
     if comparisons:
         print("", balance.summary(comparisons), sep="\n")
+    return 0
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def model_command(args):
+    design = netlist.load_design()
+    corner = spice.corners()[model.CORNER]
+    folder = Path(args.folder)
+    if args.compare:
+        library = model.compile_model(model.SOURCE, folder / "osdi" / "lna.osdi")
+        benches = {name: ROOT / "benches" / f"{name}.sp" for name in model.COMPARED_BENCHES}
+        schematic = model.run_benches(benches, [ROOT / "cells" / "lna.spice"], corner, folder / "schematic")
+        modelled = model.run_benches(benches, [model.SUBCIRCUIT], corner, folder / "model", osdi=[library])
+        comparisons = model.compare(schematic, modelled)
+        print(f"{shown(model.SUBCIRCUIT)} with {shown(model.SOURCE)} against cells/lna.spice at {corner.name}, "
+              f"benches {', '.join(benches)}", "", model.comparison_table(comparisons), sep="\n")
+        missed = [item for item in comparisons if not item.met]
+        print(f"\n{len(missed)} of {len(comparisons)} figures lie outside their tolerance")
+        return 1 if missed else 0
+    paths, parameters, characterised = model.write(design, corner, folder, ROOT / "cells")
+    for path in paths:
+        print(f"wrote {shown(path)}")
+    errors = model.fit_errors(characterised, parameters)
+    print("", f"largest relative error of each fitted function, {model.BAND_HZ[0] / 1e9:g} GHz to {model.BAND_HZ[1] / 1e9:g} GHz "
+              f"and {model.FIT_HZ[0] / 1e3:g} kHz to {model.FIT_HZ[1] / 1e9:g} GHz", "", sep="\n")
+    for name in model.POLES:
+        print(f"{name:4} " + "  ".join(f"{mode} {errors[mode, name][0]:7.3%} {errors[mode, name][1]:7.3%}" for mode in model.MODES)
+              + f"  {model.MEANING[name]}")
+    print("", "the model's own figures in the benches' set-ups", "", sep="\n")
+    for name, value in model.figures(parameters).items():
+        print(f"{name:24} {value:9.4f}")
     return 0
 
 
