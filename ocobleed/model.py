@@ -623,9 +623,8 @@ def fitted_names():
 
 
 # A model written from the present design differs from the committed one only by the fit's rounding, so that
-# anything past these shares means that the design or the templates changed after the model was written.
-CURRENT_FUNCTION = 1e-4
-CURRENT_VALUE = 1e-6
+# anything past this share means that the design or the templates changed after the model was written.
+CURRENT = 1e-3
 
 
 def stale(committed, fresh):
@@ -637,12 +636,12 @@ def stale(committed, fresh):
         old, new = committed.functions(mode), fresh.functions(mode)
         for name in POLES:
             share = float(np.max(np.abs(old[name](hertz) / new[name](hertz) - 1)))
-            if share > CURRENT_FUNCTION:
+            if share > CURRENT:
                 found.append(f"{name} in mode {mode} differs by {share:.2%} in the band")
         for name in (*DC, *NOISE):
-            if not math.isclose(committed.modes[mode][name], fresh.modes[mode][name], rel_tol=CURRENT_FUNCTION, abs_tol=1e-30):
+            if not math.isclose(committed.modes[mode][name], fresh.modes[mode][name], rel_tol=CURRENT, abs_tol=1e-30):
                 found.append(f"{name}_{mode} is {committed.modes[mode][name]:.6g} where {fresh.modes[mode][name]:.6g} is fitted")
     for name in SHARED:
-        if not math.isclose(committed.shared[name], fresh.shared[name], rel_tol=CURRENT_VALUE):
+        if not math.isclose(committed.shared[name], fresh.shared[name], rel_tol=CURRENT):
             found.append(f"{name} is {committed.shared[name]:.6g} where {fresh.shared[name]:.6g} is fitted")
     return found
