@@ -4,7 +4,7 @@ ocobleed sizes and verifies the analog front of a low-IF GNSS receiver for GPS L
 
 ## Set-up and use
 
-On a fresh machine of the project's kind (ngspice, KLayout, Magic and Netgen on PATH, and the IHP SG13G2 kit under `PDK_ROOT`), one command sets up a virtual environment in `build/venv`, sizes the LNA from its choices, writes the design file, the netlist and the benches, and prints the predicted figures at every corner and crossing with their margins and the loop check:
+On a fresh machine of the project's kind (ngspice, KLayout, Magic, Netgen and OpenVAF on PATH, and the IHP SG13G2 kit under `PDK_ROOT`), one command sets up a virtual environment in `build/venv`, sizes the LNA from its choices, writes the design file, the netlist and the benches, and prints the predicted figures at every corner and crossing with their margins and the loop check:
 
     make run
 
@@ -12,7 +12,7 @@ One command sets up the same environment and passes the tests:
 
     make test
 
-Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make layout` (the GDS in `build/gds/lna.gds`), `make rules` (the project's own layout rules on that GDS: the guard ring, the pair's common centroid and its dummies, which `doc/layout_rules.rst` describes) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes. `python -m ocobleed balance` predicts the converter's nominal imbalance and phase error at L1 and L2 by cause, on the schematic or with `--extracted` on that netlist, and sets them beside the ac bench's figures of a `signoff sim` run named by `--simulated`.
+Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make model` (the Verilog-A model and its subcircuit, written again from the schematic's runs at tt), `make osdi` (the model compiled by OpenVAF into `build/osdi/lna.osdi`), `make layout` (the GDS in `build/gds/lna.gds`), `make rules` (the project's own layout rules on that GDS: the guard ring, the pair's common centroid and its dummies, which `doc/layout_rules.rst` describes) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes. `python -m ocobleed balance` predicts the converter's nominal imbalance and phase error at L1 and L2 by cause, on the schematic or with `--extracted` on that netlist, and sets them beside the ac bench's figures of a `signoff sim` run named by `--simulated`. `python -m ocobleed model --compare` runs the op, ac, sp and noise benches at tt on the schematic and on the Verilog-A model and prints each figure against its tolerance, which `doc/model.rst` states.
 
 A missing or garbled input file, and an unknown, missing or out-of-range entry in the choices, the design file or the limits, is refused with one line on standard error that starts with `error:` and names the file and the key. The command then exits with status 2 and writes nothing. `doc/sizing.rst` says what is checked.
 
@@ -41,6 +41,8 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `ocobleed/templates/` | the cell template and the bench templates |
 | `cells/lna.spice` | the cell netlist, written by `python -m ocobleed write` |
 | `benches/*.sp` | the benches, written by the same command |
+| `ocobleed/model.py`, `ocobleed/templates/model/` | the Verilog-A model's characterisation deck, fit, templates, compilation and comparison with the schematic |
+| `cells/lna.va`, `cells/lna_va.spice` | the Verilog-A model and the subcircuit `lna` that instantiates it, written by `python -m ocobleed model` |
 | `layout/lna.py` | the LNA's layout generator, with its amplifier block, floorplan and top cell |
 | `layout/kit.py` | the layout set-up, the kit's via table and the drawing helpers |
 | `layout/layers.py` | the GDS layer and datatype of each layer, for the generator and the rule script |
@@ -48,4 +50,4 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `layout/router.py` | the floorplan rows and the channel router |
 | `layout/rules.py`, `doc/layout_rules.rst` | the layout rule script for the guard ring, the pair's common centroid and its dummies, and its description |
 | `signoff/lna.toml` | the sign-off configuration |
-| `doc/` | the LNA's design notes, the sizing tool, the device tables, the noise equations and their proof, the planted faults, and the table of review findings |
+| `doc/` | the LNA's design notes, the sizing tool, the device tables, the noise equations and their proof, the planted faults, the Verilog-A model, and the table of review findings |
