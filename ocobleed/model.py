@@ -198,6 +198,12 @@ def read_sweep(path):
     return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
 
 
+def _printed(figures, name, deck):
+    if name not in figures:
+        raise ModelError(f"{deck} printed no {name}")
+    return figures[name]
+
+
 def characterise(design, corner, folder):
     """Runs the characterisation deck and the noise bench on the schematic written from the design, in folder."""
     folder = Path(folder)
@@ -210,23 +216,24 @@ def characterise(design, corner, folder):
     nf = spice.run(noise, corner, folder / "noise", cells=[cell])
     found = {}
     for mode in MODES:
-        y, x, hertz = np.zeros((3, 3, 0), complex), [], None
-        columns = []
-        for port in PORTS:
-            hertz, values = read_sweep(folder / "characterise" / f"{mode}_{port.lower()}.txt")
+        sweeps = [read_sweep(folder / "characterise" / f"{mode}_{port.lower()}.txt") for port in PORTS]
+        hertz = sweeps[0][0]
+        for port, (frequencies, values) in zip(PORTS, sweeps):
             if values.shape[1] != 1 + len(PORTS):
                 raise ModelError(f"the characterisation's sweep {mode}_{port.lower()}.txt has {values.shape[1]} vectors "
                                  f"where {1 + len(PORTS)} are needed")
-            x.append(values[:, 0])
-            # the current into each port of the cell, which flows out of the port's source
-            columns.append(-values[:, 1:].T)
-        y = np.stack(columns, axis=1)
-        dc = {name: printed[f"{name}_{mode}"] for name in ("v_rfin", "v_x", "v_outp", "v_outn", "v_ibias", "v_ibleed")}
-        dc["idd"] = printed[f"idd_{mode}_ma"] * 1e-3
+            if frequencies.shape != hertz.shape or not np.allclose(frequencies, hertz):
+                raise ModelError(f"the characterisation's sweeps of mode {mode} differ in their frequencies")
+        # the current into each port of the cell, which flows out of the port's source
+        y = np.stack([-values[:, 1:].T for _, values in sweeps], axis=1)
+        x = np.array([values[:, 0] for _, values in sweeps])
+        dc = {name: _printed(printed, f"{name}_{mode}", deck)
+              for name in ("v_rfin", "v_x", "v_outp", "v_outn", "v_ibias", "v_ibleed")}
+        dc["idd"] = _printed(printed, f"idd_{mode}_ma", deck) * 1e-3
         marked = "" if mode == "ln" else "lp_"
-        found[mode] = Characterised(hertz, y, np.array(x), dc,
-                                    {band: nf[f"nf_{marked}{band}_db"] for band in ("l1", "l2")})
-    found["ibias_step_v"] = printed["v_ibias_step"]
+        found[mode] = Characterised(hertz, y, x, dc, {band: _printed(nf, f"nf_{marked}{band}_db", noise)
+                                                      for band in ("l1", "l2")})
+    found["ibias_step_v"] = _printed(printed, "v_ibias_step", deck)
     return found
 
 
