@@ -19,7 +19,6 @@ PORTS = ("RFIN", "OUTP", "OUTN")
 MODULE = "lna_va"
 SOURCE = ROOT / "cells" / "lna.va"
 SUBCIRCUIT = ROOT / "cells" / "lna_va.spice"
-OSDI = ROOT / "build" / "osdi" / "lna.osdi"
 TEMPLATES = {"characterise": "model/characterise.sp.j2", "model": "model/lna.va.j2", "subcircuit": "model/lna_va.spice.j2"}
 GENERATOR = "ocobleed/model.py"
 
@@ -34,7 +33,7 @@ FIT_HZ = (100e3, 4e9)
 BAND_HZ = lna.S11_HZ
 BAND_WEIGHT = 4.0
 # Fitted poles stay between these frequencies, and each coefficient is held towards zero with this weight against
-# a point of the fit, in units of the function's median magnitude. Without it two poles at the top of the range
+# a point of the fit, in units of the function's largest magnitude. Without it two poles at the top of the range
 # take opposite residues of millions to mimic a derivative, which the transient cannot follow.
 POLE_HZ = (100e3, 50e9)
 REGULARISATION = 1e-3
@@ -134,7 +133,7 @@ def _linear(hertz, values, weights, taus, capacitive, dc=None):
         wanted = np.append(wanted, DC_WEIGHT * math.copysign(1.0, dc))
     held = np.eye(real.shape[1]) * REGULARISATION / magnitude.max()
     if capacitive:
-        # the capacitance is held in units of the median magnitude at the top of the fit's range
+        # the capacitance in units of the largest magnitude at the top of the fit's range
         held[1, 1] *= 2 * math.pi * hertz.max()
     real = np.vstack([real, held])
     wanted = np.append(wanted, np.zeros(len(held)))
@@ -152,9 +151,13 @@ def fit_rational(hertz, values, weights, poles, capacitive=False, dc=None):
     starts = [np.log(1 / (2 * math.pi * np.array(chosen)))
               for chosen in itertools.combinations(np.geomspace(3e6, 40e9, 6), poles)]
     best = None
+
+    def residuals(logs):
+        return _linear(hertz, values, weights, np.exp(logs), capacitive, dc)[1]
+
     for start in starts:
-        found = scipy.optimize.least_squares(lambda logs: _linear(hertz, values, weights, np.exp(logs), capacitive, dc)[1], start,
-                                             bounds=bounds, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)
+        found = scipy.optimize.least_squares(residuals, start, bounds=bounds, xtol=1e-12, ftol=1e-12, gtol=1e-12,
+                                             max_nfev=2000)
         if best is None or found.cost < best.cost - 1e-15:
             best = found
     taus = np.sort(np.exp(best.x))
@@ -367,8 +370,8 @@ def fit(characterised, design, corner):
         values = {}
         functions = {}
         for name, poles in POLES.items():
-            dc = found.function(name)[0].real if name == "yin" else None
-            functions[name] = fit_rational(hertz, found.function(name)[inside], weights, poles, name in CAPACITIVE, dc)
+            held = found.function(name)[0].real if name == "yin" else None
+            functions[name] = fit_rational(hertz, found.function(name)[inside], weights, poles, name in CAPACITIVE, held)
             values.update(functions[name].values(name))
         dc = found.dc
         loads = {"p": (corner.vdd - dc["v_outp"]) / resistors["RL6"], "n": (corner.vdd - dc["v_outn"]) / resistors["RL7"]}
