@@ -83,7 +83,7 @@ The table gives the parameters other than the fitted functions' coefficients, as
      - 1.2 V
    * - ``r_load_p``, ``r_load_n``
      - RL6 and RL7 at tt, from the sizing tool's rppd model
-     - 332.6 ohm, 332.6 ohm
+     - 332.6 ohm, 342.1 ohm
      - the same
    * - ``ln_ibleed``, ``lp_ibleed``
      - IBLEED of each mode, from the design file
@@ -111,20 +111,20 @@ The table gives the parameters other than the fitted functions' coefficients, as
      - 0.4169 V, 0.4169 V
    * - ``v_outp``, ``v_outn``
      - DC level at OUTP and at OUTN
-     - 0.9448 V, 0.9448 V
-     - 0.9448 V, 0.9448 V
+     - 0.9439 V, 0.9384 V
+     - 0.9439 V, 0.9384 V
    * - ``i_rest``
      - supply current past the loads and the reference pins
      - 6.665 mA
      - 1.324 mA
    * - ``en2_white``
      - white part of the input noise
-     - 2.133e-19 V^2/Hz
-     - 6.205e-19 V^2/Hz
+     - 2.129e-19 V^2/Hz
+     - 6.198e-19 V^2/Hz
    * - ``en2_rising``
      - part of the input noise that rises with f^2
-     - 9.115e-39 V^2/Hz^3
-     - 1.314e-37 V^2/Hz^3
+     - 9.095e-39 V^2/Hz^3
+     - 1.310e-37 V^2/Hz^3
 
 Characterisation and fit
 ------------------------
@@ -140,16 +140,16 @@ The largest relative error of each function, as ``python -m ocobleed model`` pri
 ======== ========= ========= ========== ==========
 function band, ln  band, lp  range, ln  range, lp
 ======== ========= ========= ========== ==========
-yin      0.027%    0.023%    0.161%     0.150%
-y12      0.356%    0.380%    3.970%     3.996%
-y13      0.292%    0.224%    1.786%     3.110%
-ax       0.012%    0.021%    0.093%     0.163%
-hp       0.057%    0.060%    0.332%     0.345%
-hn       0.057%    0.061%    0.200%     0.210%
-y22      0.023%    0.009%    0.046%     0.046%
+yin      0.027%    0.024%    0.161%     0.151%
+y12      0.356%    0.379%    3.967%     3.993%
+y13      0.292%    0.224%    1.786%     3.107%
+ax       0.012%    0.022%    0.093%     0.163%
+hp       0.057%    0.060%    0.331%     0.345%
+hn       0.057%    0.060%    0.199%     0.209%
+y22      0.024%    0.011%    0.061%     0.064%
 y23      0.034%    0.016%    0.111%     0.074%
 y32      0.035%    0.015%    0.118%     0.081%
-y33      0.026%    0.031%    0.133%     0.119%
+y33      0.028%    0.031%    0.070%     0.072%
 ======== ========= ========= ========== ==========
 
 Every coefficient of a derivative stands inside ``ddt()`` in the model. OpenVAF turns a coefficient outside it that depends on the mode into an implicit equation, and the stability bench's transient failed at its first step on such a model.
@@ -182,7 +182,7 @@ Comparison with the schematic
      - A tenth of the imbalance row's 0.5 dB.
    * - ``ac.phase_error_l1_deg``, ``ac.phase_error_l2_deg``
      - 0.25 degree
-     - Swapped outputs turn the phase error's sign, 2.7 degrees to 3.3 degrees apart.
+     - Swapped outputs turn the phase error's sign, 1.5 degrees to 1.9 degrees apart at tt.
    * - ``sp.s11_max_db``, ``sp.s11_lp_max_db``, ``sp.s11_wide_max_db``
      - 0.5 dB
      - 6% of the reflection at -18 dB. A lost mode moves the worst S11 by 9 dB.
@@ -192,42 +192,42 @@ Comparison with the schematic
 
 The table is the output of ``python -m ocobleed model --compare`` at the commit that last changed it.
 
-======================= ========= ======= ============ =========
-figure                  schematic model   difference   tolerance
-======================= ========= ======= ============ =========
-op.idd_ln_ma            8.5794    8.5794  +0 %         1 %
-op.idd_lp_ma            3.0639    3.0639  +0 %         1 %
-op.v_outp_ln            0.94479   0.94479 +0 V         0.002 V
-op.v_outn_ln            0.94479   0.94479 +0 V         0.002 V
-op.v_rfin_ln            0.55354   0.55354 +0 V         0.002 V
-op.v_rfin_lp            0.41689   0.41689 +0 V         0.002 V
-op.v_x_ln               0.55354   0.55354 +0 V         0.002 V
-op.v_x_lp               0.41689   0.41689 +0 V         0.002 V
-op.v_ibleed_ln          0.35937   0.35937 +0 V         0.002 V
-op.v_ibleed_lp          0.78706   0.78706 +0 V         0.002 V
-op.v_ibias_ln           0.44325   0.44325 +0 V         0.002 V
-ac.gain_ln_l1_db        23.924    23.924  -0.00077 dB  0.1 dB
-ac.gain_ln_l2_db        24.708    24.706  -0.00187 dB  0.1 dB
-ac.gain_ln_low_db       26.139    26.14   +0.00061 dB  0.1 dB
-ac.gain_lp_l1_db        17.341    17.341  -0.00031 dB  0.1 dB
-ac.gain_lp_l2_db        18.944    18.942  -0.00247 dB  0.1 dB
-ac.gain_lp_low_db       23.311    23.312  +0.0011 dB   0.1 dB
-ac.gain_phase_ln_l1_deg -57.015   -57.006 +0.0097 deg  1 deg
-ac.gain_phase_ln_l2_deg -45.979   -45.971 +0.0075 deg  1 deg
-ac.gain_phase_lp_l1_deg -82.941   -82.928 +0.0124 deg  1 deg
-ac.gain_phase_lp_l2_deg -70.96    -70.947 +0.0125 deg  1 deg
-ac.imbalance_l1_db      0.16902   0.17402 +0.00499 dB  0.05 dB
-ac.imbalance_l2_db      0.16001   0.16655 +0.00654 dB  0.05 dB
-ac.phase_error_l1_deg   -1.6393   -1.6522 -0.013 deg   0.25 deg
-ac.phase_error_l2_deg   -1.3432   -1.3069 +0.0363 deg  0.25 deg
-sp.s11_max_db           -18.191   -18.187 +0.00405 dB  0.5 dB
-sp.s11_lp_max_db        -9.295    -9.2952 -0.000234 dB 0.5 dB
-sp.s11_wide_max_db      -1.5064   -1.5041 +0.00232 dB  0.5 dB
-noise.nf_l1_db          3.462     3.462   +1e-06 dB    0.1 dB
-noise.nf_l2_db          3.3782    3.3782  +1e-06 dB    0.1 dB
-noise.nf_lp_l1_db       5.6776    5.6776  +1e-06 dB    0.1 dB
-noise.nf_lp_l2_db       5.4403    5.4403  +1e-06 dB    0.1 dB
-======================= ========= ======= ============ =========
+======================= ========= ========= ============ =========
+figure                  schematic model     difference   tolerance
+======================= ========= ========= ============ =========
+op.idd_ln_ma            8.5794    8.5794    +0 %         1 %
+op.idd_lp_ma            3.0639    3.0639    +0 %         1 %
+op.v_outp_ln            0.94394   0.94394   +0 V         0.002 V
+op.v_outn_ln            0.93837   0.93837   +0 V         0.002 V
+op.v_rfin_ln            0.55354   0.55354   +0 V         0.002 V
+op.v_rfin_lp            0.41689   0.41689   +0 V         0.002 V
+op.v_x_ln               0.55354   0.55354   +0 V         0.002 V
+op.v_x_lp               0.41689   0.41689   +0 V         0.002 V
+op.v_ibleed_ln          0.35937   0.35937   +0 V         0.002 V
+op.v_ibleed_lp          0.78706   0.78706   +0 V         0.002 V
+op.v_ibias_ln           0.44325   0.44325   +0 V         0.002 V
+ac.gain_ln_l1_db        24.003    24.001    -0.00112 dB  0.1 dB
+ac.gain_ln_l2_db        24.789    24.787    -0.00217 dB  0.1 dB
+ac.gain_ln_low_db       26.225    26.226    +0.00101 dB  0.1 dB
+ac.gain_lp_l1_db        17.421    17.42     -0.00067 dB  0.1 dB
+ac.gain_lp_l2_db        19.027    19.025    -0.00261 dB  0.1 dB
+ac.gain_lp_low_db       23.396    23.397    +0.00129 dB  0.1 dB
+ac.gain_phase_ln_l1_deg -57.18    -57.174   +0.0061 deg  1 deg
+ac.gain_phase_ln_l2_deg -46.108   -46.105   +0.0036 deg  1 deg
+ac.gain_phase_lp_l1_deg -83.114   -83.104   +0.0097 deg  1 deg
+ac.gain_phase_lp_l2_deg -71.096   -71.087   +0.0092 deg  1 deg
+ac.imbalance_l1_db      -0.019908 -0.012439 +0.00747 dB  0.05 dB
+ac.imbalance_l2_db      -0.047163 -0.039056 +0.00811 dB  0.05 dB
+ac.phase_error_l1_deg   -0.94623  -0.94114  +0.00509 deg 0.25 deg
+ac.phase_error_l2_deg   -0.75354  -0.69721  +0.0563 deg  0.25 deg
+sp.s11_max_db           -18.192   -18.187   +0.00472 dB  0.5 dB
+sp.s11_lp_max_db        -9.2956   -9.2967   -0.00108 dB  0.5 dB
+sp.s11_wide_max_db      -1.5064   -1.504    +0.00233 dB  0.5 dB
+noise.nf_l1_db          3.4578    3.4578    +1e-06 dB    0.1 dB
+noise.nf_l2_db          3.3741    3.3741    +1e-06 dB    0.1 dB
+noise.nf_lp_l1_db       5.6723    5.6723    +1e-06 dB    0.1 dB
+noise.nf_lp_l2_db       5.4356    5.4356    +1e-06 dB    0.1 dB
+======================= ========= ========= ============ =========
 
 The model must fail the comparison when it is wrong. ``tests/test_model.py`` applies each patch of ``tests/cases`` below to a copy of the model, compiles it and runs the benches that judge it.
 
@@ -250,13 +250,13 @@ The model must fail the comparison when it is wrong. ``tests/test_model.py`` app
      - a variable that the model does not declare
      - OpenVAF refuses the model, and the compile raises an error
 
-A model that OpenVAF refuses and a machine without ``openvaf`` make the tests fail, and ``make osdi`` and ``.ci/run`` stop with one line. The tests also write the model again from the design file in a folder of their own and fail where a fitted function differs from the committed one by more than 0.1% over the band, or another parameter by more than 0.1% of its value. A model written again from the same design differs from the committed one only in rounding. In a copy of the project with RL7 3% longer than RL6, written again by ``python -m ocobleed write``, ``python -m ocobleed model --compare`` found that the committed model missed the output level at OUTN by 6.4 mV, the imbalance by 0.19 dB and 0.21 dB and the phase error by 0.71 degrees and 0.55 degrees at L1 and L2, and the model written again by ``python -m ocobleed model`` met every tolerance, at the commit that last changed this sentence.
+A model that OpenVAF refuses and a machine without ``openvaf`` make the tests fail, and ``make osdi`` and ``.ci/run`` stop with one line. The tests also write the model again from the design file in a folder of their own and fail where a fitted function differs from the committed one by more than 0.1% over the band, or another parameter by more than 0.1% of its value. A model written again from the same design differs from the committed one only in rounding. When RL7 was made 3% longer than RL6, the model written before the change missed the design with the longer RL7 in ``python -m ocobleed model --compare``, by 6.4 mV at OUTN's output level, 0.19 dB and 0.21 dB of imbalance and 0.71 degrees and 0.55 degrees of phase error at L1 and L2, and the model written again met every tolerance.
 
 What the model leaves out
 -------------------------
 
 - Corners, temperature and supply. The model is the schematic at tt, 1.2 V and 27 C. Only the output levels follow VDD, through the loads.
-- The extracted layout. The RC netlist reads 1.38 dB less gain and 0.22 dB more noise figure at L1 at tt than the schematic (``doc/lna.rst``).
+- The extracted layout. The RC netlist reads 1.39 dB less gain and 0.22 dB more noise figure at L1 at tt than the schematic (``doc/lna.rst``).
 - Large signals. The model is linear about its operating point, with no compression, no IIP3 and no large-signal behaviour of the self-bias loop.
 - IBIAS. Its current sets only its own pin's voltage.
 - Modes between the two. The interpolation in the IBLEED current is not characterised.
