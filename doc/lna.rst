@@ -51,7 +51,42 @@ Ports
 Views
 -----
 
-The cell's schematic is the SPICE netlist ``cells/lna.spice``. Its xschem symbol, ``xschem/lna.sym``, is the project's own and copies no symbol of the kit. It is a box with RFIN, IBIAS and IBLEED on the left, OUTP and OUTN on the right, VDD on top and VSS at the bottom, on a grid of 20. VDD and VSS are inout pins, RFIN, IBIAS and IBLEED in pins and OUTP and OUTN out pins. The pins stand in the file in the order of the .subckt line, because ``@pinlist`` writes their nets in that order, and the format ``@name @pinlist @symname`` with the template ``name=x1`` makes an instance a call of ``lna``:
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - file
+     - written by
+     - described in
+   * - schematic
+     - ``cells/lna.spice``
+     - ``python -m ocobleed write`` from the design file
+     - this page
+   * - xschem symbol
+     - ``xschem/lna.sym``
+     - the project, as a source file
+     - this section
+   * - layout
+     - ``build/gds/lna.gds``, not committed
+     - ``make layout``
+     - Layout, below
+   * - LEF abstract
+     - ``lef/lna.lef``
+     - ``make lef`` from the layout
+     - ``doc/lef.rst``
+   * - Verilog-A model
+     - ``cells/lna.va`` and the subcircuit ``cells/lna_va.spice``
+     - ``python -m ocobleed model`` from runs of the schematic at tt
+     - ``doc/model.rst``
+   * - datasheet
+     - ``doc/datasheet.rst``
+     - the project, from the sign-off run
+     - itself
+
+Symbol
+~~~~~~
+
+The xschem symbol ``xschem/lna.sym`` is the project's own and copies no symbol of the kit. It is a box with RFIN, IBIAS and IBLEED on the left, OUTP and OUTN on the right, VDD on top and VSS at the bottom, on a grid of 20. VDD and VSS are inout pins, RFIN, IBIAS and IBLEED in pins and OUTP and OUTN out pins. The pins stand in the file in the order of the .subckt line, because ``@pinlist`` writes their nets in that order, and the format ``@name @pinlist @symname`` with the template ``name=x1`` makes an instance a call of ``lna``:
 
 ::
 
@@ -101,11 +136,6 @@ The devices bench is apart from the op bench because signoff renumbers the devic
 The stability bench runs each case twice. A 45 ns run with 20 ps steps has windows of 5 ns for the RF loop, and a 6 us run with 3 ns steps has windows of 0.9 us for the loop through the self-bias network. The fine run is sized from the RF loop's pole near 2 GHz, which the sizing tool finds in the low-power mode with RFIN open, so that its steps are a twenty-fifth of that period and its windows ten periods. The coarse run's windows are three periods of the self-bias loop's least damped pole, 3.49 MHz at fast. Its steps are not sized from that period, because the trapezoidal rule leaves an error of alternating sign on stiff nodes that grows with the step and reads as ringing. The bench written with each step and run on the settled stand-in of ``tests/test_bench_measurements.py``, a shunt that settles within a nanosecond, gave a ring ratio of 0.007 at 1 ns to 3 ns, 0.031 at 5 ns and 0.42 at 10 ns. Early and late windows have equal lengths. In each window the value at its start and then the least-squares quadratic over the window are taken out before the peak-to-peak value is read. A response that only settles therefore gives a ratio below one, and a growing one a ratio above one. Ringing below a thousandth of the signal's whole swing counts as none, because a window with no ringing at all would otherwise give a ratio near one.
 
 Every ``ac`` command of ngspice solves the operating point again, and that solution takes most of an ac run on the RC netlist. The ac bench therefore reads L2 and L1 from one sweep of three points, from 1227.6 MHz to 1923.24 MHz, whose middle point is L1. A sweep of two points gave a single point in ngspice 45. The first Newton attempt of an operating point fails on the RC netlist, so every bench sets ``.option noopiter`` and starts with gmin stepping. Three runs of the ac bench at slow on the RC netlist, in one ngspice thread, took about 4.0 s each with one sweep per frequency, 3.0 s with the shared sweep and 2.1 s with the option as well. The bench with one sweep per frequency and the shared sweep gave equal figures on the RC netlist at slow and fast. ``signoff sim signoff/lna.toml op ac sp noise yfactor stability --corner tt,slow,fast --samples 0`` on the RC netlist gave the same figures with and without the option, within 1e-9 dB and 2e-6 of a ring ratio. The stand-in tests of ``tests/test_bench_measurements.py`` hold each band's figures at its own frequency.
-
-Views
------
-
-The cell's views are the schematic ``cells/lna.spice``, the layout ``build/gds/lna.gds`` and the Verilog-A model ``cells/lna.va`` with its subcircuit ``cells/lna_va.spice``. The model holds the schematic's operating point, admittances, gain and noise figure at tt in both modes, and ``doc/model.rst`` describes it with its comparison against the schematic. The xschem symbol, the LEF abstract and the datasheet are not yet written.
 
 Layout
 ------

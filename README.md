@@ -53,5 +53,6 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `layout/rules.py`, `doc/layout_rules.rst` | the layout rule script for the guard ring, the pair's common centroid and its dummies, and its description |
 | `layout/lef.py`, `doc/lef.rst` | the generator of the LEF abstract from the GDS, and its description |
 | `lef/lna.lef` | the LEF abstract, the committed copy of `build/lef/lna.lef`, which signoff checks against the layout |
+| `doc/datasheet.rst` | the LNA's datasheet, with the figures of the sign-off run |
 | `signoff/lna.toml` | the sign-off configuration |
 | `doc/` | the LNA's design notes, the sizing tool, the device tables, the noise equations and their proof, the planted faults, the LEF abstract, the Verilog-A model, and the table of review findings |
