@@ -1,5 +1,8 @@
 import copy
+import os
 import shutil
+import subprocess
+import tempfile
 from pathlib import Path
 
 from ocobleed import faults, netlist, spice
@@ -25,6 +28,19 @@ def run_standin(bench, standin, corner, folder, **values):
     parameters = folder / "standin_parameters.spice"
     parameters.write_text("".join(f".param {name}={value:.12g}\n" for name, value in values.items()))
     return spice.run(bench, corner, folder / "run", cells=[parameters, CASES / standin])
+
+
+def klayout(script, scratch, kit=None, **values):
+    """Runs a KLayout script in batch mode with the -rd values given, from the project's root."""
+    # Each run has a temporary folder of its own, because the kit's PCell library writes fixed file names there.
+    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
+    environment["TMPDIR"] = tempfile.mkdtemp(dir=scratch)
+    if kit:
+        environment["KLAYOUT_PATH"] = kit
+    command = ["klayout", "-zz", "-r", str(script)]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment, timeout=300)
 
 
 def kelvin(corner):

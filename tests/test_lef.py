@@ -1,12 +1,10 @@
 import ast
 import os
 import re
-import subprocess
-import tempfile
 
 import pytest
 
-from harness import CASES, ROOT
+from harness import CASES, ROOT, klayout
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
@@ -14,18 +12,6 @@ TECH_LEF = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "l
 GENERATOR = ROOT / "layout" / "lef.py"
 DESIGN = CASES / "lef_design.toml"
 CASE_NAMES = ["good", "no_label", "label_off_metal", "pin_off_metal", "unconnected"]
-
-
-def klayout(script, scratch, kit=None, **values):
-    # Each run has a temporary folder of its own, because the kit's PCell library writes fixed file names there.
-    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
-    environment["TMPDIR"] = tempfile.mkdtemp(dir=scratch)
-    if kit:
-        environment["KLAYOUT_PATH"] = kit
-    command = ["klayout", "-zz", "-r", str(script)]
-    for key, value in values.items():
-        command += ["-rd", f"{key}={value}"]
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment, timeout=300)
 
 
 def generate(gds, folder, design=DESIGN):

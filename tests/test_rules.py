@@ -1,11 +1,9 @@
 import os
 import re
-import subprocess
-import tempfile
 
 import pytest
 
-from harness import CASES, ROOT
+from harness import CASES, ROOT, klayout
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 RULES = ROOT / "layout" / "rules.py"
@@ -13,18 +11,6 @@ CASE_NAMES = ["good", "good_shifted", "tap_gap", "metal_gap", "wrong_device", "r
               "uncontacted_ring", "pair_x_two", "pair_x_minus_two", "pair_x_one", "pair_y_two", "pair_y_minus_two",
               "pair_y_one", "no_left_dummy", "no_right_dummy", "far_left_dummy", "floating_dummy"]
 BOX = r"\((-?[\d.]+), (-?[\d.]+)\)-\((-?[\d.]+), (-?[\d.]+)\) um"
-
-
-def klayout(script, scratch, kit=None, **values):
-    # Each run has a temporary folder of its own, because the kit's PCell library writes fixed file names there.
-    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
-    environment["TMPDIR"] = tempfile.mkdtemp(dir=scratch)
-    if kit:
-        environment["KLAYOUT_PATH"] = kit
-    command = ["klayout", "-zz", "-r", str(script)]
-    for key, value in values.items():
-        command += ["-rd", f"{key}={value}"]
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment, timeout=300)
 
 
 @pytest.fixture(scope="module")
