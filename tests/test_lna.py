@@ -286,13 +286,15 @@ def test_slow_loop_pole_matches_the_ngspice_input_resonance(corners, tmp_path):
     poles = lna.Network(slow_loop, bias, source="open").poles()
     damping, hertz = lna.least_damped(poles)
     cell = netlist.write_cell(slow_loop, tmp_path)
+    # The peak is read with max_at. A find of the frequency where z equals its own maximum looks for a crossing that z
+    # only touches, and ngspice failed that measure once RL7 was longer than RL6.
     deck = tmp_path / "resonance.sp"
     deck.write_text("\n".join([
         "* input impedance of the cell with RFIN open, driven by a current",
         "XDUT VDD 0 RFIN OUTP OUTN IBIAS IBLEED lna", "VDD VDD 0 {vdd}", "IBIAS VDD IBIAS 200u",
         "IBLEED IBLEED 0 180u", "IIN 0 RFIN dc 0 ac 1", "CP OUTP 0 100f", "CN OUTN 0 100f",
-        ".control", "ac lin 2001 1e6 8e6", "let z = mag(v(rfin))", "let peak = maximum(z)",
-        "meas ac resonance_hz find frequency when z = peak", "print resonance_hz", ".endc", ".end", ""]))
+        ".control", "ac lin 2001 1e6 8e6", "let z = mag(v(rfin))",
+        "meas ac resonance_hz max_at z", "print resonance_hz", ".endc", ".end", ""]))
     simulated = spice.run(deck, corners["tt"], tmp_path / "run", cells=[cell])
     print(f"model {hertz / 1e6:.3f} MHz at damping {damping:.3f}, ngspice peak {simulated['resonance_hz'] / 1e6:.3f} MHz")
     assert damping < lna.DAMPING
