@@ -89,7 +89,7 @@ Every figure below is of the layout's netlist extracted by Magic with wire resis
 Characteristics
 ---------------
 
-The figures come from ``signoff run signoff/lna.toml`` at the commit that last changed this page, from ``build/signoff/lna/spec/values.csv`` and the run logs of its benches. The limits are those of the specification, ``signoff/lna.limits.toml``. The balance rows give the mean minus and the mean plus three sigma of 40 mismatch samples at each corner.
+The figures come from ``signoff run signoff/lna.toml`` in the CI run of commit 3050d43, from ``build/signoff/lna/spec/values.csv`` and the run logs of its benches. The limits are those of the specification, ``signoff/lna.limits.toml``. The balance rows give the mean minus and the mean plus three sigma of 40 mismatch samples at each corner.
 
 Low-noise mode
 ~~~~~~~~~~~~~~

@@ -87,7 +87,7 @@ The predicted shifts agree with the schematic within 0.07 dB. A row needs only o
 Results
 -------
 
-The faults check of ``signoff run signoff/lna.toml`` plants each entry in a copy of the project and runs the named check on the RC netlist of the copy's own layout. The figures below come from that check in a whole ``signoff run`` on the commit that last changed the table.
+The faults check of ``signoff run signoff/lna.toml`` plants each entry in a copy of the project and runs the named check on the RC netlist of the copy's own layout. The figures below come from that check in the whole ``signoff run`` of the CI run of commit 3050d43.
 
 ====================== ============ ========================================================== ======
 entry                  check        result                                                     state

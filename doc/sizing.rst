@@ -512,7 +512,7 @@ Load asymmetry
 
 M7 carries less of the signal current than M6, so the tail alone leaves the imbalance positive, about 0.2 dB to 0.35 dB at L1 on the RC netlist. The offset is systematic, and mismatch adds a sigma of only about 0.02 dB, so the sizing tool centres it with the loads. After every other device is sized, RL7 is lengthened from RL6's length until the model's nominal imbalance on the schematic at tt, the mean of L1 and L2, is the choice ``imbalance_db``, -0.05 dB. That is about the wiring's share at tt, so that the extracted layout lies near zero. The tool gives RL7 7.64 um against RL6's 7.42 um, 3% longer, which also advances the phase by about 0.65 degrees at L1. ``python -m ocobleed balance --centre DB`` prints the RL7 for another target and changes no file.
 
-The table compares the design with RL7 equal to RL6 with the tool's design. Both columns come from the spec check and the faults check of ``signoff run signoff/lna.toml``, the first at the commit before the longer RL7 and the second at the commit that last changed the table. The other binding rows moved by less than 0.1 dB, 0.01 mA and 0.001 of a ring ratio between the two.
+The table compares the design with RL7 equal to RL6 with the tool's design. Both columns come from the spec check and the faults check of ``signoff run signoff/lna.toml`` in CI, the first at commit 5e93171, before the longer RL7, and the second at commit 3050d43. The other binding rows moved by less than 0.1 dB, 0.01 mA and 0.001 of a ring ratio between the two.
 
 .. list-table::
    :header-rows: 1
