@@ -43,6 +43,14 @@ def klayout(script, scratch, kit=None, **values):
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment, timeout=300)
 
 
+def draw_cases(script, names, folder):
+    """Every case of a case script drawn in one KLayout run, because each run spends about two seconds starting.
+    Returns the GDS of a case by its name."""
+    done = klayout(script, folder, case=",".join(names), folder=folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return lambda case: folder / f"{case}.gds"
+
+
 def kelvin(corner):
     return corner.temp + 273.15
 

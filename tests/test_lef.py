@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from harness import CASES, ROOT, klayout
+from harness import CASES, ROOT, draw_cases, klayout
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
@@ -56,11 +56,7 @@ def read_lef(path):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """Every case drawn in one KLayout run."""
-    folder = tmp_path_factory.mktemp("lef_cases")
-    done = klayout(CASES / "lef_layout.py", folder, case=",".join(CASE_NAMES), folder=folder)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return lambda case: folder / f"{case}.gds"
+    return draw_cases(CASES / "lef_layout.py", CASE_NAMES, tmp_path_factory.mktemp("lef_cases"))
 
 
 def test_case_abstract_has_the_pins_size_and_obstructions_of_its_layout(drawn, tmp_path):

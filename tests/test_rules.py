@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from harness import CASES, ROOT, klayout
+from harness import CASES, ROOT, draw_cases, klayout
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 RULES = ROOT / "layout" / "rules.py"
@@ -15,11 +15,7 @@ BOX = r"\((-?[\d.]+), (-?[\d.]+)\)-\((-?[\d.]+), (-?[\d.]+)\) um"
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """Every case drawn in one KLayout run, because each run spends about two seconds starting."""
-    folder = tmp_path_factory.mktemp("rules_cases")
-    done = klayout(CASES / "rules_layout.py", folder, case=",".join(CASE_NAMES), folder=folder)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return lambda case: folder / f"{case}.gds"
+    return draw_cases(CASES / "rules_layout.py", CASE_NAMES, tmp_path_factory.mktemp("rules_cases"))
 
 
 @pytest.fixture(scope="module")
