@@ -49,7 +49,7 @@ build/gds/lna.gds: $(wildcard layout/*.py) cells/lna.spice
 # and the tests hold equal to it. The generator draws no PCells, but gets a temporary folder of its own too.
 lef: build/lef/lna.lef
 
-build/lef/lna.lef: build/gds/lna.gds layout/lef.py layout/layers.py ocobleed/designs/lna.toml
+build/lef/lna.lef: build/gds/lna.gds layout/lef.py layout/connectivity.py layout/layers.py ocobleed/designs/lna.toml
 	mkdir -p build/lef
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/lef.py -rd gds=build/gds/lna.gds -rd lef=$@; \
 	status=$$?; rm -rf $$tmp; exit $$status

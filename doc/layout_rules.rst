@@ -6,7 +6,7 @@ Design
 
 Sign-off judges the LNA's layout by DRC, LVS and RC extraction. None of them sees a substrate-tap guard ring, because a ring only ties the substrate to VSS and adds no device or net, and none of them asks whether the converter pair is drawn in common centroid with dummies. The project's own rule script, ``layout/rules.py``, checks these three things on the GDS. It is KLayout Python that uses ``klayout.db`` only, so that it runs without the kit's PCell library. It takes its layer numbers from ``layout/layers.py``, the table that the layout generator draws with.
 
-The script reads the GDS, flattens its one top cell and traces the nets through the following layers. The GDS layer and datatype numbers are those of the kit's KLayout layer properties.
+The script reads the GDS, flattens its one top cell and traces the nets through the following layers. The reading of the GDS and its texts and the tracing are in ``layout/connectivity.py``, which the LEF generator uses as well. The GDS layer and datatype numbers are those of the kit's KLayout layer properties.
 
 .. list-table::
    :header-rows: 1
@@ -30,11 +30,11 @@ The script reads the GDS, flattens its one top cell and traces the nets through 
    * - Cont
      - 6/0
      - joins poly and diffusion to Metal1
-   * - Metal1 to Metal5, TopMetal1
-     - 8/0, 10/0, 30/0, 50/0, 67/0, 126/0
+   * - Metal1 to Metal5, TopMetal1, TopMetal2
+     - 8/0, 10/0, 30/0, 50/0, 67/0, 126/0, 134/0
      - metals
-   * - Via1 to Via4, TopVia1
-     - 19/0, 29/0, 49/0, 66/0, 125/0
+   * - Via1 to Via4, TopVia1, TopVia2
+     - 19/0, 29/0, 49/0, 66/0, 125/0, 133/0
      - vias between neighbouring metals
    * - Vmim
      - 129/0

@@ -32,7 +32,7 @@ There is one PIN for each port of the design file, in its order:
      - OUTPUT
      - SIGNAL
 
-Each text of a port on a pin layer of the top cell, datatype 2 of a metal, gives the port the pin shape under the text, on that metal's LEF layer. The LNA labels each port once, on Metal3.pin (``doc/lna.rst``, Ports). A port labelled on several pin shapes gets one PORT for each, where the layout joins them through metal, vias, contacts, poly or diffusion. Texts that name no port are passed over.
+Each text of a port on a pin layer of the top cell, datatype 2 of a metal, gives the port the pin shape under the text, on that metal's LEF layer. The LNA labels each port once, on Metal3.pin (``doc/lna.rst``, Ports). A port labelled on several pin shapes gets one PORT for each, where the layout joins them through metal, vias, contacts, poly or diffusion, as ``layout/connectivity.py`` traces the nets for the layout rule script too. Texts that name no port are passed over.
 
 The generator refuses, with one line on standard error that starts with ``error:`` and names the file, and with exit status 2, and writes nothing, where:
 

@@ -159,6 +159,8 @@ The script keeps the LNA's own parts and imports the parts that the polyphase fi
      - the netlist reader, the blocks of a single transistor, resistor or capacitor, the strapped fingers and gate straps of the larger transistors, the resistor contacts, and the blocks of a netlist with its groups
    * - ``layout/router.py``
      - the floorplan rows, the placement of the blocks in columns and rows, the channel router with its track planning, and the port labels
+   * - ``layout/connectivity.py``
+     - the reading of a GDS and the texts of its top cell, and the tracing of its nets, for the layout rule script and the LEF generator
    * - ``layout/rules.py``
      - the project's layout rule script, which ``doc/layout_rules.rst`` describes
    * - ``layout/lef.py``

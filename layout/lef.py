@@ -2,13 +2,15 @@ import os
 import sys
 import tomllib
 
-# The folder is put first on the module path so that the layer table beside the script is found from any
+# The folder is put first on the module path so that the modules beside the script are found from any
 # working folder, and no bytecode is written, so that a patched copy never meets a stale module.
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.dont_write_bytecode = True
 
 import klayout.db as db
 
+import connectivity
+from connectivity import PIN_DATATYPE, Connectivity, flat, top_texts
 from layers import LAYERS
 
 GDS = globals().get("gds", "build/gds/lna.gds")
@@ -19,13 +21,6 @@ DESIGN = globals().get("design", "ocobleed/designs/lna.toml")
 # least spacing in nm there.
 ROUTING = [("Metal1", 160, 180), ("Metal2", 200, 210), ("Metal3", 200, 210), ("Metal4", 200, 210),
            ("Metal5", 200, 210), ("TopMetal1", 1640, 1640), ("TopMetal2", 2000, 2000)]
-
-# each routing layer's via to the one above
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1",
-        "TopMetal1": "TopVia2"}
-
-# A pin layer is datatype 2 of its metal, as Metal3.pin is.
-PIN_DATATYPE = 2
 
 # DIRECTION and USE of each port
 PINS = {
@@ -71,28 +66,15 @@ def read_design(path):
 
 
 def read_layout(path, cell):
-    if not os.path.isfile(path):
-        raise InputError(path, "no such file")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        said = str(error).strip().splitlines()[0] if str(error).strip() else "no reason given"
-        raise InputError(path, f"not a readable layout ({said})") from None
-    tops = [layout.cell(index) for index in layout.each_top_cell()]
-    if len(tops) != 1 or tops[0].name != cell:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise InputError(path, f"the one top cell must be {cell}, and the top cells are {names}")
-    if tops[0].bbox().empty():
+        layout, top = connectivity.read_layout(path)
+    except connectivity.InputError as error:
+        raise InputError(path, str(error)) from None
+    if top.name != cell:
+        raise InputError(path, f"the top cell must be {cell}, and it is {top.name}")
+    if top.bbox().empty():
         raise InputError(path, f"the top cell {cell} is empty")
-    return layout, tops[0]
-
-
-def flat(layout, top, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
+    return layout, top
 
 
 def spot(point):
@@ -117,72 +99,32 @@ def labels(layout, top, ports, metals):
     """Each port's labels in the top cell, each with its metal, its text's place and the pin shape under the
     text. Texts that name no port are passed over."""
     found = {port: [] for port in ports}
-    for metal, _, _ in ROUTING:
-        index = layout.find_layer(LAYERS[metal][0], PIN_DATATYPE)
-        if index is None:
+    pins = {}
+    for port, metal, point in top_texts(layout, top):
+        if port not in found:
             continue
-        shapes = db.Region(top.shapes(index)).merged()
-        for text in top.shapes(index).each(db.Shapes.STexts):
-            port = text.text.string
-            if port not in found:
-                continue
-            point = db.Point(text.text.trans.disp.x, text.text.trans.disp.y)
-            if not covers(metals[metal], point):
-                raise InputError(GDS, f"label {port} at {spot(point)} lies on no {metal}")
-            under = [polygon for polygon in shapes.each() if polygon.bbox().contains(point) and polygon.inside(point)]
-            if not under:
-                raise InputError(GDS, f"label {port} at {spot(point)} lies on no pin shape of {metal}.pin")
-            off = db.Region(under[0]) - metals[metal]
-            if not off.is_empty():
-                raise InputError(GDS, f"the pin shape of label {port} at {spot(point)} reaches off {metal} at "
-                                      f"{spot(off.bbox().center())}")
-            found[port].append(Label(port, metal, point, under[0]))
+        if metal not in pins:
+            pins[metal] = db.Region(top.shapes(layout.find_layer(LAYERS[metal][0], PIN_DATATYPE))).merged()
+        if not covers(metals[metal], point):
+            raise InputError(GDS, f"label {port} at {spot(point)} lies on no {metal}")
+        under = [polygon for polygon in pins[metal].each() if polygon.bbox().contains(point) and polygon.inside(point)]
+        if not under:
+            raise InputError(GDS, f"label {port} at {spot(point)} lies on no pin shape of {metal}.pin")
+        off = db.Region(under[0]) - metals[metal]
+        if not off.is_empty():
+            raise InputError(GDS, f"the pin shape of label {port} at {spot(point)} reaches off {metal} at "
+                                  f"{spot(off.bbox().center())}")
+        found[port].append(Label(port, metal, point, under[0]))
     for port in ports:
         if not found[port]:
             raise InputError(GDS, f"no label {port} on a pin layer of the top cell")
     return found
 
 
-class Tracer:
-    """The drawn nets through poly, diffusion, contacts, metals and vias, for a port labelled on more than one
-    pin shape."""
-
-    def __init__(self, layout, top):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        drawn = {name: self.l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
-                 for name in ["Activ", "GatPoly", "PolyRes", "Cont", *VIAS.values()]}
-
-        # An rppd body is poly under PolyRes, and must not join its two ends.
-        poly = drawn["GatPoly"] - drawn["PolyRes"]
-        diffusion = drawn["Activ"] - drawn["GatPoly"] - drawn["PolyRes"]
-        self.l2n.register(poly, "poly")
-        self.l2n.register(diffusion, "diffusion")
-        connect = self.l2n.connect
-        for region in (poly, diffusion, drawn["Cont"]):
-            connect(region)
-        connect(poly, drawn["Cont"])
-        connect(diffusion, drawn["Cont"])
-        self.metals = {metal: self.l2n.make_polygon_layer(layout.layer(*LAYERS[metal]), metal)
-                       for metal, _, _ in ROUTING}
-        connect(drawn["Cont"], self.metals["Metal1"])
-        for (metal, _, _), (above, _, _) in zip(ROUTING, ROUTING[1:]):
-            via = drawn[VIAS[metal]]
-            connect(self.metals[metal])
-            connect(via)
-            connect(self.metals[metal], via)
-            connect(via, self.metals[above])
-        connect(self.metals[ROUTING[-1][0]])
-        self.l2n.extract_netlist()
-
-    def net(self, label):
-        net = self.l2n.probe_net(self.metals[label.metal], label.point)
-        return None if net is None else net.cluster_id
-
-
 def pins_of(layout, top, found):
     """Each port's pin shapes, one LEF PORT each. A port labelled on shapes that the layout does not join
     would need pins that the level above joins, which this abstract does not write."""
-    tracer = None
+    nets = None
     pins = {}
     for port, marks in found.items():
         distinct = {}
@@ -190,10 +132,10 @@ def pins_of(layout, top, found):
             distinct.setdefault((mark.metal, str(mark.shape)), mark)
         marks = list(distinct.values())
         if len(marks) > 1:
-            tracer = tracer or Tracer(layout, top)
+            nets = nets or Connectivity(layout, top)
             first = marks[0]
             for mark in marks[1:]:
-                if tracer.net(mark) != tracer.net(first):
+                if nets.net(mark.metal, mark.point) != nets.net(first.metal, first.point):
                     raise InputError(GDS, f"port {port} is labelled on unconnected shapes at {spot(first.point)} "
                                           f"and {spot(mark.point)}")
         pins[port] = sorted(((mark.metal, mark.shape) for mark in marks), key=lambda pair: order(*pair))

@@ -50,6 +50,7 @@ The specification is `signoff/lna.limits.toml`. The specifications of the polyph
 | `layout/layers.py` | the GDS layer and datatype of each layer, for the generators and the rule script |
 | `layout/blocks.py` | the netlist reader and the blocks of single devices and strapped transistors |
 | `layout/router.py` | the floorplan rows and the channel router |
+| `layout/connectivity.py` | the reading of a GDS and its texts, and the tracing of its nets, for the rule script and the LEF generator |
 | `layout/rules.py`, `doc/layout_rules.rst` | the layout rule script for the guard ring, the pair's common centroid and its dummies, and its description |
 | `layout/lef.py`, `doc/lef.rst` | the generator of the LEF abstract from the GDS, and its description |
 | `lef/lna.lef` | the LEF abstract, the committed copy of `build/lef/lna.lef`, which signoff checks against the layout |
