@@ -83,6 +83,7 @@ PAD_REACH = 600
 STACK_GAP = 1200
 RISER_PAD = 1500
 RISER = 2000
+TIE_GAP = 1000
 
 # guard ring around M1
 RING_CLEAR = 600
@@ -364,10 +365,13 @@ def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
     # T riser on Metal4, clear of the Metal3 of M7's band
     rect(cell, "Metal4", -RISER // 2, tail_drain.bottom, RISER // 2, middle[1])
 
-    # dummies tied to the substrate tap bus
+    # The tap bus lies beyond the gate lines and the cascode, more than 20 um from the row's far edge
+    # (LU.b), so a second tie runs along that edge. The dummies' Metal1 joins both to VSS.
+    tie_left, tie_right = parts["dummy", 0][0].left, parts["dummy", 1][0].right
+    _, tie_metal = tap(cell, "nmos", tie_left, height + TIE_GAP, tie_right - tie_left)
     for side in (0, 1):
         activ = parts["dummy", side][0]
-        rect(cell, "Metal1", activ.left, bus_bottom, activ.right, height)
+        rect(cell, "Metal1", activ.left, bus_bottom, activ.right, tie_metal.top)
 
     # loads across the row's ends, and the output bands out to them
     sides = {}
