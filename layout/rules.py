@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -20,6 +21,12 @@ SECOND = globals().get("second", "OUTN")
 GRID = 0.005
 CENTROID_TOLERANCE = GRID
 DUMMY_REACH = 2.0
+
+# LU.b of the kit, which its deck judges only for Activ that lies wholly beyond the reach
+TIE_REACH = 20.0
+
+# corners of the polygon that stands in for a circle in a Minkowski sum
+CIRCLE_CORNERS = 256
 
 # A tap or Metal1 ring with gaps up to twice this wide is closed once more only to say where the gap is.
 GAP_SEARCH = 1.0
@@ -157,6 +164,7 @@ class Design:
         self.diffusion = (regions["Activ"] - regions["GatPoly"]).merged()
         self.gates = (self.poly & self.activ).merged()
         self.tap = ((regions["Activ"] & regions["pSD"]) - regions["NWell"] - regions["GatPoly"]).merged()
+        self.n_activ = (regions["Activ"] - regions["pSD"] - regions["NWell"]).merged()
 
     def net_of(self, label):
         return self.nets[label][0]
@@ -324,7 +332,59 @@ def dummies(design):
             f"{span(left_gate.bbox(), design.dbu)} and {span(right_gate.bbox(), design.dbu)}")
 
 
-RULES = [("guard_ring", guard_ring), ("centroid", common_centroid), ("dummies", dummies)]
+def circle(radius, centre):
+    """A polygon inside the circle, its corners rounded towards the centre, so that a region grown with it
+    never reaches further than the circle would."""
+    corners = []
+    for index in range(CIRCLE_CORNERS):
+        angle = 2 * math.pi * index / CIRCLE_CORNERS
+        corners.append(db.Point(centre.x + int(radius * math.cos(angle)), centre.y + int(radius * math.sin(angle))))
+    return db.Polygon(corners)
+
+
+def reach_of(region, radius):
+    """Every point within radius of the region. Sizing without corner extension moves each edge out, and a
+    circle at each corner fills in what lies round the convex ones."""
+    grown = region.sized(radius, radius, 0)
+    for polygon in region.each():
+        contours = [polygon.each_point_hull()] + [polygon.each_point_hole(i) for i in range(polygon.holes())]
+        for contour in contours:
+            for corner in contour:
+                grown.insert(circle(radius, corner))
+    return grown.merged()
+
+
+def farthest_part(activ, ties, dbu):
+    """The least whole number of database units within which every part of activ lies of the ties, and the
+    part of activ that lies beyond one unit less."""
+    low, high = 0, round(TIE_REACH / dbu)
+    while not (activ - reach_of(ties, high)).is_empty():
+        low, high = high, 2 * high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (activ - reach_of(ties, middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high, (activ - reach_of(ties, low)).merged()
+
+
+def substrate_ties(design):
+    dbu = design.dbu
+    if design.n_activ.is_empty():
+        raise RuleFailure("no N+ Activ outside NWell in the layout")
+    if design.tap.is_empty():
+        raise RuleFailure(f"no substrate tie in the layout, N+ Activ at {span(design.n_activ.bbox(), dbu)}")
+    reach, part = farthest_part(design.n_activ, design.tap, dbu)
+    farthest = f"the farthest {design.um(reach):.3f} um from one, at {span(part.bbox(), dbu)}"
+    far = (design.n_activ - reach_of(design.tap, round(TIE_REACH / dbu))).merged()
+    if not far.is_empty():
+        places = "in one place" if far.count() == 1 else f"in {far.count()} places"
+        raise RuleFailure(f"N+ Activ lies more than {TIE_REACH:g} um from a substrate tie {places}, {farthest}")
+    return f"every part of N+ Activ lies within {TIE_REACH:g} um of a substrate tie, {farthest}"
+
+RULES = [("guard_ring", guard_ring), ("centroid", common_centroid), ("dummies", dummies),
+         ("substrate_ties", substrate_ties)]
 
 
 def main():

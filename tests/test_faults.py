@@ -18,7 +18,7 @@ def test_every_fault_entry_has_its_patch():
     assert {fault.patch.name for fault in found} == {patch.name for patch in PATCHES}
     assert {fault.name for fault in found} == {"quarter_bleed_nf", "quarter_bleed_gain", "wide_converter",
                                                 "wide_pair_device", "wide_pair_device_m7", "shorted_feedback", "cut_spacing",
-                                                "no_guard_ring", "wide_pair_device_phase"}
+                                                "no_guard_ring", "wide_pair_device_phase", "no_row_tie"}
 
 
 @pytest.mark.parametrize("keys", ['fails = "lvs"\ncommand = "make rules"', ""], ids=["both", "neither"])

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 
@@ -9,7 +10,10 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 RULES = ROOT / "layout" / "rules.py"
 CASE_NAMES = ["good", "good_shifted", "tap_gap", "metal_gap", "wrong_device", "ring_part", "floating_ring",
               "uncontacted_ring", "pair_x_two", "pair_x_minus_two", "pair_x_one", "pair_y_two", "pair_y_minus_two",
-              "pair_y_one", "no_left_dummy", "no_right_dummy", "far_left_dummy", "floating_dummy"]
+              "pair_y_one", "no_left_dummy", "no_right_dummy", "far_left_dummy", "floating_dummy", "tie_at_limit",
+              "tie_past_limit", "tie_diagonal", "tie_diagonal_past", "far_left_farther", "far_right_farther",
+              "inside_wide_ring", "no_tie", "no_n_activ"]
+RULE_NAMES = ["guard_ring", "centroid", "dummies", "substrate_ties"]
 BOX = r"\((-?[\d.]+), (-?[\d.]+)\)-\((-?[\d.]+), (-?[\d.]+)\) um"
 
 
@@ -62,11 +66,11 @@ def slot_across_ring(gds, passed, folder):
 
 # drawn cases
 
-@pytest.mark.parametrize("case", ["good", "good_shifted", "pair_x_one", "pair_y_one"])
+@pytest.mark.parametrize("case", ["good", "good_shifted", "pair_x_one", "pair_y_one", "tie_at_limit", "tie_diagonal"])
 def test_a_good_case_passes(checked, case):
     done = checked(case)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert [line.split(":")[0] for line in done.stdout.splitlines()] == ["guard_ring", "centroid", "dummies"]
+    assert [line.split(":")[0] for line in done.stdout.splitlines()] == RULE_NAMES
     assert failures(done) == []
 
 
@@ -89,6 +93,17 @@ def test_a_good_case_passes(checked, case):
     ("no_right_dummy", "dummies: no dummy at the right end of the pair, no gate lies beyond it in its row, "),
     ("far_left_dummy", "dummies: no dummy at the left end of the pair, the nearest gate beyond it is 2.005 um "),
     ("floating_dummy", "dummies: the gate at the left end is not a dummy, its poly is on an unlabelled net, "),
+    ("tie_past_limit", "substrate_ties: N+ Activ lies more than 20 um from a substrate tie in one place, the farthest "
+                       "20.005 um from one, at (60.000, 20.504)-(61.000, 20.505) um"),
+    ("tie_diagonal_past", "substrate_ties: N+ Activ lies more than 20 um from a substrate tie in one place, "
+                          "the farthest 20.00"),
+    ("far_left_farther", "substrate_ties: N+ Activ lies more than 20 um from a substrate tie in 2 places, the farthest "
+                         "23.000 um from one, at (60.000, 23.499)-(61.000, 23.500) um"),
+    ("far_right_farther", "substrate_ties: N+ Activ lies more than 20 um from a substrate tie in 2 places, the farthest "
+                          "23.000 um from one, at (70.000, 23.499)-(71.000, 23.500) um"),
+    ("inside_wide_ring", "substrate_ties: N+ Activ lies more than 20 um from a substrate tie in one place, the farthest "
+                         "29.400 um from one, at "),
+    ("no_n_activ", "substrate_ties: no N+ Activ outside NWell in the layout"),
 ])
 def test_a_faulty_case_fails_with_one_line(checked, case, said):
     done = checked(case)
@@ -107,6 +122,29 @@ def test_the_enclosure_is_the_least_distance_to_the_ring(checked, case, least):
     done = checked(case)
     enclosure = float(re.search(r"guard_ring: pass, enclosure ([\d.]+) um", done.stdout).group(1))
     assert enclosure == pytest.approx(least, abs=0.0005)
+
+
+# hand calculation from the drawn coordinates: the bar's top edge lies at y = 0.5 um and the far block's top edge
+# 20 um above it, the diagonal block's far corner lies (11.997, 15.996) um from the bar's corner, and the pair row's
+# top edge lies at y = 2 um over the strip whose top edge is at y = -2.4 um. The corners of the circle that the
+# rule grows the ties with lie inside it, so an oblique distance can read up to 3 nm long and never short.
+@pytest.mark.parametrize("case, farthest, slack", [
+    ("tie_at_limit", 20.5 - 0.5, 0.0),
+    ("tie_past_limit", 20.505 - 0.5, 0.0),
+    ("tie_diagonal", math.hypot(11.997, 15.996), 0.003),
+    ("tie_diagonal_past", math.hypot(12.003, 16.004), 0.003),
+    ("good", 2.0 - (-2.4), 0.0),
+])
+def test_the_farthest_part_is_the_distance_to_the_nearest_tie(checked, case, farthest, slack):
+    done = checked(case)
+    reach = float(re.search(r"substrate_ties: .* the farthest ([\d.]+) um from one", done.stdout).group(1))
+    assert farthest - 0.0005 <= reach <= farthest + slack + 0.0005
+
+
+def test_a_layout_without_a_substrate_tie_fails(checked):
+    done = checked("no_tie")
+    assert done.returncode == 1
+    assert "substrate_ties: no substrate tie in the layout, N+ Activ at (0.000, 0.000)-(27.800, 2.000) um" in failures(done)
 
 
 def test_a_slot_across_the_drawn_ring_fails(drawn, checked, tmp_path):
@@ -137,7 +175,7 @@ def test_a_missing_or_garbled_gds_fails(drawn, tmp_path, kind, said):
     gds = bad_input(kind, tmp_path, drawn)
     done = check(gds, tmp_path)
     assert done.returncode == 2
-    assert not any(line.startswith(("guard_ring", "centroid", "dummies")) for line in done.stdout.splitlines())
+    assert not any(line.startswith(tuple(RULE_NAMES)) for line in done.stdout.splitlines())
     assert done.stderr.startswith(f"error: {gds}: {said}")
     assert len(done.stderr.splitlines()) == 1
 

@@ -25,6 +25,15 @@ CASES = {
     "no_right_dummy": {"dummies": ("left",)},
     "far_left_dummy": {"left_dummy_shift": -5},
     "floating_dummy": {"floating_dummy": True},
+    "tie_at_limit": {"far": [(0, 20000)]},
+    "tie_past_limit": {"far": [(0, 20005)]},
+    "tie_diagonal": {"diagonal": (11997, 15996)},
+    "tie_diagonal_past": {"diagonal": (12003, 16004)},
+    "far_left_farther": {"far": [(0, 23000), (10000, 21000)]},
+    "far_right_farther": {"far": [(0, 21000), (10000, 23000)]},
+    "inside_wide_ring": {"wide_ring": True},
+    "no_tie": {"ring": False, "row_tie": False},
+    "no_n_activ": {"p_everywhere": True},
 }
 
 LAYERS = {
@@ -48,6 +57,16 @@ RING_HOLE = (-1500, -1200, 5800, 3800)
 RING_BAND = 600
 RAIL = (-22000, -8000, 45000, -6500)
 SECOND_SHIFT = -16000
+
+# Substrate ties: a strip under the pair row, and for the latch-up cases a bar with its top edge at
+# y = 500 from x = 60000, with 1000 by 1000 blocks of N+ Activ above it, each given by its offset from
+# the bar's left end and by the distance of its top edge from the bar. A diagonal block lies past the
+# bar's right end, its upper right corner offset from the bar's upper right corner.
+ROW_TIE = (16000, -3000, 29000, -2400)
+BAR = (60000, 0, 75000, 500)
+BLOCK = 1000
+WIDE_RING = (100000, 0, 160000, 60000)
+WIDE_RING_BAND = 600
 
 # pair row: diffusion 1000 wide, gates 200 long, Activ from x = 20000
 PAIR_LEFT = 20000
@@ -183,13 +202,43 @@ def dummy(gate, tied_gate):
         rect("Metal1", strips[0] - 200, -1300, strips[1] + 200, -500)
 
 
+def tie(x1, y1, x2, y2):
+    rect("Activ", x1, y1, x2, y2)
+    rect("pSD", x1 - 100, y1 - 100, x2 + 100, y2 + 100)
+
+
+def latch_up(case):
+    if "far" in case or "diagonal" in case:
+        tie(*BAR)
+    for offset, distance in case.get("far", []):
+        top_edge = BAR[3] + distance
+        rect("Activ", BAR[0] + offset, top_edge - BLOCK, BAR[0] + offset + BLOCK, top_edge)
+    if "diagonal" in case:
+        dx, dy = case["diagonal"]
+        right, top_edge = BAR[2] + dx, BAR[3] + dy
+        rect("Activ", right - BLOCK, top_edge - BLOCK, right, top_edge)
+    if case.get("wide_ring"):
+        left, bottom, right, ceiling = WIDE_RING
+        band("Activ", WIDE_RING, (left + WIDE_RING_BAND, bottom + WIDE_RING_BAND, right - WIDE_RING_BAND,
+                                  ceiling - WIDE_RING_BAND))
+        band("pSD", (left - 100, bottom - 100, right + 100, ceiling + 100),
+             (left + WIDE_RING_BAND + 100, bottom + WIDE_RING_BAND + 100, right - WIDE_RING_BAND - 100,
+              ceiling - WIDE_RING_BAND - 100))
+        x, y = (left + right) // 2, (bottom + ceiling) // 2
+        rect("Activ", x - BLOCK // 2, y - BLOCK // 2, x + BLOCK // 2, y + BLOCK // 2)
+    if case.get("row_tie", True):
+        tie(*ROW_TIE)
+    if case.get("p_everywhere"):
+        rect("pSD", -30000, -10000, 50000, 10000)
+
+
 def draw(case):
     transistor(0, True)
     if "second" in case:
         transistor(SECOND_SHIFT, case["second"] == "input")
     if case.get("ring_around") == "second":
         ring(SECOND_SHIFT, 0, case)
-    else:
+    elif case.get("ring", True):
         ring(*case.get("ring_shift", (0, 0)), case)
 
     rect("Metal3", 1500, 6000, 2500, 7000)
@@ -198,6 +247,7 @@ def draw(case):
     rect("Metal2", *RAIL)
     label("Metal2.pin", "VSS", RAIL[0], RAIL[1], RAIL[0] + 2000, RAIL[3])
     pair_row(case)
+    latch_up(case)
 
 
 for name in NAMES:
