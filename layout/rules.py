@@ -355,8 +355,8 @@ def reach_of(region, radius):
 
 
 def farthest_part(activ, ties, dbu):
-    """The least whole number of database units within which every part of activ lies of the ties, and the
-    part of activ that lies beyond one unit less."""
+    """The least whole number of database units by which the ties must be grown to cover activ, and the part
+    of activ that lies beyond one unit less."""
     low, high = 0, round(TIE_REACH / dbu)
     while not (activ - reach_of(ties, high)).is_empty():
         low, high = high, 2 * high
@@ -382,6 +382,7 @@ def substrate_ties(design):
         places = "in one place" if far.count() == 1 else f"in {far.count()} places"
         raise RuleFailure(f"N+ Activ lies more than {TIE_REACH:g} um from a substrate tie {places}, {farthest}")
     return f"every part of N+ Activ lies within {TIE_REACH:g} um of a substrate tie, {farthest}"
+
 
 RULES = [("guard_ring", guard_ring), ("centroid", common_centroid), ("dummies", dummies),
          ("substrate_ties", substrate_ties)]
