@@ -89,7 +89,7 @@ Every figure below is of the layout's netlist extracted by Magic with wire resis
 Characteristics
 ---------------
 
-The figures come from ``signoff run signoff/lna.toml`` in the CI run of commit 3050d43, from ``build/signoff/lna/spec/values.csv`` and the run logs of its benches. The limits are those of the specification, ``signoff/lna.limits.toml``. The balance rows give the mean minus and the mean plus three sigma of 40 mismatch samples at each corner.
+The figures come from ``signoff run signoff/lna.toml`` in the CI run of commit 7240acb, from ``build/signoff/lna/spec/values.csv`` and the run logs of its benches. The limits are those of the specification, ``signoff/lna.limits.toml``. The balance rows give the mean minus and the mean plus three sigma of 40 mismatch samples at each corner.
 
 Low-noise mode
 ~~~~~~~~~~~~~~
@@ -147,27 +147,27 @@ Low-noise mode
      - mA
    * - imbalance at L1
      - -0.5 to 0.5
-     - 0.028 to 0.158
-     - 0.131 to 0.257
-     - -0.025 to 0.110
+     - 0.023 to 0.153
+     - 0.124 to 0.251
+     - -0.029 to 0.106
      - dB
    * - imbalance at L2
      - -0.5 to 0.5
-     - -0.024 to 0.121
-     - 0.058 to 0.203
-     - -0.064 to 0.085
+     - -0.028 to 0.118
+     - 0.054 to 0.198
+     - -0.067 to 0.082
      - dB
    * - phase error at L1
      - -4 to 4
-     - -1.17 to -0.51
-     - -0.56 to 0.15
-     - -1.51 to -0.89
+     - -1.18 to -0.52
+     - -0.57 to 0.14
+     - -1.52 to -0.90
      - degrees
    * - phase error at L2
      - -4 to 4
-     - -0.91 to -0.36
-     - -0.40 to 0.20
-     - -1.21 to -0.70
+     - -0.93 to -0.37
+     - -0.41 to 0.19
+     - -1.22 to -0.71
      - degrees
    * - late over early ringing, both modes
      - at most 0.5
@@ -200,7 +200,7 @@ Low-power mode
      - at least 10
      - 15.10
      - 12.89
-     - 17.53
+     - 17.52
      - dB
    * - differential gain at L2
      - at least 10

@@ -50,8 +50,12 @@ Each planted fault is a deliberate test bug kept as a patch under ``tests/faults
      - the guard ring around M1 not drawn, with M4 and the VSS bus in their places (``no_guard_ring.patch``)
      - layout
      - ``make rules``, which must print "no closed tap ring around the transistor on RFIN"
+   * - no_row_tie
+     - the substrate tie along the far side of the converter row not drawn, with the dummies' Metal1 ending at the row (``no_row_tie.patch``)
+     - layout
+     - ``make rules``, which must print "N+ Activ lies more than 20 um from a substrate tie"
 
-An entry names either a check or row of signoff's in ``fails``, or a command of the project's own in ``command`` with the words that it must print in ``says``. no_guard_ring is of the second kind, because extraction cannot see a ring, and the layout rule script of ``doc/layout_rules.rst`` is the check that fails. The review of the common-centroid floorplan found that the wide pair transistor M6, which cannot move the imbalance past its bound, moves the phase error past 4 degrees at tt and fast (``doc/design_review.rst``, V2), so the same patch is planted a second time against phase_l1.
+An entry names either a check or row of signoff's in ``fails``, or a command of the project's own in ``command`` with the words that it must print in ``says``. no_guard_ring and no_row_tie are of the second kind. Extraction cannot see a ring, and the kit's DRC deck judges the latch-up rule LU.b only for N+ Activ that lies wholly out of a substrate tie's reach, so the layout rule script of ``doc/layout_rules.rst`` is the check that fails for both. The review of the common-centroid floorplan found that the wide pair transistor M6, which cannot move the imbalance past its bound, moves the phase error past 4 degrees at tt and fast (``doc/design_review.rst``, V2), so the same patch is planted a second time against phase_l1.
 
 The layout generator draws the faulted designs too. Where M4 is narrower than M1, X leaves the core at M1's right end by a Metal3 piece from M4's drain band, and CB4 moves right, clear of the gate's landing. A pair device with an odd number of fingers is drawn in two parts that differ by one finger. ``signoff run signoff/lna.toml --only drc,lvs`` passed on a copy of the project with each of the four design patches applied and built with its entry's build command.
 
@@ -87,7 +91,7 @@ The predicted shifts agree with the schematic within 0.07 dB. A row needs only o
 Results
 -------
 
-The faults check of ``signoff run signoff/lna.toml`` plants each entry in a copy of the project and runs the named check on the RC netlist of the copy's own layout. The figures below come from that check in the whole ``signoff run`` of the CI run of commit 3050d43.
+The faults check of ``signoff run signoff/lna.toml`` plants each entry in a copy of the project and runs the named check on the RC netlist of the copy's own layout. The figures below come from that check in the whole ``signoff run`` of the CI run of commit 7240acb.
 
 ====================== ============ ========================================================== ======
 entry                  check        result                                                     state
@@ -95,12 +99,13 @@ entry                  check        result                                      
 quarter_bleed_nf       nf_l1        5.51 dB at slow, against at most 5 dB                      caught
 quarter_bleed_gain     gain_l1      19.13 dB at slow, against at least 14 dB                   missed
 wide_converter         imbalance_l1 -1.30 dB at fast, mean minus 3 sigma of 40 samples         caught
-wide_pair_device       imbalance_l1 -0.159 dB at fast, mean minus 3 sigma of 40 samples        missed
-wide_pair_device_phase phase_l1     -4.06 degrees at fast, mean minus 3 sigma of 40 samples    caught
-wide_pair_device_m7    imbalance_l1 0.426 dB at slow, mean plus 3 sigma of 40 samples          missed
+wide_pair_device       imbalance_l1 -0.163 dB at fast, mean minus 3 sigma of 40 samples        missed
+wide_pair_device_phase phase_l1     -4.08 degrees at fast, mean minus 3 sigma of 40 samples    caught
+wide_pair_device_m7    imbalance_l1 0.418 dB at slow, mean plus 3 sigma of 40 samples          missed
 shorted_feedback       lvs          RD1 missing from the layout, X and D one net               caught
 cut_spacing            drc          one Metal1 spacing violation (M1.b) next to RD1            caught
 no_guard_ring          make rules   exit status 2, with the line that names no closed tap ring caught
+no_row_tie             make rules   exit status 2, 6 places, the farthest 20.320 um from a tie caught
 ====================== ============ ========================================================== ======
 
 The three misses are listed in ``signoff/pending`` as ``lna:faults:quarter_bleed_gain``, ``lna:faults:wide_pair_device`` and ``lna:faults:wide_pair_device_m7`` with their figures. None is a weakness that the design can mend without losing what it is for. A gain row that a quarter-width M4 could fail would need a stage gain within 1.5 dB of the limit, and a pair transistor could only move the balance past its bound if the converter were left unbalanced by its tail or its loads. The design is not changed so that any of them gets caught.

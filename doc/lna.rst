@@ -216,7 +216,7 @@ Extraction cannot see the ring, so ``make rules`` checks it with the project's l
 Converter pair
 ~~~~~~~~~~~~~~
 
-M6 and M7 each have 16 fingers of 5 um. Each is drawn as two PCells of 8 fingers, and the four stand in one row in common centroid about the converter's axis, M7, M6, M6, M7 from left to right. The Activ spacing is 0.9 um between M6's two parts and 1.5 um between an M6 part and an M7 part. A dummy of two fingers of the same size stands at each end, 1.24 um from the pair's active area, with its gate, drain, source and bulk on VSS and its metal tied to the substrate tap bus under the converter. LVS drops the dummies as shorted devices, and ``python -m ocobleed wiring`` passes over them for the same reason. A device with an odd finger count, as a planted fault makes it, is split into parts that differ by one finger.
+M6 and M7 each have 16 fingers of 5 um. Each is drawn as two PCells of 8 fingers, and the four stand in one row in common centroid about the converter's axis, M7, M6, M6, M7 from left to right. The Activ spacing is 0.9 um between M6's two parts and 1.5 um between an M6 part and an M7 part. A dummy of two fingers of the same size stands at each end, 1.24 um from the pair's active area, with its gate, drain, source and bulk on VSS and its metal tied to the substrate tap bus under the converter. The tap bus lies beyond the gate line and the cascode, out of reach of the row's upper edge under the kit's latch-up rule LU.b, so a second substrate tie, a ptap1 strip 0.78 um tall, runs 1 um above the row from the left dummy to the right one, and the dummies' Metal1 joins it to VSS. ``make rules`` checks LU.b for every part of the layout's N+ Activ (``doc/layout_rules.rst``). The planted fault no_row_tie takes the strip away, and the faults check of ``signoff run`` holds that the script then fails. LVS drops the dummies as shorted devices, and ``python -m ocobleed wiring`` passes over them for the same reason. A device with an odd finger count, as a planted fault makes it, is split into parts that differ by one finger.
 
 Three Metal3 bands lie along the row over the fingers, and each finger's strip rises to Metal2 only inside its own band.
 
@@ -274,7 +274,7 @@ X     M1 drains     CG2 bottom plate 3.00
 X     M1 drains     CC6 bottom plate 3.09
 X     M1 drains     RD1 end 1        34.68
 FB    M2 sources    CF bottom plate  10.84
-FB    M2 sources    M5 drains        18.61
+FB    M2 sources    M5 drains        18.62
 OUTP  pin OUTP      M6 drains        1.89
 OUTP  pin OUTP      RL6 end 2        4.53
 OUTN  pin OUTN      M7 drains        1.64
@@ -282,7 +282,7 @@ OUTN  pin OUTN      RL7 end 2        4.54
 T     M6 sources    M7 sources       1.24
 T     M6 sources    MTC drains       2.31
 G6    CC6 top plate M6 gates         2.45
-G7    CC7 top plate M7 gates         2.56
+G7    CC7 top plate M7 gates         2.57
 G2    CG2 top plate M2 gates         27.22
 GB4   CB4 top plate M4 gates         3.13
 IBIAS pin IBIAS     MT gates         13.59
@@ -292,7 +292,7 @@ IBIAS pin IBIAS     M5 gates         11.30
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The noise figure allowance is held at tt and fast and missed at L1 at slow, where the RC netlist reads 0.310 dB above the schematic. The layout before the guard ring and the common-centroid pair read 0.298 dB there, and the attempts to win that back are listed under the next heading. The gain allowance is not held. It is missed at L1 at every corner, by 0.30 dB to 0.39 dB, and at L2 by 0.09 dB at most. The table compares ``signoff sim signoff/lna.toml noise ac --corner tt,slow,fast --samples 0 --schematic`` with the figures of ``signoff run signoff/lna.toml --only spec`` on the RC netlist, both at the commit that last changed the table.
+The layout's allowance against the schematic is 0.3 dB of noise figure and 1 dB of gain at each corner. The noise figure allowance is held at tt and fast and missed at L1 at slow, where the RC netlist reads 0.310 dB above the schematic. The layout before the guard ring and the common-centroid pair read 0.298 dB there, and the attempts to win that back are listed under the next heading. The gain allowance is not held. It is missed at L1 at every corner, by 0.30 dB to 0.39 dB, and at L2 by 0.10 dB at most. The table compares ``signoff sim signoff/lna.toml noise ac --corner tt,slow,fast --samples 0 --schematic`` with the figures of ``signoff run signoff/lna.toml --only spec`` on the RC netlist, both at the commit that last changed the table.
 
 ====== ======= ========= ========== ==========
 corner row     schematic RC netlist difference
@@ -304,7 +304,7 @@ tt     gain_l2 24.79 dB  23.71 dB   -1.08 dB
 slow   nf_l1   4.28 dB   4.59 dB    +0.31 dB
 slow   nf_l2   4.17 dB   4.39 dB    +0.22 dB
 slow   gain_l1 21.90 dB  20.51 dB   -1.39 dB
-slow   gain_l2 22.72 dB  21.62 dB   -1.09 dB
+slow   gain_l2 22.72 dB  21.62 dB   -1.10 dB
 fast   nf_l1   2.74 dB   2.89 dB    +0.15 dB
 fast   nf_l2   2.68 dB   2.78 dB    +0.10 dB
 fast   gain_l1 25.32 dB  24.02 dB   -1.30 dB
@@ -406,12 +406,12 @@ The crossings of the specification's ranges that ``ocobleed/crossings.toml`` def
 crossing   nf_l1   nf_l2   gain_l1 gain_l2 s11     idd_ln  idd_lp  gain_lp_l1 imbalance phase   ring
            dB      dB      dB      dB      dB      mA      mA      dB         l1 dB     l1 deg  ratio
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
-slow_cold  3.00    2.87    23.55   24.70   -15.65  7.87    2.48    15.60      0.13      0.10    0.0027
-fast_hot   4.54    4.35    19.97   20.92   -13.08  8.62    3.11    13.04      0.13      -1.53   0.0108
-ss_bcs     4.73    4.52    19.16   20.14   -11.16  8.12    2.79    12.46      0.19      -0.20   0.0090
-ff_wcs     4.45    4.26    21.03   22.10   -13.80  8.48    2.95    13.19      0.13      -1.77   0.0091
-sf_wcs     4.54    4.34    20.77   21.87   -12.37  8.15    2.72    12.97      0.18      -0.57   0.0086
-fs_bcs     4.58    4.38    19.76   20.73   -12.69  8.48    3.03    12.79      0.15      -1.20   0.0105
+slow_cold  3.00    2.87    23.55   24.70   -15.65  7.87    2.48    15.60      0.12      0.10    0.0027
+fast_hot   4.54    4.35    19.97   20.91   -13.08  8.62    3.11    13.04      0.13      -1.52   0.0108
+ss_bcs     4.73    4.52    19.16   20.14   -11.16  8.12    2.79    12.46      0.18      -0.20   0.0090
+ff_wcs     4.45    4.26    21.03   22.10   -13.80  8.48    2.95    13.19      0.12      -1.77   0.0091
+sf_wcs     4.54    4.34    20.76   21.87   -12.37  8.15    2.72    12.97      0.17      -0.57   0.0086
+fs_bcs     4.58    4.38    19.76   20.72   -12.70  8.48    3.03    12.79      0.14      -1.20   0.0104
 ========== ======= ======= ======= ======= ======= ======= ======= ========== ========= ======= ======
 
 The table leaves out gain_lp_l2, whose least value is 14.33 dB at ss_bcs, and the stretch rows, which miss there as at the corners. Every binding row is met at every crossing. The noise figure at L1 is 4.73 dB at ss with bcs passives, 85 C and 1.08 V, against a limit of 5 dB, and S11 is -11.16 dB there. The nominal phase error at ff with wcs passives, -1.77 degrees, leaves 2.23 degrees for mismatch, which was not run there.

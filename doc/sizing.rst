@@ -465,47 +465,47 @@ The simulated figures are ``signoff sim signoff/lna.toml ac --corner tt,slow,fas
    * - tt
      - L1
      - RC
-     - 0.055
-     - 0.093
-     - -1.03
-     - -0.84
+     - 0.052
+     - 0.088
+     - -1.04
+     - -0.85
    * - tt
      - L2
      - RC
-     - 0.017
-     - 0.048
-     - -0.80
-     - -0.64
+     - 0.015
+     - 0.045
+     - -0.81
+     - -0.65
    * - slow
      - L1
      - RC
-     - 0.162
-     - 0.194
+     - 0.158
+     - 0.187
      - -0.34
-     - -0.21
+     - -0.22
    * - slow
      - L2
      - RC
-     - 0.105
-     - 0.130
-     - -0.21
-     - -0.10
+     - 0.103
+     - 0.126
+     - -0.22
+     - -0.11
    * - fast
      - L1
      - RC
-     - 0.004
-     - 0.042
+     - 0.002
+     - 0.038
      - -1.51
-     - -1.19
+     - -1.21
    * - fast
      - L2
      - RC
-     - -0.021
-     - 0.010
-     - -1.21
-     - -0.95
+     - -0.022
+     - 0.008
+     - -1.22
+     - -0.96
 
-On the schematic the imbalance is within 0.023 dB, and the phase is 0.14 to 0.22 degrees more negative than the simulation at every corner. The cause of that offset was not isolated. The pair's drain-gate transcapacitance, which the model leaves out, moves the phase by 0.01 degrees only. On the RC netlist the imbalance is 0.024 dB to 0.038 dB low at every corner, and the phase is 0.10 to 0.31 degrees more negative. The phase at L1 at fast lies 0.31 degrees from the simulation, just past the aim of 0.3 degrees, and every other prediction lies within the aim of 0.05 dB and 0.3 degrees. About 0.01 dB of the imbalance's offset at tt remained with every wire taken out of both the model and the netlist, in an .ac of an earlier layout's extracted netlist with its wire resistors shorted and its wire capacitors removed, which is not kept. The rest is wiring that the model lumps or leaves out. The sizing tool's network with the tables' capacitances, which gives ``ac.imbalance`` in its predictions, lay up to 0.055 dB and 4.46 degrees from the schematic on the layout before the common-centroid pair.
+On the schematic the imbalance is within 0.023 dB, and the phase is 0.14 to 0.22 degrees more negative than the simulation at every corner. The cause of that offset was not isolated. The pair's drain-gate transcapacitance, which the model leaves out, moves the phase by 0.01 degrees only. On the RC netlist the imbalance is 0.023 dB to 0.036 dB low at every corner, and the phase is 0.11 to 0.30 degrees more negative. The phase at L1 at fast lies just over 0.3 degrees from the simulation, which rounds to 0.30 degrees and misses the aim of 0.3 degrees, and every other prediction lies within the aim of 0.05 dB and 0.3 degrees. About 0.01 dB of the imbalance's offset at tt remained with every wire taken out of both the model and the netlist, in an .ac of an earlier layout's extracted netlist with its wire resistors shorted and its wire capacitors removed, which is not kept. The rest is wiring that the model lumps or leaves out. The sizing tool's network with the tables' capacitances, which gives ``ac.imbalance`` in its predictions, lay up to 0.055 dB and 4.46 degrees from the schematic on the layout before the common-centroid pair.
 
 Load asymmetry
 ~~~~~~~~~~~~~~

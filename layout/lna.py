@@ -284,7 +284,7 @@ def load_pads(cell, device, x, y, inner_right):
 
 def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
     """M6 and M7, each in two parts, stand in one row as M7 M6 M6 M7 about the axis, with dummies at
-    both ends and the cascode MTC below. Along the fingers, M7's drains join on a band in their
+    both ends, a substrate tie along the top and the cascode MTC below. Along the fingers, M7's drains join on a band in their
     lower part, T on a plate across their middle and M6's drains on a band in their upper part, so
     that each band reaches every finger of its net. OUTP leaves on its band to the left and OUTN on
     its band to the right, to the loads RL6 and RL7 lying across the row's ends. G6 leaves its pad

@@ -12,7 +12,7 @@ One command sets up the same environment and passes the tests:
 
     make test
 
-Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make model` (the Verilog-A model and its subcircuit, written again from the schematic's runs at tt), `make osdi` (the model compiled by OpenVAF into `build/osdi/lna.osdi`), `make layout` (the GDS in `build/gds/lna.gds`), `make lef` (the LEF abstract in `build/lef/lna.lef`, of which `lef/lna.lef` is the committed copy, `doc/lef.rst`), `make rules` (the project's own layout rules on that GDS: the guard ring, the pair's common centroid and its dummies, which `doc/layout_rules.rst` describes) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes. `python -m ocobleed balance` predicts the converter's nominal imbalance and phase error at L1 and L2 by cause, on the schematic or with `--extracted` on that netlist, and sets them beside the ac bench's figures of a `signoff sim` run named by `--simulated`. `python -m ocobleed model --compare` runs the op, ac, sp and noise benches at tt on the schematic and on the Verilog-A model and prints each figure against its tolerance, which `doc/model.rst` states.
+Other targets are `make netlist` (the cell and the benches from the committed design file), `make tables` (the device tables, swept again only where their generator or the kit's model files changed), `make benchmark` (the time of one corner's sweep), `make model` (the Verilog-A model and its subcircuit, written again from the schematic's runs at tt), `make osdi` (the model compiled by OpenVAF into `build/osdi/lna.osdi`), `make layout` (the GDS in `build/gds/lna.gds`), `make lef` (the LEF abstract in `build/lef/lna.lef`, of which `lef/lna.lef` is the committed copy, `doc/lef.rst`), `make rules` (the project's own layout rules on that GDS: the guard ring, the pair's common centroid and its dummies, and the distance of every part of N+ Activ to a substrate tie, which `doc/layout_rules.rst` describes) and `make signoff`. The sizing tool predicts. It does not run the benches. Simulated figures of the schematic come from `signoff sim signoff/lna.toml BENCH --schematic --corner CORNER`, and `python -m ocobleed run --corner slow` prints every bench's figures at a corner, with the bleed mirror and noise source checks, and without judging them against the limits. `python -m ocobleed proof` sets the predicted noise figures beside the .noise figures of the runs that signoff leaves in `build/signoff`, which `doc/noise_proof.rst` names. `python -m ocobleed faults` predicts each planted fault's shift of the row it must fail. `python -m ocobleed wiring` prints the wire resistance from each pin to the devices it feeds, read from the netlist that `signoff extract signoff/lna.toml lna` writes. `python -m ocobleed balance` predicts the converter's nominal imbalance and phase error at L1 and L2 by cause, on the schematic or with `--extracted` on that netlist, and sets them beside the ac bench's figures of a `signoff sim` run named by `--simulated`. `python -m ocobleed model --compare` runs the op, ac, sp and noise benches at tt on the schematic and on the Verilog-A model and prints each figure against its tolerance, which `doc/model.rst` states.
 
 A missing or garbled input file, and an unknown, missing or out-of-range entry in the choices, the design file or the limits, is refused with one line on standard error that starts with `error:` and names the file and the key. The command then exits with status 2 and writes nothing. `doc/sizing.rst` says what is checked.
 
