@@ -283,14 +283,14 @@ def load_pads(cell, device, x, y, inner_right):
 
 
 def converter_block(m6, m7, tail, cc6, cc7, rb6, rb7, rl6, rl7, joined=()):
-    """M6 and M7, each in two parts, stand in one row as M7 M6 M6 M7 about the axis, with dummies at
-    both ends, a substrate tie along the top and the cascode MTC below. Along the fingers, M7's drains join on a band in their
-    lower part, T on a plate across their middle and M6's drains on a band in their upper part, so
-    that each band reaches every finger of its net. OUTP leaves on its band to the left and OUTN on
-    its band to the right, to the loads RL6 and RL7 lying across the row's ends. G6 leaves its pad
-    in the middle on TopMetal1 to CC6 on the left, and G7 joins its pads at the ends under the row
-    and runs out to CC7 on the right. A capacitor's bottom plate on a net in joined gets no terminal
-    and no supply lane beside it, because the block around this one reaches the plate itself."""
+    """M6 and M7, each in two parts, stand in one row as M7 M6 M6 M7 about the axis, with dummies at both
+    ends, a substrate tie along the top and the cascode MTC below. Along the fingers, M7's drains join on
+    a band in their lower part, T on a plate across their middle and M6's drains on a band in their upper
+    part, so that each band reaches every finger of its net. OUTP leaves on its band to the left and OUTN
+    on its band to the right, to the loads RL6 and RL7 lying across the row's ends. G6 leaves its pad in
+    the middle on TopMetal1 to CC6 on the left, and G7 joins its pads at the ends under the row and runs
+    out to CC7 on the right. A capacitor's bottom plate on a net in joined gets no terminal and no supply
+    lane beside it, because the block around this one reaches the plate itself."""
     if m6.nets["S"] != m7.nets["S"] or tail.nets["D"] != m6.nets["S"]:
         raise ValueError("the cascode must feed both sources of the pair")
     for device, cap, resistor, load in ((m6, cc6, rb6, rl6), (m7, cc7, rb7, rl7)):

@@ -144,7 +144,8 @@ def test_the_farthest_part_is_the_distance_to_the_nearest_tie(checked, case, far
 def test_a_layout_without_a_substrate_tie_fails(checked):
     done = checked("no_tie")
     assert done.returncode == 1
-    assert "substrate_ties: no substrate tie in the layout, N+ Activ at (0.000, 0.000)-(27.800, 2.000) um" in failures(done)
+    said = "substrate_ties: no substrate tie in the layout, N+ Activ at (0.000, 0.000)-(27.800, 2.000) um"
+    assert said in failures(done)
 
 
 def test_a_slot_across_the_drawn_ring_fails(drawn, checked, tmp_path):
