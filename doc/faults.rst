@@ -108,4 +108,4 @@ no_guard_ring          make rules   exit status 2, with the line that names no c
 no_row_tie             make rules   exit status 2, 6 places, the farthest 20.320 um from a tie caught
 ====================== ============ ========================================================== ======
 
-The three misses are listed in ``signoff/pending`` as ``lna:faults:quarter_bleed_gain``, ``lna:faults:wide_pair_device`` and ``lna:faults:wide_pair_device_m7`` with their figures. None is a weakness that the design can mend without losing what it is for. A gain row that a quarter-width M4 could fail would need a stage gain within 1.5 dB of the limit, and a pair transistor could only move the balance past its bound if the converter were left unbalanced by its tail or its loads. The design is not changed so that any of them gets caught.
+The CI run of commit 2bcf89b, on the same layout, read 0.419 dB for wide_pair_device_m7 and the other figures of the table unchanged. The three misses are listed in ``signoff/pending`` as ``lna:faults:quarter_bleed_gain``, ``lna:faults:wide_pair_device`` and ``lna:faults:wide_pair_device_m7`` with their figures. None is a weakness that the design can mend without losing what it is for. A gain row that a quarter-width M4 could fail would need a stage gain within 1.5 dB of the limit, and a pair transistor could only move the balance past its bound if the converter were left unbalanced by its tail or its loads. The design is not changed so that any of them gets caught.
